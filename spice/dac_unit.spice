@@ -1,0 +1,15 @@
+* dac_unit.spice: one unit current source of the 8-bit current-steering DAC
+* Iunit = 15.625 uA (Iref/16, set by the 16 replica units in dac_array).
+* Source M1 (gate vcs) under cascode M2 (gate vcas); bulk of both = vss.
+*   ss_cold: tail ~0.45-0.5 V; Vdsat,cs <= 0.15 V and Vdsat,cas <= 0.10 V, 40 mV margin each.
+.subckt dac_unit d vcas vcs vss
+* M1 source: W/L = 10/3 (2 fingers of 5 um). WL = 30 um2 for matching: gm/Id about 12-13 /V,
+*   sigma(I)/I = sqrt((13 x 3.9 mV)^2 + 0.5%^2)/sqrt(30) = 0.94% (<= 1.2%).
+*   W/L 3.3 keeps Vdsat (PSP vdss) at 0.135 V tt, 0.146 V ss -40 C (<= 0.15 V).
+*   L = 3 um also gives the source a high ro under the cascode.
+xm1 mid vcs vss vss sg13_lv_nmos w=10u l=3u ng=2
+* M2 cascode: W/L = 12/0.5 (2 fingers of 6 um), near weak inversion (gm/Id about 22 /V)
+*   so Vdsat (vdss) is 0.099 V at ss -40 C with its source at 0.19 V (<= 0.10 V);
+*   short L keeps the gate and mid-node capacitance small; its mismatch is divided by its gain.
+xm2 d vcas mid vss sg13_lv_nmos w=12u l=0.5u ng=2
+.ends dac_unit
