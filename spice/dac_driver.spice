@@ -12,8 +12,7 @@
 * The two output chains start from s and sb, which the slave drives together (no inverter
 * between the true and complement paths, so no built-in gp/gn skew).
 * Delay matching n=1 to n=16: stages a, b, c are tapered by n^(1/3), n^(2/3), n, so each
-* stage sees the same fanout for both; the latch is common and sees ka more load at n=16,
-* trimmed by the LSB-only load kdly (a small extra gate load on s/sb).
+* stage sees the same fanout for both; the latch is common and sees ka more load at n=16.
 .subckt dac_driver d ck gp gn avdd vss n=1
 .param ka={pwr(n,0.3333)} kb={pwr(n,0.6667)}
 * local clock complement: small, it loads ck 30 times over
@@ -23,26 +22,26 @@ xckp ckb ck avdd avdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xdn db d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdp db d avdd avdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 * master transmission gates, open while ck is low (d -> mb is inverted: m = db, mb = d)
-xm1n m db ckb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm1p m db ck avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm2n mb d ckb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm2p mb d ck avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm1n m ckb db vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm1p m ck db avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm2n mb ckb d vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm2p mb ck d avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * master keeper: weak (long L) cross-coupled pair, holds m/mb while ck is high
 xk1n m mb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 xk1p m mb avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
 xk2n mb m vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 xk2p mb m avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
 * slave transmission gates, open while ck is high: s = m = db, sb = mb = d
-xs1n s m ck vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs1p s m ckb avdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs2n sb mb ck vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs2p sb mb ckb avdd sg13_lv_pmos w=1u l=0.13u ng=1
+xs1n s ck m vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs1p s ckb m avdd sg13_lv_pmos w=1u l=0.13u ng=1
+xs2n sb ck mb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs2p sb ckb mb avdd sg13_lv_pmos w=1u l=0.13u ng=1
 * slave keeper: weak, holds s/sb while ck is low (the master is then following d)
 xk3n s sb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 xk3p s sb avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
 xk4n sb s vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 xk4p sb s avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* gp chain: sb (= d) -> a -> b -> c, three inversions -> gp = !d ... taken from s (= !d) so gp = d
+* gp chain: s (= !d) -> a -> b -> c, three inversions, so gp = d
 xpan pa s vss vss sg13_lv_nmos w={0.5u*ka} l=0.13u ng=1
 xpap pa s avdd avdd sg13_lv_pmos w={0.8u*ka} l=0.13u ng=1
 xpbn pb pa vss vss sg13_lv_nmos w={1.2u*kb} l=0.13u ng=1

@@ -1,0 +1,65 @@
+# maesteer: 8-bit 1 GS/s segmented current-steering transmit DAC on IHP SG13G2
+
+maesteer is an 8-bit, 1 GS/s current-steering DAC for the baseband of a sub-6 GHz transmitter,
+built on the sg13_lv devices of IHP SG13G2 (1.08 to 1.32 V, -40 to 85 C). It delivers 4 mA
+differential full scale into on-chip 50 ohm rsil loads. The code is split 4+4: the upper nibble
+drives 15 segments of 16 unit sources and the lower nibble 15 single units, each through a
+thermometer decoder in standard cells. NMOS differential switches are driven by a latched
+high-crossing-point driver, so both switches of a pair are never off together. The architecture is
+ported from 'Design of 8-bit 2 GHz Current-Steering DAC' to 130 nm: the clock drops from 2 GS/s
+to 1 GS/s because the lv devices are slower, and the unit sources are sized for matching rather
+than speed.
+
+## 1. Block diagram
+
+```
+ d[7:0] --> input register (8 DFF, async reset to code 128)
+             |-> d[7:4] -> 4-to-15 thermometer -> th_m[14:0] -+-> output register (30 DFF)
+             '-> d[3:0] -> 4-to-15 thermometer -> th_l[14:0] -'        | dvdd, sg13g2_stdcell
+ clk --+------------------------------------------------------------------'
+       '-> dac_clkbuf --> 30 x dac_driver (latch on clk rise, high-crossing outputs)   avdd
+                               | gp, gn
+                           30 x dac_switch (NMOS pair; MSB pair 16x the LSB pair)
+                               | tail
+ vref -> dac_vi --i1,i2--> dac_bias --vcas--> dac_array (15 LSB units, 15 segments of 16,
+                 i2 ------------------vcs-->            16 replica units on vcs)
+                               outp/outn <- 2 x dac_load (rsil 50 ohm to avdd)
+```
+
+A code taken by the input register at clock edge n is decoded into the output register at n+1
+and latched by the drivers at n+2.
+
+## 2. Results
+
+The table below gives each figure with its corner and source. Every figure comes from the
+schematic (no layout is drawn yet) simulated in ngspice by `signoff sim signoff/dac.toml BENCH
+--corner CORNER`. The whole-corner results of the last CI run are in
+build/signoff/dac/spec/table.md after `make check`.
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands do all the set-up on a fresh machine with the tools listed below:
+
+| command | what it does |
+|---|---|
+| `make` | builds the logic, runs the SFDR record at tt and writes its spectrum to docs/sfdr_tt.png |
+| `make check` | builds from source, runs the tests, then `signoff run` on every configuration in signoff/ |
+
+The project needs `signoff`, the sign-off command of this machine. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, which lists every row not yet met and every part not yet built.
+Other tools: ngspice 45, Yosys, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, Python 3
+with numpy, pytest and matplotlib (matplotlib is installed from PyPI by .ci/run).
+
+## 4. Files
+
+| path | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block; dac_core and dac_top are the levels above |
+| rtl/ | dac_logic.sv, the thermometer decoder, the Yosys script and the Icarus build for d_cosim |
+| benches/ | ngspice decks; chain.py writes the steps and ramp decks and the sfdr command bench's deck |
+| analysis/ | INL and DNL by endpoint fit, SFDR of a coherent record, settling time, and the post scripts |
+| signoff/ | dac.limits.toml (the specification's limits, locked), dac.toml, pending |
+| docs/ | review table, design failures, plots |
