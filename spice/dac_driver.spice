@@ -5,7 +5,7 @@
 * n   1 for an LSB switch, 16 for an MSB segment switch (gate load scales with n)
 *
 * Structure: input inverter (db), differential transmission-gate master-slave latch
-* (master open while ck low, slave open while ck high, so d is sampled at ck rise and may
+* with buffered master outputs (master open while ck low, slave open while ck high, so d is sampled at ck rise and may
 * change once the master has shut: hold ~ the local ckb inverter delay), then on each side
 * three inverters, the last one asymmetric: strong PMOS, weak NMOS. The rising gate is fast,
 * the falling one slow, so gp and gn cross high and the switch tail never collapses.
@@ -31,11 +31,17 @@ xk1n m mb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 xk1p m mb avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
 xk2n mb m vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 xk2p mb m avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* slave transmission gates, open while ck is high: s = m = db, sb = mb = d
-xs1n s ck m vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs1p s ckb m avdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs2n sb ck mb vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs2p sb ckb mb avdd sg13_lv_pmos w=1u l=0.13u ng=1
+* master output inverters: the slave must be driven hard, not by the master's weak keeper
+* (a keeper against a keeper through an open gate sits at mid-rail: seen in the first cut)
+xo1n mo mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xo1p mo mb avdd avdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xo2n mob m vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xo2p mob m avdd avdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+* slave transmission gates, open while ck is high: s = mo = db, sb = mob = d
+xs1n s ck mo vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs1p s ckb mo avdd sg13_lv_pmos w=1u l=0.13u ng=1
+xs2n sb ck mob vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs2p sb ckb mob avdd sg13_lv_pmos w=1u l=0.13u ng=1
 * slave keeper: weak, holds s/sb while ck is low (the master is then following d)
 xk3n s sb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 xk3p s sb avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
