@@ -15,7 +15,8 @@ rtl:
 
 decks:
 	$(PYTHON) benches/chain.py
-	git diff --exit-code -- benches/steps.sp benches/ramp.sp
+	$(PYTHON) benches/linearity_deck.py
+	git diff --exit-code -- benches/steps.sp benches/ramp.sp benches/linearity.sp
 
 sfdr-tt: rtl
 	signoff sim signoff/dac.toml sfdr --corner tt

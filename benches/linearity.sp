@@ -1,4 +1,6 @@
 * linearity.sp: static linearity and full scale of the DAC, 32 states of one circuit
+* Written by benches/linearity_deck.py; edit that file and run it again, not this deck.
+* DNL and INL are computed from the printed currents by analysis/post_linearity.py.
 * dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench
 * sources at the driver's static levels (high = {vdd}, low = 0.25 V). States are set by
 * `alter` of those sources with an `op` after each: no re-parse, one mismatch draw (DR-3).
@@ -193,57 +195,255 @@ echo "irppd_ua = $&irppd_ua"
 echo "fs_error_pct = $&fs_error_pct"
 * saturation margins at full scale (worst unit / worst switch), from node voltages
 let ut4 = 4*1.380649e-23*(v(tk)+273.15)/1.602177e-19
-let vdcs = max(v(fc4) - v(fc1), ut4)
-let vdca = max(v(fa4) - v(fa1), ut4)
-let vdsw = max(v(fs4) - v(fs1), ut4)
+let x = v(fc4) - v(fc1)
+let vdcs = (x + ut4 + abs(x - ut4))/2
+let x = v(fa4) - v(fa1)
+let vdca = (x + ut4 + abs(x - ut4))/2
+let x = v(fs4) - v(fs1)
+let vdsw = (x + ut4 + abs(x - ut4))/2
 let vcs_min = v(xarr.xl1.mid)
 let vca_min = v(tl1) - v(xarr.xl1.mid)
 let vsw_min = v(outp) - v(tl1)
-let vcs_min = min(vcs_min, v(xarr.xl1.mid), v(xarr.xm1.xu1.mid), v(xarr.xm1.xu16.mid))
-let vca_min = min(vca_min, v(tl1) - v(xarr.xl1.mid), v(tm1) - v(xarr.xm1.xu1.mid), v(tm1) - v(xarr.xm1.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl1), v(outp) - v(tm1))
-let vcs_min = min(vcs_min, v(xarr.xl2.mid), v(xarr.xm2.xu1.mid), v(xarr.xm2.xu16.mid))
-let vca_min = min(vca_min, v(tl2) - v(xarr.xl2.mid), v(tm2) - v(xarr.xm2.xu1.mid), v(tm2) - v(xarr.xm2.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl2), v(outp) - v(tm2))
-let vcs_min = min(vcs_min, v(xarr.xl3.mid), v(xarr.xm3.xu1.mid), v(xarr.xm3.xu16.mid))
-let vca_min = min(vca_min, v(tl3) - v(xarr.xl3.mid), v(tm3) - v(xarr.xm3.xu1.mid), v(tm3) - v(xarr.xm3.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl3), v(outp) - v(tm3))
-let vcs_min = min(vcs_min, v(xarr.xl4.mid), v(xarr.xm4.xu1.mid), v(xarr.xm4.xu16.mid))
-let vca_min = min(vca_min, v(tl4) - v(xarr.xl4.mid), v(tm4) - v(xarr.xm4.xu1.mid), v(tm4) - v(xarr.xm4.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl4), v(outp) - v(tm4))
-let vcs_min = min(vcs_min, v(xarr.xl5.mid), v(xarr.xm5.xu1.mid), v(xarr.xm5.xu16.mid))
-let vca_min = min(vca_min, v(tl5) - v(xarr.xl5.mid), v(tm5) - v(xarr.xm5.xu1.mid), v(tm5) - v(xarr.xm5.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl5), v(outp) - v(tm5))
-let vcs_min = min(vcs_min, v(xarr.xl6.mid), v(xarr.xm6.xu1.mid), v(xarr.xm6.xu16.mid))
-let vca_min = min(vca_min, v(tl6) - v(xarr.xl6.mid), v(tm6) - v(xarr.xm6.xu1.mid), v(tm6) - v(xarr.xm6.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl6), v(outp) - v(tm6))
-let vcs_min = min(vcs_min, v(xarr.xl7.mid), v(xarr.xm7.xu1.mid), v(xarr.xm7.xu16.mid))
-let vca_min = min(vca_min, v(tl7) - v(xarr.xl7.mid), v(tm7) - v(xarr.xm7.xu1.mid), v(tm7) - v(xarr.xm7.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl7), v(outp) - v(tm7))
-let vcs_min = min(vcs_min, v(xarr.xl8.mid), v(xarr.xm8.xu1.mid), v(xarr.xm8.xu16.mid))
-let vca_min = min(vca_min, v(tl8) - v(xarr.xl8.mid), v(tm8) - v(xarr.xm8.xu1.mid), v(tm8) - v(xarr.xm8.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl8), v(outp) - v(tm8))
-let vcs_min = min(vcs_min, v(xarr.xl9.mid), v(xarr.xm9.xu1.mid), v(xarr.xm9.xu16.mid))
-let vca_min = min(vca_min, v(tl9) - v(xarr.xl9.mid), v(tm9) - v(xarr.xm9.xu1.mid), v(tm9) - v(xarr.xm9.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl9), v(outp) - v(tm9))
-let vcs_min = min(vcs_min, v(xarr.xl10.mid), v(xarr.xm10.xu1.mid), v(xarr.xm10.xu16.mid))
-let vca_min = min(vca_min, v(tl10) - v(xarr.xl10.mid), v(tm10) - v(xarr.xm10.xu1.mid), v(tm10) - v(xarr.xm10.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl10), v(outp) - v(tm10))
-let vcs_min = min(vcs_min, v(xarr.xl11.mid), v(xarr.xm11.xu1.mid), v(xarr.xm11.xu16.mid))
-let vca_min = min(vca_min, v(tl11) - v(xarr.xl11.mid), v(tm11) - v(xarr.xm11.xu1.mid), v(tm11) - v(xarr.xm11.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl11), v(outp) - v(tm11))
-let vcs_min = min(vcs_min, v(xarr.xl12.mid), v(xarr.xm12.xu1.mid), v(xarr.xm12.xu16.mid))
-let vca_min = min(vca_min, v(tl12) - v(xarr.xl12.mid), v(tm12) - v(xarr.xm12.xu1.mid), v(tm12) - v(xarr.xm12.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl12), v(outp) - v(tm12))
-let vcs_min = min(vcs_min, v(xarr.xl13.mid), v(xarr.xm13.xu1.mid), v(xarr.xm13.xu16.mid))
-let vca_min = min(vca_min, v(tl13) - v(xarr.xl13.mid), v(tm13) - v(xarr.xm13.xu1.mid), v(tm13) - v(xarr.xm13.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl13), v(outp) - v(tm13))
-let vcs_min = min(vcs_min, v(xarr.xl14.mid), v(xarr.xm14.xu1.mid), v(xarr.xm14.xu16.mid))
-let vca_min = min(vca_min, v(tl14) - v(xarr.xl14.mid), v(tm14) - v(xarr.xm14.xu1.mid), v(tm14) - v(xarr.xm14.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl14), v(outp) - v(tm14))
-let vcs_min = min(vcs_min, v(xarr.xl15.mid), v(xarr.xm15.xu1.mid), v(xarr.xm15.xu16.mid))
-let vca_min = min(vca_min, v(tl15) - v(xarr.xl15.mid), v(tm15) - v(xarr.xm15.xu1.mid), v(tm15) - v(xarr.xm15.xu16.mid))
-let vsw_min = min(vsw_min, v(outp) - v(tl15), v(outp) - v(tm15))
+let x = v(xarr.xl1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm1.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm1.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl1) - v(xarr.xl1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm1) - v(xarr.xm1.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm1) - v(xarr.xm1.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl1)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm1)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl2.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm2.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm2.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl2) - v(xarr.xl2.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm2) - v(xarr.xm2.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm2) - v(xarr.xm2.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl2)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm2)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl3.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm3.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm3.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl3) - v(xarr.xl3.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm3) - v(xarr.xm3.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm3) - v(xarr.xm3.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl3)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm3)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl4.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm4.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm4.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl4) - v(xarr.xl4.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm4) - v(xarr.xm4.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm4) - v(xarr.xm4.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl4)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm4)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl5.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm5.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm5.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl5) - v(xarr.xl5.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm5) - v(xarr.xm5.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm5) - v(xarr.xm5.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl5)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm5)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl6.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm6.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm6.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl6) - v(xarr.xl6.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm6) - v(xarr.xm6.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm6) - v(xarr.xm6.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl6)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm6)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl7.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm7.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm7.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl7) - v(xarr.xl7.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm7) - v(xarr.xm7.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm7) - v(xarr.xm7.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl7)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm7)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl8.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm8.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm8.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl8) - v(xarr.xl8.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm8) - v(xarr.xm8.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm8) - v(xarr.xm8.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl8)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm8)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl9.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm9.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm9.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl9) - v(xarr.xl9.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm9) - v(xarr.xm9.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm9) - v(xarr.xm9.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl9)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm9)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl10.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm10.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm10.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl10) - v(xarr.xl10.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm10) - v(xarr.xm10.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm10) - v(xarr.xm10.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl10)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm10)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl11.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm11.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm11.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl11) - v(xarr.xl11.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm11) - v(xarr.xm11.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm11) - v(xarr.xm11.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl11)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm11)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl12.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm12.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm12.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl12) - v(xarr.xl12.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm12) - v(xarr.xm12.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm12) - v(xarr.xm12.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl12)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm12)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl13.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm13.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm13.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl13) - v(xarr.xl13.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm13) - v(xarr.xm13.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm13) - v(xarr.xm13.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl13)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm13)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl14.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm14.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm14.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl14) - v(xarr.xl14.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm14) - v(xarr.xm14.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm14) - v(xarr.xm14.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl14)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm14)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(xarr.xl15.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm15.xu1.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(xarr.xm15.xu16.mid)
+let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
+let x = v(tl15) - v(xarr.xl15.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm15) - v(xarr.xm15.xu1.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(tm15) - v(xarr.xm15.xu16.mid)
+let vca_min = (vca_min + x - abs(vca_min - x))/2
+let x = v(outp) - v(tl15)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
+let x = v(outp) - v(tm15)
+let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
 let cs_vds_margin_mv = 1e3*(vcs_min - vdcs)
 let cas_vds_margin_mv = 1e3*(vca_min - vdca)
 let sw_vds_margin_mv = 1e3*(vsw_min - vdsw)
@@ -274,7 +474,7 @@ end
 op
 let r1 = abs(i(vtn)/{$p0}.vtn#branch - 1)
 let r2 = abs(i(vrtn)/{$p0}.vrtn#branch - 1)
-let dr3_repeat_ppm = 1e6*max(r1, r2)
+let dr3_repeat_ppm = 1e6*(r1 + r2 + abs(r1 - r2))/2
 echo "dr3_repeat_ppm = $&dr3_repeat_ppm"
 setplot const
 let x = il[0]
@@ -339,40 +539,5 @@ let x = ism[14]
 echo "i_seg15 = $&x"
 let lsb_spread_pct = 100*(vecmax(il) - vecmin(il))/mean(il)
 echo "lsb_spread_pct = $&lsb_spread_pct"
-* DNL/INL by endpoint fit over 256 codes; code 16 m + l = segments 1..m and LSB units 1..l on
-let icode = vector(256)
-let m = 0
-let sacc = 0
-while m < 16
-  let l = 0
-  let lacc = 0
-  while l < 16
-    let ix = 16*m + l
-    let icode[ix] = sacc + lacc
-    if l < 15
-      let lacc = lacc + il[l]
-    end
-    let l = l + 1
-  end
-  if m < 15
-    let sacc = sacc + ism[m]
-  end
-  let m = m + 1
-end
-let lsbw = (icode[255] - icode[0])/255
-let k = 1
-let dnlmax = 0
-let inlmax = 0
-while k < 256
-  let dn = abs((icode[k] - icode[k-1])/lsbw - 1)
-  let in = abs((icode[k] - icode[0])/lsbw - k)
-  let dnlmax = max(dnlmax, dn)
-  let inlmax = max(inlmax, in)
-  let k = k + 1
-end
-let dnl_lsb = dnlmax
-let inl_lsb = inlmax
-echo "dnl_lsb = $&dnl_lsb"
-echo "inl_lsb = $&inl_lsb"
 .endc
 .end

@@ -21,6 +21,7 @@ NS = 1e-9
 WARM_UP = 8
 RECORD = 256
 SIGNAL_BIN = 3
+SCHEMATIC_CELLS = ["dac_vi", "dac_bias", "dac_switch", "dac_driver", "dac_clkbuf", "dac_load"]
 
 
 def record_codes():
@@ -39,8 +40,15 @@ def period_means(wave, first, count):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    header = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + [
-        os.path.join(ROOT, "spice", name) for name in chain.LEVELS]
+    # dac_array comes from sign-off's netlist (its layout, once drawn); the other leaf
+    # blocks are schematics, and the logic wrapper needs the project's root in its path
+    wrapper = os.path.join(folder, "dac_logic_cosim.spice")
+    with open(os.path.join(ROOT, "spice", "dac_logic_cosim.spice")) as source, open(wrapper, "w") as copy:
+        copy.write(source.read().replace("$ROOT", ROOT))
+    header = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    header += [os.path.join(ROOT, "spice", f"{cell}.spice") for cell in SCHEMATIC_CELLS]
+    header += [os.path.join(ROOT, "spice", name) for name in chain.LEVELS if name != "dac_logic_cosim.spice"]
+    header += [wrapper]
     text = chain.deck(record_codes(), "sfdr: whole converter, coherent sine at 3/256 of 1 GS/s",
                       waveform="sfdr.dat", header=header, levels=False)
     deck = os.path.join(folder, "sfdr_chain.sp")
