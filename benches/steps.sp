@@ -47,11 +47,16 @@ xtop d0 d1 d2 d3 d4 d5 d6 d7 rst_n clk vref outp outn avdd dvdd 0 dac_top
 xcp outp 0 cap_cmim w=18.26u l=18.26u
 xcn outn 0 cap_cmim w=18.26u l=18.26u
 
-.save v(outp) v(outn) i(vavdd) v(clk)
+.save v(outp) v(outn) i(vavdd) v(clk) v(xtop.xcore.tl1) v(xtop.xcore.tm1)
 .control
 set num_threads=1
 tran 5p 60.500n 0 10p
 let vout = v(outn) - v(outp)
+* lowest switch tail once the clock runs: source and cascode must stay saturated
+meas tran tail_lsb_min min v(xtop.xcore.tl1) from=5.5n
+meas tran tail_msb_min min v(xtop.xcore.tm1) from=5.5n
+let tail_min = (tail_lsb_min + tail_msb_min - abs(tail_lsb_min - tail_msb_min)) / 2
+echo "tail_min_v = $&tail_min"
 let iavdd = -i(vavdd)
 set wr_singlescale
 set wr_vecnames
