@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from analysis.glitch import glitch_impulse, step_delay  # noqa: E402
 from analysis.linearity import MeasurementError, dnl_inl  # noqa: E402
 from analysis.settling import settling_time  # noqa: E402
 from analysis.waveform import read_wrdata, window_mean  # noqa: E402
@@ -13,6 +14,8 @@ from benches import chain  # noqa: E402
 
 NS = 1e-9
 LEVEL_WINDOW_NS = 0.3
+PERIOD_WINDOW_NS = 1.0
+CARRIES = [(15, 16), (16, 15), (127, 128), (128, 127), (239, 240), (240, 239)]
 
 
 def level(wave, edge):
@@ -59,6 +62,38 @@ def steps(wave):
     print(f"settle_fall_ns = {settle[1]:.5f}")
     print(f"settle_ns = {max(settle):.5f}")
     print(f"code_errors = {errors}")
+
+    # first window mean after each full-scale step, against its final level (DR-12)
+    for name, before, after in (("rise", 0, 255), ("fall", 255, 0)):
+        first = group_of(before, after) * hold
+        error = (levels[first] - levels[first + hold - 1]) / lsb
+        print(f"window_error_{name}_lsb = {error:.4f}")
+
+    # glitch impulse of the major carries, against an ideal step at the full-scale delay
+    first = group_of(0, 255) * hold
+    edge = chain.rise_ns(first + chain.LATENCY) * NS
+    delay = step_delay(wave["time"], wave["vout"], edge, PERIOD_WINDOW_NS * NS, low, high)
+    print(f"step_delay_ns = {delay / NS:.5f}")
+    areas, peaks = [], []
+    for before, after in CARRIES:
+        first = group_of(before, after) * hold
+        edge = chain.rise_ns(first + chain.LATENCY) * NS
+        area, peak = glitch_impulse(wave["time"], wave["vout"], edge, delay, levels[first - 1],
+                                    levels[first + hold - 1], lsb, PERIOD_WINDOW_NS * NS)
+        print(f"glitch_{before}_{after}_lsbps = {area:.3f}")
+        print(f"glitch_{before}_{after}_peak_lsb = {peak:.4f}")
+        areas.append(area)
+        peaks.append(peak)
+    print(f"glitch_worst_lsbps = {max(areas, key=abs):.3f}")
+    print(f"glitch_peak_lsb = {max(peaks):.4f}")
+
+
+def group_of(before, after):
+    """Index of the first group of the step sequence that moves from before to after."""
+    for group in range(1, len(chain.STEP_CODES)):
+        if (chain.STEP_CODES[group - 1], chain.STEP_CODES[group]) == (before, after):
+            return group
+    raise MeasurementError(f"steps: the sequence has no {before} to {after} step")
 
 
 def ramp(wave):

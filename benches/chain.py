@@ -20,7 +20,12 @@ LOAD_PF = 0.5               # mixer input estimate on each output
 CMIM_FF_PER_UM2 = 1.5
 
 LEVELS = ["dac_core.spice", "dac_top.spice", "dac_logic_cosim.spice"]
-STDCELL_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SEGMENTS = 15
+
+# CPU seconds of the run, read from /proc ($$ is ngspice's process id; its rusage gives wall time)
+CPU_LINE = ("shell python3 -c \"import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); "
+            "print(chr(10) + 'cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))\"")
 
 STEP_CODES = [128, 0, 255, 0, 15, 16, 15, 127, 128, 127, 239, 240, 239]
 STEP_HOLD = 4
@@ -49,7 +54,8 @@ def bit_source(name, node, codes, bit, level):
     return lines
 
 
-def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", header=None, levels=True):
+def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", header=None, levels=True,
+         monitors=False):
     """Deck text; codes[k] is taken at rising edge k."""
     stop_ns = rise_ns(len(codes) - 1 + stop_edges_after)
     side = math.sqrt(LOAD_PF * 1000 / CMIM_FF_PER_UM2)
@@ -92,25 +98,85 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
         f"xcp outp 0 cap_cmim w={side:.2f}u l={side:.2f}u",
         f"xcn outn 0 cap_cmim w={side:.2f}u l={side:.2f}u",
         "",
-        ".save v(outp) v(outn) i(vavdd) v(clk) v(xtop.xcore.tl1) v(xtop.xcore.tm1)",
+        ".save v(outp) v(outn) i(vavdd) v(clk)",
+    ]
+    lines += monitor_saves() if monitors else []
+    lines += [
         ".control",
         "set num_threads=1",
+        "* KLU: faster on the whole chain; this deck has no noise analysis",
+        "option klu",
         f"tran 5p {stop_ns:.3f}n 0 10p",
         "let vout = v(outn) - v(outp)",
-        "* lowest switch tail once the clock runs: source and cascode must stay saturated",
-        f"meas tran tail_lsb_min min v(xtop.xcore.tl1) from={FIRST_RISE_NS}n",
-        f"meas tran tail_msb_min min v(xtop.xcore.tm1) from={FIRST_RISE_NS}n",
-        "let tail_min = (tail_lsb_min + tail_msb_min - abs(tail_lsb_min - tail_msb_min)) / 2",
-        "echo \"tail_min_v = $&tail_min\"",
+    ]
+    lines += monitor_measures() if monitors else []
+    lines += [
         "let iavdd = -i(vavdd)",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {waveform} vout iavdd",
         "echo \"chain_done = 1\"",
+        CPU_LINE,
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# ---- tail and cascode monitors ----
+
+def array_nodes(kind, index):
+    """Tail, cascode source and cascode device of unit index (LSB) or of segment index's
+    first unit (MSB), by their names in the drawn array's netlist (xl1/mid is xl1_mid,
+    xl1/xm2 is xl1_xm2: layout/merge_devices.py)."""
+    tail = f"xtop.xcore.t{kind}{index}"
+    unit = f"xtop.xcore.xarray.xl{index}" if kind == "l" else f"xtop.xcore.xarray.xm{index}_xu1"
+    return tail, f"{unit}_mid", f"@n.{unit}_xm2.nsg13_lv_nmos[vdss]"
+
+
+def monitor_saves():
+    names = []
+    for kind in "lm":
+        for index in range(1, SEGMENTS + 1):
+            tail, mid, vdss = array_nodes(kind, index)
+            names += [f"v({tail})", f"v({mid})", vdss]
+    return [".save " + " ".join(names[k:k + 6]) for k in range(0, len(names), 6)]
+
+
+def running_min(result, names):
+    lines = [f"let {result} = {names[0]}"]
+    for name in names[1:]:
+        lines.append(f"let {result} = ({result} + {name} - abs({result} - {name})) / 2")
+    return lines
+
+
+def monitor_measures():
+    """Lowest tail and lowest cascode margin (tail - mid - vdss) once the clock runs, over
+    every LSB unit and every segment, so the segment with the least tail capacitance is in."""
+    lines = ["* lowest tail and cascode margin once the clock runs: source and cascode stay saturated"]
+    for kind in "lm":
+        tails, margins = [], []
+        for index in range(1, SEGMENTS + 1):
+            tail, mid, vdss = array_nodes(kind, index)
+            lines.append(f"let cas{kind}{index} = v({tail}) - v({mid}) - {vdss}")
+            lines.append(f"meas tran tail{kind}{index}_min min v({tail}) from={FIRST_RISE_NS}n")
+            lines.append(f"meas tran cas{kind}{index}_min min cas{kind}{index} from={FIRST_RISE_NS}n")
+            tails.append(f"tail{kind}{index}_min")
+            margins.append(f"cas{kind}{index}_min")
+        lines += running_min(f"tail_{kind}", tails)
+        lines += running_min(f"cascode_{kind}", margins)
+    lines += running_min("tail_min", ["tail_l", "tail_m"])
+    lines += running_min("cascode_min", ["cascode_l", "cascode_m"])
+    lines += [
+        "let cascode_l_mv = 1000 * cascode_l",
+        "let cascode_m_mv = 1000 * cascode_m",
+        "let cascode_mv = 1000 * cascode_min",
+        "echo \"tail_min_v = $&tail_min\"",
+        "echo \"cascode_margin_lsb_mv = $&cascode_l_mv\"",
+        "echo \"cascode_margin_msb_mv = $&cascode_m_mv\"",
+        "echo \"cascode_margin_mv = $&cascode_mv\"",
+    ]
+    return lines
 
 
 def step_codes():
@@ -127,7 +193,7 @@ def write_committed():
     note = "* Written by benches/chain.py; edit that file and run it again, not this deck"
     for name, codes in (("steps", step_codes()), ("ramp", ramp_codes())):
         text = deck(codes, f"{name}: whole converter on a code sequence at 1 GS/s\n{note}",
-                    waveform=f"{name}.dat")
+                    waveform=f"{name}.dat", monitors=name == "steps")
         with open(os.path.join(root, f"{name}.sp"), "w") as handle:
             handle.write(text)
 

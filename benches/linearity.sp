@@ -2,10 +2,16 @@
 * Written by benches/linearity_deck.py; edit that file and run it again, not this deck.
 * DNL and INL are computed from the printed currents by analysis/post_linearity.py.
 * dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench
-* sources at the driver's static levels (high = {vdd}, low = 0.25 V). States are set by
-* `alter` of those sources with an `op` after each: no re-parse, one mismatch draw (DR-3).
+* sources at the driver's static levels (gate_low, gate_high). States are set by `alter`
+* of those sources with an `op` after each: no re-parse, one mismatch draw (DR-3).
 * Order: all off; each LSB unit on alone (15); each segment on alone (15); all on (full
-* scale, Irppd read there); all off again (DR-3 repeat check).
+* scale, Irppd and saturation margins read there); all off again (DR-3 repeat check).
+* Saturation margins use each device's own PSP vdss.
+
+* driver's static gate levels
+.param gate_low=0 gate_high={vdd}
+vgatelow gatelow 0 {gate_low}
+vgatehigh gatehigh 0 {gate_high}
 
 vdd avdd 0 {vdd}
 * reference: 0.4 V through 1 kohm with 20 pF (DR-2)
@@ -54,97 +60,82 @@ vtp avdd topp 0
 vtn avdd topn 0
 cop outp 0 0.5p
 con outn 0 0.5p
-* switch gates, all off to start: gp low (0.25 V), gn high ({vdd})
-vgpl1 gpl1 0 0.25
-vgnl1 gnl1 0 {vdd}
-vgpl2 gpl2 0 0.25
-vgnl2 gnl2 0 {vdd}
-vgpl3 gpl3 0 0.25
-vgnl3 gnl3 0 {vdd}
-vgpl4 gpl4 0 0.25
-vgnl4 gnl4 0 {vdd}
-vgpl5 gpl5 0 0.25
-vgnl5 gnl5 0 {vdd}
-vgpl6 gpl6 0 0.25
-vgnl6 gnl6 0 {vdd}
-vgpl7 gpl7 0 0.25
-vgnl7 gnl7 0 {vdd}
-vgpl8 gpl8 0 0.25
-vgnl8 gnl8 0 {vdd}
-vgpl9 gpl9 0 0.25
-vgnl9 gnl9 0 {vdd}
-vgpl10 gpl10 0 0.25
-vgnl10 gnl10 0 {vdd}
-vgpl11 gpl11 0 0.25
-vgnl11 gnl11 0 {vdd}
-vgpl12 gpl12 0 0.25
-vgnl12 gnl12 0 {vdd}
-vgpl13 gpl13 0 0.25
-vgnl13 gnl13 0 {vdd}
-vgpl14 gpl14 0 0.25
-vgnl14 gnl14 0 {vdd}
-vgpl15 gpl15 0 0.25
-vgnl15 gnl15 0 {vdd}
-vgpm1 gpm1 0 0.25
-vgnm1 gnm1 0 {vdd}
-vgpm2 gpm2 0 0.25
-vgnm2 gnm2 0 {vdd}
-vgpm3 gpm3 0 0.25
-vgnm3 gnm3 0 {vdd}
-vgpm4 gpm4 0 0.25
-vgnm4 gnm4 0 {vdd}
-vgpm5 gpm5 0 0.25
-vgnm5 gnm5 0 {vdd}
-vgpm6 gpm6 0 0.25
-vgnm6 gnm6 0 {vdd}
-vgpm7 gpm7 0 0.25
-vgnm7 gnm7 0 {vdd}
-vgpm8 gpm8 0 0.25
-vgnm8 gnm8 0 {vdd}
-vgpm9 gpm9 0 0.25
-vgnm9 gnm9 0 {vdd}
-vgpm10 gpm10 0 0.25
-vgnm10 gnm10 0 {vdd}
-vgpm11 gpm11 0 0.25
-vgnm11 gnm11 0 {vdd}
-vgpm12 gpm12 0 0.25
-vgnm12 gnm12 0 {vdd}
-vgpm13 gpm13 0 0.25
-vgnm13 gnm13 0 {vdd}
-vgpm14 gpm14 0 0.25
-vgnm14 gnm14 0 {vdd}
-vgpm15 gpm15 0 0.25
-vgnm15 gnm15 0 {vdd}
-
-* ---- measurement fixtures (bench only): Vdsat estimates from node voltages ----
-* Each is a kit device of the block's own W/L (keep in step with dac_unit, dac_switch),
-* diode-connected at Iunit and at 4 Iunit with its source where the block's sits;
-* Vdsat_est = max(Vgs(4I) - Vgs(I), 4 kT/q): the square-law Vov, floored at the weak-
-* inversion saturation voltage (tracks PSP vdss within about 10-20 mV in sizing runs).
-xfc1 fc1 fc1 0 0 sg13_lv_nmos w=10u l=3u ng=2
-xfc4 fc4 fc4 0 0 sg13_lv_nmos w=10u l=3u ng=2
-ifc1 avdd fc1 15.625u
-ifc4 avdd fc4 62.5u
-bfas fas 0 v=v(xarr.xl1.mid)
-xfa1 fa1 fa1 fas 0 sg13_lv_nmos w=12u l=0.5u ng=2
-xfa4 fa4 fa4 fas 0 sg13_lv_nmos w=12u l=0.5u ng=2
-ifa1 avdd fa1 15.625u
-ifa4 avdd fa4 62.5u
-bfss fss 0 v=v(tl1)
-xfs1 fs1 fs1 fss 0 sg13_lv_nmos w=6u l=0.2u ng=3
-xfs4 fs4 fs4 fss 0 sg13_lv_nmos w=6u l=0.2u ng=3
-ifs1 avdd fs1 15.625u
-ifs4 avdd fs4 62.5u
-* temperature in C as a node, for kT/q
+* temperature in C as a node
 btk tk 0 v=temper
+* switch gates, all off to start: gp low, gn high
+vgpl1 gpl1 0 {gate_low}
+vgnl1 gnl1 0 {gate_high}
+vgpl2 gpl2 0 {gate_low}
+vgnl2 gnl2 0 {gate_high}
+vgpl3 gpl3 0 {gate_low}
+vgnl3 gnl3 0 {gate_high}
+vgpl4 gpl4 0 {gate_low}
+vgnl4 gnl4 0 {gate_high}
+vgpl5 gpl5 0 {gate_low}
+vgnl5 gnl5 0 {gate_high}
+vgpl6 gpl6 0 {gate_low}
+vgnl6 gnl6 0 {gate_high}
+vgpl7 gpl7 0 {gate_low}
+vgnl7 gnl7 0 {gate_high}
+vgpl8 gpl8 0 {gate_low}
+vgnl8 gnl8 0 {gate_high}
+vgpl9 gpl9 0 {gate_low}
+vgnl9 gnl9 0 {gate_high}
+vgpl10 gpl10 0 {gate_low}
+vgnl10 gnl10 0 {gate_high}
+vgpl11 gpl11 0 {gate_low}
+vgnl11 gnl11 0 {gate_high}
+vgpl12 gpl12 0 {gate_low}
+vgnl12 gnl12 0 {gate_high}
+vgpl13 gpl13 0 {gate_low}
+vgnl13 gnl13 0 {gate_high}
+vgpl14 gpl14 0 {gate_low}
+vgnl14 gnl14 0 {gate_high}
+vgpl15 gpl15 0 {gate_low}
+vgnl15 gnl15 0 {gate_high}
+vgpm1 gpm1 0 {gate_low}
+vgnm1 gnm1 0 {gate_high}
+vgpm2 gpm2 0 {gate_low}
+vgnm2 gnm2 0 {gate_high}
+vgpm3 gpm3 0 {gate_low}
+vgnm3 gnm3 0 {gate_high}
+vgpm4 gpm4 0 {gate_low}
+vgnm4 gnm4 0 {gate_high}
+vgpm5 gpm5 0 {gate_low}
+vgnm5 gnm5 0 {gate_high}
+vgpm6 gpm6 0 {gate_low}
+vgnm6 gnm6 0 {gate_high}
+vgpm7 gpm7 0 {gate_low}
+vgnm7 gnm7 0 {gate_high}
+vgpm8 gpm8 0 {gate_low}
+vgnm8 gnm8 0 {gate_high}
+vgpm9 gpm9 0 {gate_low}
+vgnm9 gnm9 0 {gate_high}
+vgpm10 gpm10 0 {gate_low}
+vgnm10 gnm10 0 {gate_high}
+vgpm11 gpm11 0 {gate_low}
+vgnm11 gnm11 0 {gate_high}
+vgpm12 gpm12 0 {gate_low}
+vgnm12 gnm12 0 {gate_high}
+vgpm13 gpm13 0 {gate_low}
+vgnm13 gnm13 0 {gate_high}
+vgpm14 gpm14 0 {gate_low}
+vgnm14 gnm14 0 {gate_high}
+vgpm15 gpm15 0 {gate_low}
+vgnm15 gnm15 0 {gate_high}
 
 .control
 set num_threads=1
+* KLU: 17% less CPU on these operating points; this deck has no noise analysis
+option klu
 * state 0: all off
 op
 set p0 = $curplot
+let high = v(gatehigh)
+set high = "$&high"
+let low = v(gatelow)
+set low = "$&low"
 let vh = v(avdd)
-set vh = "$&vh"
 let t = v(tk)
 echo "vdd_v = $&vh"
 echo "temp_c = $&t"
@@ -154,35 +145,35 @@ setplot const
 let il = vector(15)
 let ism = vector(15)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vgpl$k dc = $vh
-  alter vgnl$k dc = 0.25
+  alter vgpl$k dc = $high
+  alter vgnl$k dc = $low
   op
   let d = i(vtp)*1e6 - $ioff
   set d = "$&d"
   setplot const
   let ix = $k - 1
   let il[ix] = $d
-  alter vgpl$k dc = 0.25
-  alter vgnl$k dc = $vh
+  alter vgpl$k dc = $low
+  alter vgnl$k dc = $high
 end
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vgpm$k dc = $vh
-  alter vgnm$k dc = 0.25
+  alter vgpm$k dc = $high
+  alter vgnm$k dc = $low
   op
   let d = i(vtp)*1e6 - $ioff
   set d = "$&d"
   setplot const
   let ix = $k - 1
   let ism[ix] = $d
-  alter vgpm$k dc = 0.25
-  alter vgnm$k dc = $vh
+  alter vgpm$k dc = $low
+  alter vgnm$k dc = $high
 end
 * full scale: all 30 on
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vgpl$k dc = $vh
-  alter vgnl$k dc = 0.25
-  alter vgpm$k dc = $vh
-  alter vgnm$k dc = 0.25
+  alter vgpl$k dc = $high
+  alter vgnl$k dc = $low
+  alter vgpm$k dc = $high
+  alter vgnm$k dc = $low
 end
 op
 let ifs = i(vtp)
@@ -193,283 +184,519 @@ let fs_error_pct = 100*(ifs/(16*irppd) - 1)
 echo "fs_ma = $&fs_ma"
 echo "irppd_ua = $&irppd_ua"
 echo "fs_error_pct = $&fs_error_pct"
-* saturation margins at full scale (worst unit / worst switch), from node voltages
-let ut4 = 4*1.380649e-23*(v(tk)+273.15)/1.602177e-19
-let x = v(fc4) - v(fc1)
-let vdcs = (x + ut4 + abs(x - ut4))/2
-let x = v(fa4) - v(fa1)
-let vdca = (x + ut4 + abs(x - ut4))/2
-let x = v(fs4) - v(fs1)
-let vdsw = (x + ut4 + abs(x - ut4))/2
-let vcs_min = v(xarr.xl1.mid)
-let vca_min = v(tl1) - v(xarr.xl1.mid)
-let vsw_min = v(outp) - v(tl1)
-let x = v(xarr.xl1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm1.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm1.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl1) - v(xarr.xl1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm1) - v(xarr.xm1.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm1) - v(xarr.xm1.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl1)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm1)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl2.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm2.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm2.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl2) - v(xarr.xl2.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm2) - v(xarr.xm2.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm2) - v(xarr.xm2.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl2)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm2)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl3.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm3.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm3.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl3) - v(xarr.xl3.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm3) - v(xarr.xm3.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm3) - v(xarr.xm3.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl3)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm3)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl4.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm4.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm4.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl4) - v(xarr.xl4.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm4) - v(xarr.xm4.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm4) - v(xarr.xm4.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl4)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm4)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl5.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm5.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm5.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl5) - v(xarr.xl5.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm5) - v(xarr.xm5.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm5) - v(xarr.xm5.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl5)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm5)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl6.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm6.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm6.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl6) - v(xarr.xl6.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm6) - v(xarr.xm6.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm6) - v(xarr.xm6.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl6)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm6)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl7.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm7.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm7.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl7) - v(xarr.xl7.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm7) - v(xarr.xm7.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm7) - v(xarr.xm7.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl7)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm7)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl8.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm8.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm8.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl8) - v(xarr.xl8.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm8) - v(xarr.xm8.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm8) - v(xarr.xm8.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl8)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm8)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl9.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm9.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm9.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl9) - v(xarr.xl9.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm9) - v(xarr.xm9.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm9) - v(xarr.xm9.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl9)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm9)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl10.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm10.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm10.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl10) - v(xarr.xl10.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm10) - v(xarr.xm10.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm10) - v(xarr.xm10.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl10)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm10)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl11.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm11.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm11.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl11) - v(xarr.xl11.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm11) - v(xarr.xm11.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm11) - v(xarr.xm11.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl11)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm11)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl12.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm12.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm12.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl12) - v(xarr.xl12.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm12) - v(xarr.xm12.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm12) - v(xarr.xm12.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl12)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm12)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl13.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm13.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm13.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl13) - v(xarr.xl13.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm13) - v(xarr.xm13.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm13) - v(xarr.xm13.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl13)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm13)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl14.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm14.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm14.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl14) - v(xarr.xl14.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm14) - v(xarr.xm14.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm14) - v(xarr.xm14.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl14)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm14)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(xarr.xl15.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm15.xu1.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(xarr.xm15.xu16.mid)
-let vcs_min = (vcs_min + x - abs(vcs_min - x))/2
-let x = v(tl15) - v(xarr.xl15.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm15) - v(xarr.xm15.xu1.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(tm15) - v(xarr.xm15.xu16.mid)
-let vca_min = (vca_min + x - abs(vca_min - x))/2
-let x = v(outp) - v(tl15)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let x = v(outp) - v(tm15)
-let vsw_min = (vsw_min + x - abs(vsw_min - x))/2
-let cs_vds_margin_mv = 1e3*(vcs_min - vdcs)
-let cas_vds_margin_mv = 1e3*(vca_min - vdca)
-let sw_vds_margin_mv = 1e3*(vsw_min - vdsw)
+* saturation margins at full scale: worst Vds - vdss over the probed devices
+let cs_least = 10
+let cas_least = 10
+let sw_least = 10
+let cs_vdss = 0
+let cas_vdss = 0
+let sw_vdss = 0
+let x = v(xarr.xl1_mid) - @n.xarr.xl1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl1) - v(xarr.xl1_mid) - @n.xarr.xl1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl2_mid) - @n.xarr.xl2_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl2) - v(xarr.xl2_mid) - @n.xarr.xl2_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl2_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl2_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl3_mid) - @n.xarr.xl3_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl3) - v(xarr.xl3_mid) - @n.xarr.xl3_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl3_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl3_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl4_mid) - @n.xarr.xl4_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl4) - v(xarr.xl4_mid) - @n.xarr.xl4_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl4_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl4_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl5_mid) - @n.xarr.xl5_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl5) - v(xarr.xl5_mid) - @n.xarr.xl5_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl5_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl5_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl6_mid) - @n.xarr.xl6_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl6) - v(xarr.xl6_mid) - @n.xarr.xl6_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl6_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl6_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl7_mid) - @n.xarr.xl7_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl7) - v(xarr.xl7_mid) - @n.xarr.xl7_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl7_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl7_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl8_mid) - @n.xarr.xl8_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl8) - v(xarr.xl8_mid) - @n.xarr.xl8_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl8_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl8_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl9_mid) - @n.xarr.xl9_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl9) - v(xarr.xl9_mid) - @n.xarr.xl9_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl9_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl9_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl10_mid) - @n.xarr.xl10_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl10) - v(xarr.xl10_mid) - @n.xarr.xl10_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl10_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl10_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl11_mid) - @n.xarr.xl11_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl11) - v(xarr.xl11_mid) - @n.xarr.xl11_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl11_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl11_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl12_mid) - @n.xarr.xl12_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl12) - v(xarr.xl12_mid) - @n.xarr.xl12_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl12_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl12_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl13_mid) - @n.xarr.xl13_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl13) - v(xarr.xl13_mid) - @n.xarr.xl13_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl13_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl13_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl14_mid) - @n.xarr.xl14_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl14) - v(xarr.xl14_mid) - @n.xarr.xl14_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl14_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl14_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xl15_mid) - @n.xarr.xl15_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tl15) - v(xarr.xl15_mid) - @n.xarr.xl15_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xl15_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xl15_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm1_xu1_mid) - @n.xarr.xm1_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm1) - v(xarr.xm1_xu1_mid) - @n.xarr.xm1_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm1_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm1_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm1_xu16_mid) - @n.xarr.xm1_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm1) - v(xarr.xm1_xu16_mid) - @n.xarr.xm1_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm1_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm1_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm2_xu1_mid) - @n.xarr.xm2_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm2) - v(xarr.xm2_xu1_mid) - @n.xarr.xm2_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm2_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm2_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm2_xu16_mid) - @n.xarr.xm2_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm2) - v(xarr.xm2_xu16_mid) - @n.xarr.xm2_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm2_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm2_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm3_xu1_mid) - @n.xarr.xm3_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm3) - v(xarr.xm3_xu1_mid) - @n.xarr.xm3_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm3_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm3_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm3_xu16_mid) - @n.xarr.xm3_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm3) - v(xarr.xm3_xu16_mid) - @n.xarr.xm3_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm3_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm3_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm4_xu1_mid) - @n.xarr.xm4_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm4) - v(xarr.xm4_xu1_mid) - @n.xarr.xm4_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm4_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm4_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm4_xu16_mid) - @n.xarr.xm4_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm4) - v(xarr.xm4_xu16_mid) - @n.xarr.xm4_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm4_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm4_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm5_xu1_mid) - @n.xarr.xm5_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm5) - v(xarr.xm5_xu1_mid) - @n.xarr.xm5_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm5_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm5_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm5_xu16_mid) - @n.xarr.xm5_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm5) - v(xarr.xm5_xu16_mid) - @n.xarr.xm5_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm5_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm5_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm6_xu1_mid) - @n.xarr.xm6_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm6) - v(xarr.xm6_xu1_mid) - @n.xarr.xm6_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm6_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm6_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm6_xu16_mid) - @n.xarr.xm6_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm6) - v(xarr.xm6_xu16_mid) - @n.xarr.xm6_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm6_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm6_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm7_xu1_mid) - @n.xarr.xm7_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm7) - v(xarr.xm7_xu1_mid) - @n.xarr.xm7_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm7_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm7_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm7_xu16_mid) - @n.xarr.xm7_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm7) - v(xarr.xm7_xu16_mid) - @n.xarr.xm7_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm7_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm7_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm8_xu1_mid) - @n.xarr.xm8_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm8) - v(xarr.xm8_xu1_mid) - @n.xarr.xm8_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm8_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm8_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm8_xu16_mid) - @n.xarr.xm8_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm8) - v(xarr.xm8_xu16_mid) - @n.xarr.xm8_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm8_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm8_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm9_xu1_mid) - @n.xarr.xm9_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm9) - v(xarr.xm9_xu1_mid) - @n.xarr.xm9_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm9_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm9_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm9_xu16_mid) - @n.xarr.xm9_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm9) - v(xarr.xm9_xu16_mid) - @n.xarr.xm9_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm9_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm9_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm10_xu1_mid) - @n.xarr.xm10_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm10) - v(xarr.xm10_xu1_mid) - @n.xarr.xm10_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm10_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm10_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm10_xu16_mid) - @n.xarr.xm10_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm10) - v(xarr.xm10_xu16_mid) - @n.xarr.xm10_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm10_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm10_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm11_xu1_mid) - @n.xarr.xm11_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm11) - v(xarr.xm11_xu1_mid) - @n.xarr.xm11_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm11_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm11_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm11_xu16_mid) - @n.xarr.xm11_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm11) - v(xarr.xm11_xu16_mid) - @n.xarr.xm11_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm11_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm11_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm12_xu1_mid) - @n.xarr.xm12_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm12) - v(xarr.xm12_xu1_mid) - @n.xarr.xm12_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm12_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm12_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm12_xu16_mid) - @n.xarr.xm12_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm12) - v(xarr.xm12_xu16_mid) - @n.xarr.xm12_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm12_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm12_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm13_xu1_mid) - @n.xarr.xm13_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm13) - v(xarr.xm13_xu1_mid) - @n.xarr.xm13_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm13_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm13_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm13_xu16_mid) - @n.xarr.xm13_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm13) - v(xarr.xm13_xu16_mid) - @n.xarr.xm13_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm13_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm13_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm14_xu1_mid) - @n.xarr.xm14_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm14) - v(xarr.xm14_xu1_mid) - @n.xarr.xm14_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm14_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm14_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm14_xu16_mid) - @n.xarr.xm14_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm14) - v(xarr.xm14_xu16_mid) - @n.xarr.xm14_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm14_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm14_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm15_xu1_mid) - @n.xarr.xm15_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm15) - v(xarr.xm15_xu1_mid) - @n.xarr.xm15_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm15_xu1_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm15_xu1_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(xarr.xm15_xu16_mid) - @n.xarr.xm15_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_least = (cs_least + x - abs(cs_least - x))/2
+let x = v(tm15) - v(xarr.xm15_xu16_mid) - @n.xarr.xm15_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_least = (cas_least + x - abs(cas_least - x))/2
+let x = @n.xarr.xm15_xu16_xm1.nsg13_lv_nmos[vdss]
+let cs_vdss = (cs_vdss + x + abs(cs_vdss - x))/2
+let x = @n.xarr.xm15_xu16_xm2.nsg13_lv_nmos[vdss]
+let cas_vdss = (cas_vdss + x + abs(cas_vdss - x))/2
+let x = v(outp) - v(tl1) - @n.xsl1.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl1.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl2) - @n.xsl2.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl2.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl3) - @n.xsl3.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl3.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl4) - @n.xsl4.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl4.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl5) - @n.xsl5.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl5.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl6) - @n.xsl6.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl6.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl7) - @n.xsl7.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl7.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl8) - @n.xsl8.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl8.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl9) - @n.xsl9.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl9.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl10) - @n.xsl10.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl10.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl11) - @n.xsl11.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl11.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl12) - @n.xsl12.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl12.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl13) - @n.xsl13.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl13.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl14) - @n.xsl14.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl14.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tl15) - @n.xsl15.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsl15.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm1) - @n.xsm1.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm1.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm2) - @n.xsm2.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm2.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm3) - @n.xsm3.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm3.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm4) - @n.xsm4.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm4.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm5) - @n.xsm5.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm5.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm6) - @n.xsm6.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm6.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm7) - @n.xsm7.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm7.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm8) - @n.xsm8.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm8.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm9) - @n.xsm9.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm9.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm10) - @n.xsm10.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm10.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm11) - @n.xsm11.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm11.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm12) - @n.xsm12.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm12.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm13) - @n.xsm13.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm13.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm14) - @n.xsm14.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm14.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let x = v(outp) - v(tm15) - @n.xsm15.xmp.nsg13_lv_nmos[vdss]
+let sw_least = (sw_least + x - abs(sw_least - x))/2
+let x = @n.xsm15.xmp.nsg13_lv_nmos[vdss]
+let sw_vdss = (sw_vdss + x + abs(sw_vdss - x))/2
+let cs_vds_margin_mv = 1e3*cs_least
+let cas_vds_margin_mv = 1e3*cas_least
+let sw_vds_margin_mv = 1e3*sw_least
+let vdsat_cs_mv = 1e3*cs_vdss
+let vdsat_cas_mv = 1e3*cas_vdss
+let vdsat_sw_mv = 1e3*sw_vdss
 let tail_v = v(tl1)
-let vdsat_cs_mv = 1e3*vdcs
-let vdsat_cas_mv = 1e3*vdca
-let vdsat_sw_mv = 1e3*vdsw
 let outp_low_v = v(outp)
+let vcs_v = v(vcs)
+let vcas_v = v(vcas)
 echo "cs_vds_margin_mv = $&cs_vds_margin_mv"
 echo "cas_vds_margin_mv = $&cas_vds_margin_mv"
 echo "sw_vds_margin_mv = $&sw_vds_margin_mv"
-echo "tail_v = $&tail_v"
 echo "vdsat_cs_mv = $&vdsat_cs_mv"
 echo "vdsat_cas_mv = $&vdsat_cas_mv"
 echo "vdsat_sw_mv = $&vdsat_sw_mv"
+echo "tail_v = $&tail_v"
 echo "outp_low_v = $&outp_low_v"
-let vcs_v = v(vcs)
-let vcas_v = v(vcas)
 echo "vcs_v = $&vcs_v"
 echo "vcas_v = $&vcas_v"
 * all off again (DR-3): change of the outn current and of Irppd against state 0, ppm
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vgpl$k dc = 0.25
-  alter vgnl$k dc = $vh
-  alter vgpm$k dc = 0.25
-  alter vgnm$k dc = $vh
+  alter vgpl$k dc = $low
+  alter vgnl$k dc = $high
+  alter vgpm$k dc = $low
+  alter vgnm$k dc = $high
 end
 op
 let r1 = abs(i(vtn)/{$p0}.vtn#branch - 1)
@@ -539,5 +766,7 @@ let x = ism[14]
 echo "i_seg15 = $&x"
 let lsb_spread_pct = 100*(vecmax(il) - vecmin(il))/mean(il)
 echo "lsb_spread_pct = $&lsb_spread_pct"
+* CPU seconds of this run
+shell python3 -c "import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

@@ -1,165 +1,278 @@
 # ==============================================================================
 # linearity_deck.py: writes benches/linearity.sp
 # ==============================================================================
+"""Writes the linearity deck: 32 operating points of one circuit, set by `alter`.
+
+Run `python3 benches/linearity_deck.py` after any change here; the deck is committed.
+"""
 import os
 
-L=[]
-a=L.append
-a("* linearity.sp: static linearity and full scale of the DAC, 32 states of one circuit")
-a("* Written by benches/linearity_deck.py; edit that file and run it again, not this deck.")
-a("* DNL and INL are computed from the printed currents by analysis/post_linearity.py.")
-a("* dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench")
-a("* sources at the driver's static levels (high = {vdd}, low = 0.25 V). States are set by")
-a("* `alter` of those sources with an `op` after each: no re-parse, one mismatch draw (DR-3).")
-a("* Order: all off; each LSB unit on alone (15); each segment on alone (15); all on (full")
-a("* scale, Irppd read there); all off again (DR-3 repeat check).")
-a("")
-a("vdd avdd 0 {vdd}")
-a("* reference: 0.4 V through 1 kohm with 20 pF (DR-2)")
-a("vrefs vrs 0 0.4")
-a("rref vrs vref 1k")
-a("cref vref 0 20p")
-a("* rppd return through a 0 V source: i(vrtn) = Irppd")
-a("vrtn rtn 0 0")
-a("xvi vref x x rtn i1 vcs avdd 0 dac_vi")
-a("xbias i1 vcas vcs avdd 0 dac_bias")
-a("xarr "+" ".join(f"tl{k}" for k in range(1,16))+" "+" ".join(f"tm{k}" for k in range(1,16))+" vcas vcs 0 dac_array")
-for k in range(1,16):
-    a(f"xsl{k} tl{k} gpl{k} gnl{k} outp outn 0 dac_switch n=1")
-for k in range(1,16):
-    a(f"xsm{k} tm{k} gpm{k} gnm{k} outp outn 0 dac_switch n=16")
-a("* loads; 0 V sources at their tops: i(vtp) = current of outp")
-a("xldp outp topp 0 dac_load")
-a("xldn outn topn 0 dac_load")
-a("vtp avdd topp 0")
-a("vtn avdd topn 0")
-a("cop outp 0 0.5p")
-a("con outn 0 0.5p")
-a("* switch gates, all off to start: gp low (0.25 V), gn high ({vdd})")
-for t in ("l","m"):
-    for k in range(1,16):
-        a(f"vgp{t}{k} gp{t}{k} 0 0.25")
-        a(f"vgn{t}{k} gn{t}{k} 0 {{vdd}}")
-a("")
-a("* ---- measurement fixtures (bench only): Vdsat estimates from node voltages ----")
-a("* Each is a kit device of the block's own W/L (keep in step with dac_unit, dac_switch),")
-a("* diode-connected at Iunit and at 4 Iunit with its source where the block's sits;")
-a("* Vdsat_est = max(Vgs(4I) - Vgs(I), 4 kT/q): the square-law Vov, floored at the weak-")
-a("* inversion saturation voltage (tracks PSP vdss within about 10-20 mV in sizing runs).")
-a("xfc1 fc1 fc1 0 0 sg13_lv_nmos w=10u l=3u ng=2")
-a("xfc4 fc4 fc4 0 0 sg13_lv_nmos w=10u l=3u ng=2")
-a("ifc1 avdd fc1 15.625u")
-a("ifc4 avdd fc4 62.5u")
-a("bfas fas 0 v=v(xarr.xl1.mid)")
-a("xfa1 fa1 fa1 fas 0 sg13_lv_nmos w=12u l=0.5u ng=2")
-a("xfa4 fa4 fa4 fas 0 sg13_lv_nmos w=12u l=0.5u ng=2")
-a("ifa1 avdd fa1 15.625u")
-a("ifa4 avdd fa4 62.5u")
-a("bfss fss 0 v=v(tl1)")
-a("xfs1 fs1 fs1 fss 0 sg13_lv_nmos w=6u l=0.2u ng=3")
-a("xfs4 fs4 fs4 fss 0 sg13_lv_nmos w=6u l=0.2u ng=3")
-a("ifs1 avdd fs1 15.625u")
-a("ifs4 avdd fs4 62.5u")
-a("* temperature in C as a node, for kT/q")
-a("btk tk 0 v=temper")
-a("")
-a(".control")
-a("set num_threads=1")
-a("* state 0: all off")
-a("op")
-a("set p0 = $curplot")
-a("let vh = v(avdd)")
-a("set vh = \"$&vh\"")
-a("let t = v(tk)")
-a("echo \"vdd_v = $&vh\"")
-a("echo \"temp_c = $&t\"")
-a("let ioff = i(vtp)*1e6")
-a("set ioff = \"$&ioff\"")
-a("setplot const")
-a("let il = vector(15)")
-a("let ism = vector(15)")
-for t,vec in (("l","il"),("m","ism")):
-    a(f"foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15")
-    a(f"  alter vgp{t}$k dc = $vh")
-    a(f"  alter vgn{t}$k dc = 0.25")
-    a(f"  op")
-    a(f"  let d = i(vtp)*1e6 - $ioff")
-    a(f"  set d = \"$&d\"")
-    a(f"  setplot const")
-    a(f"  let ix = $k - 1")
-    a(f"  let {vec}[ix] = $d")
-    a(f"  alter vgp{t}$k dc = 0.25")
-    a(f"  alter vgn{t}$k dc = $vh")
-    a(f"end")
-a("* full scale: all 30 on")
-a("foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15")
-a("  alter vgpl$k dc = $vh")
-a("  alter vgnl$k dc = 0.25")
-a("  alter vgpm$k dc = $vh")
-a("  alter vgnm$k dc = 0.25")
-a("end")
-a("op")
-a("let ifs = i(vtp)")
-a("let irppd = i(vrtn)")
-a("let fs_ma = ifs*1e3")
-a("let irppd_ua = irppd*1e6")
-a("let fs_error_pct = 100*(ifs/(16*irppd) - 1)")
-a("echo \"fs_ma = $&fs_ma\"")
-a("echo \"irppd_ua = $&irppd_ua\"")
-a("echo \"fs_error_pct = $&fs_error_pct\"")
-a("* saturation margins at full scale (worst unit / worst switch), from node voltages")
-a("let ut4 = 4*1.380649e-23*(v(tk)+273.15)/1.602177e-19")
-a("let x = v(fc4) - v(fc1)")
-a("let vdcs = (x + ut4 + abs(x - ut4))/2")
-a("let x = v(fa4) - v(fa1)")
-a("let vdca = (x + ut4 + abs(x - ut4))/2")
-a("let x = v(fs4) - v(fs1)")
-a("let vdsw = (x + ut4 + abs(x - ut4))/2")
-a("let vcs_min = v(xarr.xl1.mid)")
-a("let vca_min = v(tl1) - v(xarr.xl1.mid)")
-a("let vsw_min = v(outp) - v(tl1)")
-def mn(var,expr):
-    a(f"let x = {expr}")
-    a(f"let {var} = ({var} + x - abs({var} - x))/2")
-for k in range(1,16):
-    for e in (f"v(xarr.xl{k}.mid)", f"v(xarr.xm{k}.xu1.mid)", f"v(xarr.xm{k}.xu16.mid)"): mn("vcs_min",e)
-    for e in (f"v(tl{k}) - v(xarr.xl{k}.mid)", f"v(tm{k}) - v(xarr.xm{k}.xu1.mid)", f"v(tm{k}) - v(xarr.xm{k}.xu16.mid)"): mn("vca_min",e)
-    for e in (f"v(outp) - v(tl{k})", f"v(outp) - v(tm{k})"): mn("vsw_min",e)
-a("let cs_vds_margin_mv = 1e3*(vcs_min - vdcs)")
-a("let cas_vds_margin_mv = 1e3*(vca_min - vdca)")
-a("let sw_vds_margin_mv = 1e3*(vsw_min - vdsw)")
-a("let tail_v = v(tl1)")
-a("let vdsat_cs_mv = 1e3*vdcs")
-a("let vdsat_cas_mv = 1e3*vdca")
-a("let vdsat_sw_mv = 1e3*vdsw")
-a("let outp_low_v = v(outp)")
-for n in ("cs_vds_margin_mv","cas_vds_margin_mv","sw_vds_margin_mv","tail_v","vdsat_cs_mv","vdsat_cas_mv","vdsat_sw_mv","outp_low_v"):
-    a(f"echo \"{n} = $&{n}\"")
-a("let vcs_v = v(vcs)")
-a("let vcas_v = v(vcas)")
-a("echo \"vcs_v = $&vcs_v\"")
-a("echo \"vcas_v = $&vcas_v\"")
-a("* all off again (DR-3): change of the outn current and of Irppd against state 0, ppm")
-a("foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15")
-a("  alter vgpl$k dc = 0.25")
-a("  alter vgnl$k dc = $vh")
-a("  alter vgpm$k dc = 0.25")
-a("  alter vgnm$k dc = $vh")
-a("end")
-a("op")
-a("let r1 = abs(i(vtn)/{$p0}.vtn#branch - 1)")
-a("let r2 = abs(i(vrtn)/{$p0}.vrtn#branch - 1)")
-a("let dr3_repeat_ppm = 1e6*(r1 + r2 + abs(r1 - r2))/2")
-a("echo \"dr3_repeat_ppm = $&dr3_repeat_ppm\"")
-a("setplot const")
-for k in range(1,16):
-    a(f"let x = il[{k-1}]")
-    a(f"echo \"i_lsb{k} = $&x\"")
-for k in range(1,16):
-    a(f"let x = ism[{k-1}]")
-    a(f"echo \"i_seg{k} = $&x\"")
-a("let lsb_spread_pct = 100*(vecmax(il) - vecmin(il))/mean(il)")
-a("echo \"lsb_spread_pct = $&lsb_spread_pct\"")
-a(".endc")
-a(".end")
-open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "linearity.sp"), "w").write("\n".join(L)+"\n")
+SEGMENTS = 15
+UNITS = range(1, SEGMENTS + 1)
+
+# driver's static levels on the switch gates; the driver's low level may change
+GATE_LOW = "0"
+GATE_HIGH = "{vdd}"
+
+# CPU seconds of this ngspice run ($$ is ngspice's own process id; ngspice's rusage
+# prints wall time only, so the kernel's count is read)
+CPU_LINE = ("shell python3 -c \"import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); "
+            "print(chr(10) + 'cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))\"")
+
+
+# ---- probes inside dac_array ----
+# The schematic keeps hierarchical names: node xarr.xl1.mid, device xarr.xl1.xm2. The
+# extracted array is flat, its names joined by "_" (xarr.xl1_mid, xarr.xm3_xu16_xm2); an
+# extraction that renumbers devices keeps the net names only. ARRAY_NAMES picks the form
+# ("layout" while signoff/dac.toml simulates the drawn array, "schematic" for runs with
+# --schematic), and these two functions are the one place that spells the names.
+ARRAY_NAMES = "layout"
+
+
+def array_path(unit, name):
+    joint = "." if ARRAY_NAMES == "schematic" else "_"
+    return f"xarr.{unit.replace('.', joint)}{joint}{name}"
+
+
+def array_net(unit, net):
+    """Voltage of a net inside one unit of the array; unit is xl3 or xm3.xu16."""
+    return f"v({array_path(unit, net)})"
+
+
+def array_vdss(unit, device):
+    """PSP saturation voltage of a unit's device: xm1 source, xm2 cascode."""
+    return f"@n.{array_path(unit, device)}.nsg13_lv_nmos[vdss]"
+
+
+def switch_vdss(switch):
+    """PSP saturation voltage of a switch's outp device (on at full scale)."""
+    return f"@n.{switch}.xmp.nsg13_lv_nmos[vdss]"
+
+
+def probed_units():
+    """(unit, tail) pairs: every LSB unit, the first and last unit of every segment."""
+    pairs = [(f"xl{k}", f"tl{k}") for k in UNITS]
+    for k in UNITS:
+        pairs += [(f"xm{k}.xu1", f"tm{k}"), (f"xm{k}.xu16", f"tm{k}")]
+    return pairs
+
+
+def switches():
+    """(switch instance, tail) pairs."""
+    return [(f"xsl{k}", f"tl{k}") for k in UNITS] + [(f"xsm{k}", f"tm{k}") for k in UNITS]
+
+
+# ---- deck sections ----
+def header():
+    return [
+        "* linearity.sp: static linearity and full scale of the DAC, 32 states of one circuit",
+        "* Written by benches/linearity_deck.py; edit that file and run it again, not this deck.",
+        "* DNL and INL are computed from the printed currents by analysis/post_linearity.py.",
+        "* dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench",
+        "* sources at the driver's static levels (gate_low, gate_high). States are set by `alter`",
+        "* of those sources with an `op` after each: no re-parse, one mismatch draw (DR-3).",
+        "* Order: all off; each LSB unit on alone (15); each segment on alone (15); all on (full",
+        "* scale, Irppd and saturation margins read there); all off again (DR-3 repeat check).",
+        "* Saturation margins use each device's own PSP vdss.",
+        "",
+    ]
+
+
+def circuit():
+    tails = " ".join(f"tl{k}" for k in UNITS) + " " + " ".join(f"tm{k}" for k in UNITS)
+    lines = [
+        "* driver's static gate levels",
+        f".param gate_low={GATE_LOW} gate_high={GATE_HIGH}",
+        "vgatelow gatelow 0 {gate_low}",
+        "vgatehigh gatehigh 0 {gate_high}",
+        "",
+        "vdd avdd 0 {vdd}",
+        "* reference: 0.4 V through 1 kohm with 20 pF (DR-2)",
+        "vrefs vrs 0 0.4",
+        "rref vrs vref 1k",
+        "cref vref 0 20p",
+        "* rppd return through a 0 V source: i(vrtn) = Irppd",
+        "vrtn rtn 0 0",
+        "xvi vref x x rtn i1 vcs avdd 0 dac_vi",
+        "xbias i1 vcas vcs avdd 0 dac_bias",
+        f"xarr {tails} vcas vcs 0 dac_array",
+    ]
+    lines += [f"xsl{k} tl{k} gpl{k} gnl{k} outp outn 0 dac_switch n=1" for k in UNITS]
+    lines += [f"xsm{k} tm{k} gpm{k} gnm{k} outp outn 0 dac_switch n=16" for k in UNITS]
+    lines += [
+        "* loads; 0 V sources at their tops: i(vtp) = current of outp",
+        "xldp outp topp 0 dac_load",
+        "xldn outn topn 0 dac_load",
+        "vtp avdd topp 0",
+        "vtn avdd topn 0",
+        "cop outp 0 0.5p",
+        "con outn 0 0.5p",
+        "* temperature in C as a node",
+        "btk tk 0 v=temper",
+        "* switch gates, all off to start: gp low, gn high",
+    ]
+    for side in ("l", "m"):
+        for k in UNITS:
+            lines.append(f"vgp{side}{k} gp{side}{k} 0 {{gate_low}}")
+            lines.append(f"vgn{side}{k} gn{side}{k} 0 {{gate_high}}")
+    return lines + [""]
+
+
+def set_pair(side, index, on):
+    """alter lines turning one switch pair on (gp high) or off (gp low)."""
+    gp, gn = ("$high", "$low") if on else ("$low", "$high")
+    return [f"alter vgp{side}{index} dc = {gp}", f"alter vgn{side}{index} dc = {gn}"]
+
+
+def state_off():
+    return [
+        ".control",
+        "set num_threads=1",
+        "* KLU: 17% less CPU on these operating points; this deck has no noise analysis",
+        "option klu",
+        "* state 0: all off",
+        "op",
+        "set p0 = $curplot",
+        "let high = v(gatehigh)",
+        "set high = \"$&high\"",
+        "let low = v(gatelow)",
+        "set low = \"$&low\"",
+        "let vh = v(avdd)",
+        "let t = v(tk)",
+        "echo \"vdd_v = $&vh\"",
+        "echo \"temp_c = $&t\"",
+        "let ioff = i(vtp)*1e6",
+        "set ioff = \"$&ioff\"",
+        "setplot const",
+        "let il = vector(15)",
+        "let ism = vector(15)",
+    ]
+
+
+def states_one_on():
+    """Each LSB unit, then each segment, on alone; current read at the outp load."""
+    lines = []
+    for side, vector in (("l", "il"), ("m", "ism")):
+        lines.append("foreach k " + " ".join(str(k) for k in UNITS))
+        lines += ["  " + line for line in set_pair(side, "$k", True)]
+        lines += [
+            "  op",
+            "  let d = i(vtp)*1e6 - $ioff",
+            "  set d = \"$&d\"",
+            "  setplot const",
+            "  let ix = $k - 1",
+            f"  let {vector}[ix] = $d",
+        ]
+        lines += ["  " + line for line in set_pair(side, "$k", False)]
+        lines.append("end")
+    return lines
+
+
+def state_full_scale():
+    lines = ["* full scale: all 30 on", "foreach k " + " ".join(str(k) for k in UNITS)]
+    lines += ["  " + line for side in ("l", "m") for line in set_pair(side, "$k", True)]
+    lines += [
+        "end",
+        "op",
+        "let ifs = i(vtp)",
+        "let irppd = i(vrtn)",
+        "let fs_ma = ifs*1e3",
+        "let irppd_ua = irppd*1e6",
+        "let fs_error_pct = 100*(ifs/(16*irppd) - 1)",
+        "echo \"fs_ma = $&fs_ma\"",
+        "echo \"irppd_ua = $&irppd_ua\"",
+        "echo \"fs_error_pct = $&fs_error_pct\"",
+    ]
+    return lines
+
+
+def keep_least(name, expression):
+    """nutmeg has no two-argument min: (a + b - |a - b|)/2."""
+    return [f"let x = {expression}", f"let {name} = ({name} + x - abs({name} - x))/2"]
+
+
+def keep_greatest(name, expression):
+    return [f"let x = {expression}", f"let {name} = ({name} + x + abs({name} - x))/2"]
+
+
+def saturation_margins():
+    """Worst Vds - vdss of source, cascode and on-switch over the probed devices."""
+    lines = [
+        "* saturation margins at full scale: worst Vds - vdss over the probed devices",
+        "let cs_least = 10",
+        "let cas_least = 10",
+        "let sw_least = 10",
+        "let cs_vdss = 0",
+        "let cas_vdss = 0",
+        "let sw_vdss = 0",
+    ]
+    for unit, tail in probed_units():
+        mid = array_net(unit, "mid")
+        lines += keep_least("cs_least", f"{mid} - {array_vdss(unit, 'xm1')}")
+        lines += keep_least("cas_least", f"v({tail}) - {mid} - {array_vdss(unit, 'xm2')}")
+        lines += keep_greatest("cs_vdss", array_vdss(unit, "xm1"))
+        lines += keep_greatest("cas_vdss", array_vdss(unit, "xm2"))
+    for switch, tail in switches():
+        lines += keep_least("sw_least", f"v(outp) - v({tail}) - {switch_vdss(switch)}")
+        lines += keep_greatest("sw_vdss", switch_vdss(switch))
+    lines += [
+        "let cs_vds_margin_mv = 1e3*cs_least",
+        "let cas_vds_margin_mv = 1e3*cas_least",
+        "let sw_vds_margin_mv = 1e3*sw_least",
+        "let vdsat_cs_mv = 1e3*cs_vdss",
+        "let vdsat_cas_mv = 1e3*cas_vdss",
+        "let vdsat_sw_mv = 1e3*sw_vdss",
+        "let tail_v = v(tl1)",
+        "let outp_low_v = v(outp)",
+        "let vcs_v = v(vcs)",
+        "let vcas_v = v(vcas)",
+    ]
+    for name in ("cs_vds_margin_mv", "cas_vds_margin_mv", "sw_vds_margin_mv", "vdsat_cs_mv",
+                 "vdsat_cas_mv", "vdsat_sw_mv", "tail_v", "outp_low_v", "vcs_v", "vcas_v"):
+        lines.append(f"echo \"{name} = $&{name}\"")
+    return lines
+
+
+def state_off_again():
+    """DR-3: the all-off state repeated; outn current and Irppd against state 0, ppm."""
+    lines = ["* all off again (DR-3): change of the outn current and of Irppd against state 0, ppm",
+             "foreach k " + " ".join(str(k) for k in UNITS)]
+    lines += ["  " + line for side in ("l", "m") for line in set_pair(side, "$k", False)]
+    lines += [
+        "end",
+        "op",
+        "let r1 = abs(i(vtn)/{$p0}.vtn#branch - 1)",
+        "let r2 = abs(i(vrtn)/{$p0}.vrtn#branch - 1)",
+        "let dr3_repeat_ppm = 1e6*(r1 + r2 + abs(r1 - r2))/2",
+        "echo \"dr3_repeat_ppm = $&dr3_repeat_ppm\"",
+    ]
+    return lines
+
+
+def unit_currents():
+    lines = ["setplot const"]
+    for vector, name in (("il", "i_lsb"), ("ism", "i_seg")):
+        for k in UNITS:
+            lines += [f"let x = {vector}[{k - 1}]", f"echo \"{name}{k} = $&x\""]
+    lines += [
+        "let lsb_spread_pct = 100*(vecmax(il) - vecmin(il))/mean(il)",
+        "echo \"lsb_spread_pct = $&lsb_spread_pct\"",
+    ]
+    return lines
+
+
+def deck():
+    lines = header() + circuit() + state_off() + states_one_on() + state_full_scale()
+    lines += saturation_margins() + state_off_again() + unit_currents()
+    lines += ["* CPU seconds of this run", CPU_LINE, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "linearity.sp")
+    with open(path, "w") as handle:
+        handle.write(deck())
+
+
+if __name__ == "__main__":
+    main()

@@ -76,5 +76,7 @@ let t0 = tm[0]
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugfm"
 echo "dc_loop_gain = $&t0"
+* CPU seconds of this run ($$ is ngspice's process id; its rusage prints wall time)
+shell python3 -c "import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

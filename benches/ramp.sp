@@ -3,7 +3,7 @@ ramp: whole converter on a code sequence at 1 GS/s
 .include spice/dac_core.spice
 .include spice/dac_top.spice
 .include spice/dac_logic_cosim.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -47,20 +47,18 @@ xtop d0 d1 d2 d3 d4 d5 d6 d7 rst_n clk vref outp outn avdd dvdd 0 dac_top
 xcp outp 0 cap_cmim w=18.26u l=18.26u
 xcn outn 0 cap_cmim w=18.26u l=18.26u
 
-.save v(outp) v(outn) i(vavdd) v(clk) v(xtop.xcore.tl1) v(xtop.xcore.tm1)
+.save v(outp) v(outn) i(vavdd) v(clk)
 .control
 set num_threads=1
+* KLU: faster on the whole chain; this deck has no noise analysis
+option klu
 tran 5p 268.500n 0 10p
 let vout = v(outn) - v(outp)
-* lowest switch tail once the clock runs: source and cascode must stay saturated
-meas tran tail_lsb_min min v(xtop.xcore.tl1) from=5.5n
-meas tran tail_msb_min min v(xtop.xcore.tm1) from=5.5n
-let tail_min = (tail_lsb_min + tail_msb_min - abs(tail_lsb_min - tail_msb_min)) / 2
-echo "tail_min_v = $&tail_min"
 let iavdd = -i(vavdd)
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat vout iavdd
 echo "chain_done = 1"
+shell python3 -c "import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

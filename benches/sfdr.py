@@ -3,11 +3,17 @@
 # ==============================================================================
 """Command bench: runs dac_top on a full-scale coherent sine at this corner.
 
-Prints sfdr_dbc from the 256 period means and avdd_mw over the record.
+Prints sfdr_dbc from the 256 period means, avdd_mw over the record, and cpu_s, the CPU
+seconds of this bench and its ngspice run. A heartbeat line every minute goes to stderr
+(the run's command.log).
 """
 import os
+import re
+import resource
+import select
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -22,6 +28,9 @@ WARM_UP = 8
 RECORD = 256
 SIGNAL_BIN = 3
 SCHEMATIC_CELLS = ["dac_vi", "dac_bias", "dac_switch", "dac_driver", "dac_clkbuf", "dac_load"]
+HEARTBEAT_S = 60
+# ngspice's batch progress line, ended by a carriage return
+REFERENCE = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
 def record_codes():
@@ -35,6 +44,55 @@ def period_means(wave, first, count):
         edge = index + chain.LATENCY
         means.append(window_mean(wave["time"], wave["vout"], chain.rise_ns(edge) * NS, chain.rise_ns(edge + 1) * NS))
     return means
+
+
+def cpu_seconds():
+    """CPU time of this script and of every child it waited for (ngspice)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_ngspice(deck, folder, log_path, stop_ns):
+    """Runs ngspice on deck, copying its output to log_path. A heartbeat line goes to stderr
+    (signoff's command.log) every HEARTBEAT_S: wall and CPU time so far, and the simulated
+    time when ngspice prints it (signoff's start-up file sets norefvalue, which stops it)."""
+    started = time.monotonic()
+    last_beat = started
+    simulated = None
+    with open(log_path, "wb") as log:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                 stderr=subprocess.STDOUT)
+        pending = b""
+        while True:
+            ready, _, _ = select.select([child.stdout], [], [], 1.0)
+            if ready:
+                chunk = child.stdout.read1(65536)
+                if not chunk:
+                    break
+                log.write(chunk)
+                *pieces, pending = re.split(rb"[\r\n]", pending + chunk)
+                for piece in pieces:
+                    match = REFERENCE.search(piece.decode(errors="replace"))
+                    if match:
+                        simulated = match.group(1)
+            now = time.monotonic()
+            if now - last_beat >= HEARTBEAT_S:
+                last_beat = now
+                where = f", {float(simulated) / NS:.0f} of {stop_ns:.0f} ns simulated" if simulated else ""
+                print(f"sfdr: ngspice running, {(now - started) / 60:.1f} min wall, "
+                      f"{process_cpu_seconds(child.pid) / 60:.1f} min CPU{where}", file=sys.stderr, flush=True)
+        return child.wait()
+
+
+def process_cpu_seconds(pid):
+    """CPU seconds of a running process, from the kernel's count."""
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+    except OSError:
+        return float("nan")
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def main():
@@ -54,11 +112,13 @@ def main():
     deck = os.path.join(folder, "sfdr_chain.sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, "sfdr_chain.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = open(os.path.join(folder, "sfdr_chain.log"), errors="replace").read()
-    if result.returncode != 0 or "chain_done = 1" not in output:
-        raise MeasurementError(f"ngspice failed (exit {result.returncode}); see sfdr_chain.log")
+    # end of the transient, as chain.deck sets it
+    stop_ns = chain.rise_ns(len(record_codes()) - 1 + chain.LATENCY + 2)
+    log_path = os.path.join(folder, "sfdr_chain.log")
+    status = run_ngspice(deck, folder, log_path, stop_ns)
+    output = open(log_path, errors="replace").read()
+    if status != 0 or "chain_done = 1" not in output:
+        raise MeasurementError(f"ngspice failed (exit {status}); see sfdr_chain.log")
     wave = read_wrdata(os.path.join(folder, "sfdr.dat"), ["vout", "iavdd"])
     means = period_means(wave, WARM_UP, RECORD)
     sfdr = sfdr_dbc(means, SIGNAL_BIN)
@@ -71,6 +131,7 @@ def main():
             handle.write(f"{index},{value:.9e}\n")
     print(f"sfdr_dbc = {sfdr:.3f}")
     print(f"avdd_mw = {power:.4f}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":

@@ -57,5 +57,7 @@ if sv1 > sv
 end
 echo "settle_us = $&worst"
 echo "vref_settle_ns = $&worstv"
+* CPU seconds of this run ($$ is ngspice's process id; its rusage prints wall time)
+shell python3 -c "import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

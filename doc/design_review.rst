@@ -1,22 +1,150 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before and after the first landing. The first review's
-eleven findings and what answers each are kept in docs/review.md. The second review's cases that
-held for the plan are entered here.
+The plan was reviewed by reading three times: before design work (DR-1 to DR-11), once more
+on the plan alone (R2-1), and at the first landing with its measured figures at hand (DR-12 to
+DR-16). No circuit was simulated for the review itself. Each case below is a way the converter
+or its checks could fail, how bad that would be, what was changed (or why nothing was), and the
+test or run in this project that answers it. Figures are from the schematic unless a row says
+more. No limit was eased for any of them.
 
-.. list-table:: Second review
+.. list-table:: Review cases
    :header-rows: 1
+   :widths: 40 8 30 22
 
-   * - Case
+   * - Failing case
      - Severity
-     - Fix
+     - Fix, or reason for none
      - Test or run
-   * - A crossing at 70% of the swing can leave both switches of a pair off at ss_cold (gate high
-       1.08 V, switch Vgs about 0.6 V), or pull the tail below the 0.25 V that the source and
-       cascode need, and no row measured it.
+   * - DR-1. Replica counted twice: the 16 replica units sat in dac_bias and were also to be
+       drawn in dac_array, so LVS fails (271 units drawn against 255), or vcs carries 32
+       replica units, Iunit halves and the full scale is about 50% low.
      - high
-     - The driver's last stage is asymmetric (wide PMOS, narrow NMOS), so gp and gn cross at
-       about 90% of the swing at tt. The tail itself is now bound: the project row tail_minimum
-       needs the lowest LSB and MSB tail during the step sequence to stay at or above 0.25 V.
-     - steps bench, tail_min_v at every corner; driver bench, cross_pct_lsb and cross_pct_msb
+     - The replica lives in dac_array only, schematic and layout, drains on its vcs port;
+       dac_bias keeps its diode and decoupling.
+     - linearity ``fs_error_pct`` at every corner; LVS of the drawn array.
+   * - DR-2. The start-up row measured the bench's vref filter: 1 kohm with 1 nF (1 us) is 63%
+       low when a 1 us ramp ends and needs 4.1 us to reach 1%, against the 2 us limit; 1 nF is
+       no on-chip value either.
+     - medium
+     - vref through 1 kohm and 20 pF in every bench; the start-up budget split into vref
+       (90 ns), dac_vi (1 us) and vcs, vcas charging (0.5 us).
+     - startup prints ``vref_settle_ns`` beside ``settle_us``.
+   * - DR-3. Linearity states taken on different dies: states set by ``alterparam`` and
+       ``reset`` re-parse the deck, so the mismatch draws and Irppd could come from another
+       sample in each state.
+     - high
+     - States set by ``alter`` of the bench's own gate sources and an ``op`` after each, no
+       re-parse; Irppd read in the same state as the full scale.
+     - linearity repeats the all-off state last and prints ``dr3_repeat_ppm``
+       (below 1e-3 ppm at tt).
+   * - DR-4. Hold race between the logic and the driver latch: the kit's cell models have
+       zero delay, so new data reach the latch 60 to 90 ps after the clock edge while it
+       samples at 60 to 110 ps; codes taken a cycle early or late, metastable latches.
+     - high
+     - The logic wrapper delays its outputs by the fast Liberty's clk-to-Q (106 ps) at every
+       corner; bench data change on the falling edge; the flow constrains the output ports
+       from dac_clkbuf's delay range.
+     - steps ``code_errors`` counts a code seen at any edge but n+2; the flow's hold slack
+       on the output ports waits for the stock flow.
+   * - DR-5. The PMOS copies cannot hold M4's Vds: M4's drain at 0.40 V and M8's at vcs give
+       1.4 to 3.8% copy error, the same sign as code 255's -0.39%; M7 under vcas falls into
+       triode at ss_cold.
+     - medium
+     - PMOS cascodes on M4 and M8 with one gate bias; M7 out of the copy rule, sized for its
+       own drop.
+     - linearity ``fs_error_pct`` at ss_cold and ff_cold; loop prints M7's and the cascodes'
+       margins from PSP vdss (M4 cascode 52 mV at ff_hot, the least).
+   * - DR-6. Start-up with the clock running costs about 1e5 cycles for a 100 us ramp; with
+       the clock stopped the latches sit at mid-rail and the tail collapses.
+     - medium
+     - startup holds the switches at full-scale code from bench sources, no clock; the
+       clock start moves to steps (clock held low 5 ns after power-up).
+     - startup ``settle_us`` at every corner; steps ``code_errors`` over the first codes.
+   * - DR-7. The corners missed the switch's saturation worst case: ff at 1.08 V and 85 C
+       with hot, high rsil (67 ohm) puts the output low at 0.84 V against about 0.79 V that
+       the switch needs.
+     - high
+     - Fifth corner ff_hot (ff, 1.08 V, 85 C, res wcs) for every row; corner comments
+       corrected.
+     - every row at ff_hot; linearity prints ``sw_vds_margin_mv``, the least Vds - vdss of
+       the 30 on-switches at full scale, each from its own PSP vdss.
+   * - DR-8. Full scale judged without mismatch, and its budget padded with the op-amp
+       offset, which cancels in the ratio to the measured Irppd; random M4 to M8 error alone
+       is 2.1% (3 sigma) at 20 um2.
+     - high
+     - The fullscale row takes 16 samples at every corner, the same runs as DNL and INL; M4
+       and M8 at least 90 um2 each; offset line dropped.
+     - fullscale row, 16 samples, five corners.
+   * - DR-9. Headroom under the switch at ss_cold: cold, ss and body effect put the switch
+       Vgs near 0.75 V, leaving 0.33 V of tail against 0.5 V planned for source and cascode.
+     - high
+     - Switch near weak inversion; Vdsat of source <= 0.15 V and cascode <= 0.10 V with
+       40 mV margin each; one operating point at ss_cold before sizing.
+     - linearity prints ``cs_vds_margin_mv`` and ``cas_vds_margin_mv`` from each unit's own
+       PSP vdss (44.8 and 270 mV at tt on the drawn array, source vdss 183 mV). Open: the
+       source's margin at ss_cold against the 40 mV target.
+   * - DR-10. Matching target too tight for the area: 0.5% at gm/Id 13 /V needs 104 um2 a
+       unit against 66 um2 in 150 x 150 um.
+     - medium
+     - sigma(Iunit)/Iunit <= 1.2%, derived from the DNL and INL rows (0.07 and 0.10 LSB
+       sigma); array budget 200 x 200 um.
+     - dnl and inl rows, 16 samples, five corners; linearity prints ``lsb_spread_pct``.
+   * - DR-11. CI did not fit: the model re-simulating the whole-chain record doubled the
+       longest runs, about 280 CPU-minutes before builds.
+     - medium
+     - One whole-chain record a corner: the sfdr command bench carries the model; the
+       model's fit also runs alone for its fault.
+     - CI prints each bench run's CPU seconds (see DR-16).
+   * - R2-1. A crossing at 70% of the swing can leave both switches of a pair off at ss_cold
+       (gate high 1.08 V, switch Vgs about 0.6 V), or pull the tail below the 0.25 V that
+       source and cascode need, and no row measured it.
+     - high
+     - The driver's last stage is asymmetric, so gp and gn cross high; the tail itself is
+       bound by the project row tail_minimum (lowest LSB and MSB tail while switching
+       >= 0.25 V).
+     - steps ``tail_min_v`` at every corner; driver ``cross_pct_lsb`` and ``cross_pct_msb``.
+   * - DR-12. The function row needs settling in about 0.8 ns, not 0.9: a code's level is the
+       mean of its last 0.3 ns, so a tail of 100 ps leaving the 0.5 LSB band at 0.9 ns still
+       leaves 1.2 LSB in that mean. The first landing settled in 0.89 ns at tt and counted 3
+       code errors.
+     - high
+     - The whole chain budgeted to <= 0.75 ns at ss_hot and ss_cold: faster driver, output
+       node within its budget (DR-13), fall ended soon after the crossing (DR-14).
+     - steps prints the error of each 0 to 255 window mean beside ``settle_ns``; function row
+       at every corner.
+   * - DR-13. The output node is 1.25 to 1.57 pF, not 1 pF: 1530 um of switch drain a side
+       (overlap and junction) plus 0.55 pF of cmim at cap wcs gives 84 to 106 ps with 67 ohm,
+       0.61 ns to 0.5 LSB. Measured 10-90% rise: 120 ps tt, 185 ps ss_hot.
+     - high
+     - The node budgeted from the kit's overlap and junction terms, <= 0.9 pF a side;
+       switches narrowed and headroom checked again.
+     - driver bench prints ``out_node_ff`` from an operating point; steps ``settle_ns``.
+   * - DR-14. The slow falling gate keeps injecting charge after the crossing: a fall 5x
+       slower than the rise moves about 0.4 pC through the overlaps into the output after the
+       crossing, about 1.7 mA for 250 ps.
+     - medium
+     - The driver's fall is weak only until the crossing, or its low level is raised;
+       settling budgeted from the end of the fall.
+     - driver bench prints ck to the end of the fall (``fall_end_lsb_ps``,
+       ``fall_end_msb_ps``) and the gate charge (``gate_charge_lsb_fc``,
+       ``gate_charge_msb_fc``).
+   * - DR-15. The 0.25 V tail row does not guard the cascode: at ss_cold its source sits at
+       0.19 V and its vdss is 0.10 V, so it leaves saturation below a 0.29 V tail, and a
+       0.26 V dip passes the row.
+     - high
+     - A project row on the cascode's own margin while switching (tail - mid - vdss >= 0,
+       every corner), on an LSB unit and on the segment with the least tail capacitance; the
+       tail row stays.
+     - steps ``cascode_margin_mv``, row cascode_margin at every corner.
+   * - DR-16. CI does not fit a 2-core machine: the 800 devices that are not drivers cost 18
+       to 21 CPU-minutes a sfdr corner, a drawn dummy ring adds about 140, and the whole CI
+       comes to 270 to 310 CPU-minutes, 135 to 155 minutes on two cores against 120.
+     - medium
+     - CI budgeted in CPU minutes (<= 240); each bench prints its CPU time; the dummy ring
+       adds no simulated device; the model's glitch fit taken from the sfdr record; KLU in
+       transients.
+     - every bench prints ``cpu_s`` (ngspice's own CPU seconds, read by the deck from the
+       kernel; the sfdr command adds its child's); ``make signoff`` lists every run folder's
+       CPU seconds and the total CPU minutes (analysis/bench_times.py), and .ci/run prints
+       the total at its end.

@@ -7,6 +7,10 @@ LIB      := $(STD)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_V  := $(STD)/verilog/sg13g2_stdcell.v $(STD)/verilog/sg13g2_udp.v
 BUILD    := ../build/rtl
 SRC      := dac_therm4.sv dac_logic.sv
+# Icarus prints this once for each edge-sensitive specify path with ifnone in the kit's cell
+# models (68 lines). It ignores those timing paths, and the models carry no delay anyway (the
+# wrapper sets the output delay), so the line is harmless: it alone is dropped below.
+IFNONE   := sorry: ifnone with an edge-sensitive path is not supported.
 
 .PHONY: all synth cosim clean
 all: synth cosim
@@ -25,7 +29,8 @@ $(BUILD)/dac_logic_cosim.v: $(BUILD)/dac_logic_syn.v
 	cat $< >> $@
 
 $(BUILD)/dac_logic_cosim.vvp: $(BUILD)/dac_logic_cosim.v $(CELLS_V)
-	iverilog -g2012 -o $@ -s dac_logic $(BUILD)/dac_logic_cosim.v $(CELLS_V)
+	iverilog -g2012 -o $@ -s dac_logic $(BUILD)/dac_logic_cosim.v $(CELLS_V) > $(BUILD)/iverilog.log 2>&1; \
+	  status=$$?; grep -vF '$(IFNONE)' $(BUILD)/iverilog.log || true; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,8 @@
 * whose drains sit on vcs: with their cascodes also on vcas, the replica is the diode that
 * i2 = Iref = 250 uA (from dac_vi) flows into, so each unit copies Iunit = 250u/16 = 15.625 uA
 * with the same cascode bias (replica Vds,cs equals the array's). The replica is here only
-* (DR-1: dac_bias holds no replica). Dummy ring: layout only.
+* (DR-1: dac_bias holds no replica). Drawn by layout/dac_array.tcl, whose dummy ring has every
+* terminal on vss; the wiring capacitance comes from its extraction.
 .subckt dac_array tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tm15 vcas vcs vss
 * LSB units
 xl1 tl1 vcas vcs vss dac_unit
@@ -54,40 +55,4 @@ xr13 vcs vcas vcs vss dac_unit
 xr14 vcs vcas vcs vss dac_unit
 xr15 vcs vcas vcs vss dac_unit
 xr16 vcs vcas vcs vss dac_unit
-* estimated wire loads (schematic only; removed once the array is drawn), 0.1 fF/um:
-* vcs and vcas: one gate strap a row, 18 rows x 200 um = 3.6 mm each -> 360 fF
-cw_vcs vcs vss 360f
-cw_vcas vcas vss 360f
-* LSB tails: centre of the array to the switch edge, about 150 um -> 15 fF
-cw_tl1 tl1 vss 15f
-cw_tl2 tl2 vss 15f
-cw_tl3 tl3 vss 15f
-cw_tl4 tl4 vss 15f
-cw_tl5 tl5 vss 15f
-cw_tl6 tl6 vss 15f
-cw_tl7 tl7 vss 15f
-cw_tl8 tl8 vss 15f
-cw_tl9 tl9 vss 15f
-cw_tl10 tl10 vss 15f
-cw_tl11 tl11 vss 15f
-cw_tl12 tl12 vss 15f
-cw_tl13 tl13 vss 15f
-cw_tl14 tl14 vss 15f
-cw_tl15 tl15 vss 15f
-* segment tails: 16 units spread over the grid joined by a strap, about 400 um -> 40 fF
-cw_tm1 tm1 vss 40f
-cw_tm2 tm2 vss 40f
-cw_tm3 tm3 vss 40f
-cw_tm4 tm4 vss 40f
-cw_tm5 tm5 vss 40f
-cw_tm6 tm6 vss 40f
-cw_tm7 tm7 vss 40f
-cw_tm8 tm8 vss 40f
-cw_tm9 tm9 vss 40f
-cw_tm10 tm10 vss 40f
-cw_tm11 tm11 vss 40f
-cw_tm12 tm12 vss 40f
-cw_tm13 tm13 vss 40f
-cw_tm14 tm14 vss 40f
-cw_tm15 tm15 vss 40f
 .ends dac_array

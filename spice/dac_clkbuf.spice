@@ -1,17 +1,27 @@
 * dac_clkbuf.spice: clock from the clk port to the 30 dac_driver latches
-* clk  clock port (the bench drives it through 50 ohm); ck  one net to all 30 latches
-* Two inverters, so ck is in phase with clk. Load on ck: 30 x 1.3 fF (ckb inverter) plus
-* 30 x 2.5 fF (transmission-gate gates), about 115 fF,
-* plus the ck wire, assumed 300 um of M3 spine at 0.2 fF/um = 60 fF (Cw below).
-* Total ~175 fF: the last stage keeps ck edges near 30 ps; the first is
-* small so the 50 ohm port sees little load. Skew: one spine, driven from its middle;
-* 150 um a side of M3 (~0.1 ohm/um, 30 ohm) x 30 fF is about 1 ps.
-.subckt dac_clkbuf clk ck avdd vss
-* first stage ~15 fF on the 50 ohm port (RC < 1 ps); second stage fanout ~4 from the first
-x1n ckm clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-x1p ckm clk avdd avdd sg13_lv_pmos w=6u l=0.13u ng=3
-x2n ck ckm vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-x2p ck ckm avdd avdd sg13_lv_pmos w=24u l=0.13u ng=12
-* ck spine wire, 300 um (estimate; removed once drawn)
+* clk  clock port (the bench drives it through 50 ohm); ck, ckb  one net each to all 30 drivers
+* ck: two inverters, in phase with clk. ckb: a transmission gate that is always on, then one
+* inverter, so that ckb switches with ck (the drivers' master gate must shut at the ck rise,
+* before the data change ~50 ps later, and open only once the slave has shut at the ck fall).
+* Load on ck: 30 drivers (foot n x 0.3 um, two precharge PMOS n x 0.15 um, gate PMOS
+* sqrt(n) x 0.3 um), 175 um of gate, about 0.27 pF, plus the ck wire: 300 um of M3 spine at
+* 0.2 fF/um = 60 fF (cw below). Load on ckb: the drivers' gate NMOS, n x 0.3 um each, 77 um,
+* about 0.12 pF, and the same 60 fF of spine.
+* Skew: each spine driven from its middle.
+.subckt dac_clkbuf clk ck ckb avdd vss
+* first stage: with the ckb path, ~0.18 pF on the 50 ohm port (RC 9 ps), fanout ~2
+x1n ckm clk vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+x1p ckm clk avdd avdd sg13_lv_pmos w=36u l=0.13u ng=12
+* second stage: ck, fanout ~1.7 (the ck delay is 86 ps at ss_hot against a 100 ps budget)
+x2n ck ckm vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+x2p ck ckm avdd avdd sg13_lv_pmos w=72u l=0.13u ng=24
+* ckb path: an always-on gate stands for the first stage's delay, then the ckb inverter;
+* ckb trails ck by 3 to 11 ps over the corners
+x3n clkd avdd clk vss sg13_lv_nmos w=10u l=0.13u ng=5
+x3p clkd vss clk avdd sg13_lv_pmos w=15u l=0.13u ng=5
+x4n ckb clkd vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+x4p ckb clkd avdd avdd sg13_lv_pmos w=30u l=0.13u ng=10
+* ck and ckb spine wires, 300 um each (estimate; removed once drawn)
 cw ck vss 60f
+cwb ckb vss 60f
 .ends dac_clkbuf

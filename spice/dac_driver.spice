@@ -1,65 +1,89 @@
 * dac_driver.spice: switch driver, one per current-steering switch pair
-* d   data from a kit sg13g2_buf_2 on dvdd (= avdd level), may change from ~100 ps after the clk port edge
-* ck  clock from dac_clkbuf, captured on its rising edge
+* d   data from a kit sg13g2_buf_2 on dvdd (= avdd level), changes ~150 ps after the clk port edge
+* ck, ckb  clock and its complement from dac_clkbuf; d is taken at the rising edge of ck
 * gp, gn  switch gates: gp follows d, gn its complement; low 0 V, high avdd
 * n   1 for an LSB switch, 16 for an MSB segment switch (gate load scales with n)
 *
-* Structure: input inverter (db), differential transmission-gate master-slave latch
-* with buffered master outputs (master open while ck low, slave open while ck high, so d is sampled at ck rise and may
-* change once the master has shut: hold ~ the local ckb inverter delay), then on each side
-* three inverters, the last one asymmetric: strong PMOS, weak NMOS. The rising gate is fast,
-* the falling one slow, so gp and gn cross high and the switch tail never collapses.
-* The two output chains start from s and sb, which the slave drives together (no inverter
-* between the true and complement paths, so no built-in gp/gn skew).
-* Delay matching n=1 to n=16: stages a, b, c are tapered by n^(1/3), n^(2/3), n, so each
-* stage sees the same fanout for both; the latch is common and sees ka more load at n=16.
-.subckt dac_driver d ck gp gn avdd vss n=1
-.param ka={pwr(n,0.3333)} kb={pwr(n,0.6667)}
-* local clock complement: small, it loads ck 30 times over
-xckn ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xckp ckb ck avdd avdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-* input inverter: 1.3 fF on the buf_2, the complement for the differential master
-xdn db d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdp db d avdd avdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-* master transmission gates, open while ck is low (d -> mb is inverted: m = db, mb = d)
-xm1n m ckb db vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm1p m ck db avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm2n mb ckb d vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm2p mb ck d avdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* master keeper: weak (long L) cross-coupled pair, holds m/mb while ck is high
-xk1n m mb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
-xk1p m mb avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-xk2n mb m vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
-xk2p mb m avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* master output inverters: the slave must be driven hard, not by the master's weak keeper
-* (a keeper against a keeper through an open gate sits at mid-rail: seen in the first cut)
-xo1n mo mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xo1p mo mb avdd avdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xo2n mob m vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xo2p mob m avdd avdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-* slave transmission gates, open while ck is high: s = mo = db, sb = mob = d
-xs1n s ck mo vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs1p s ckb mo avdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs2n sb ck mob vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs2p sb ckb mob avdd sg13_lv_pmos w=1u l=0.13u ng=1
-* slave keeper: weak, holds s/sb while ck is low (the master is then following d)
-xk3n s sb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
-xk3p s sb avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-xk4n sb s vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
-xk4p sb s avdd avdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* gp chain: s (= !d) -> a -> b -> c, three inversions, so gp = d
-xpan pa s vss vss sg13_lv_nmos w={0.5u*ka} l=0.13u ng=1
-xpap pa s avdd avdd sg13_lv_pmos w={0.8u*ka} l=0.13u ng=1
-xpbn pb pa vss vss sg13_lv_nmos w={1.2u*kb} l=0.13u ng=1
-xpbp pb pa avdd avdd sg13_lv_pmos w={1.2u*kb} l=0.13u ng=1
-* stage c: wide PMOS for the fast rise, narrow NMOS for the slow fall (sets the crossing level)
-xpcn gp pb vss vss sg13_lv_nmos w={0.3u*n} l=0.13u ng=1
-xpcp gp pb avdd avdd sg13_lv_pmos w={2.4u*n} l=0.13u ng=1
-* gn chain, the same from sb
-xnan na sb vss vss sg13_lv_nmos w={0.5u*ka} l=0.13u ng=1
-xnap na sb avdd avdd sg13_lv_pmos w={0.8u*ka} l=0.13u ng=1
-xnbn nb na vss vss sg13_lv_nmos w={1.2u*kb} l=0.13u ng=1
-xnbp nb na avdd avdd sg13_lv_pmos w={1.2u*kb} l=0.13u ng=1
-xncn gn nb vss vss sg13_lv_nmos w={0.3u*n} l=0.13u ng=1
-xncp gn nb avdd avdd sg13_lv_pmos w={2.4u*n} l=0.13u ng=1
+* Structure, 38 devices:
+*   master  transmission gate, open while ck is low, into m (dynamic while ck is high);
+*           two inverters give static mb and m2
+*   enables ex = nor(mb, gp) and ey = nor(m2, gn), settled in the low phase: high only on the
+*           side whose output must change, so a held code evaluates nothing and leaves the
+*           s nodes and the switch gates still (evaluating every cycle put 47 mV of clock
+*           ripple on the high gate, 24 LSB peak to peak at the output at full scale)
+*   slave   precharged pair sx/sy (high while ck is low) on a shared ck foot, itself precharged
+*           so that an enable rising in the low phase draws no charge from sx or sy
+*   output  cross-coupled NAND pair: gp = nand(sx, gn), gn = nand(sy, gp). The side whose
+*           s input falls rises at once through its PMOS; the other side falls only once that
+*           output is high, so gp and gn cross high and the pair is never off together.
+*           Both edges are full CMOS edges, so the fall ends soon after the crossing.
+* No switch gate is the input of a device whose drain or source swings while the code is held
+* or before it changes: the enables take buffered copies (gpc, gnc) of the switch gates. A
+* condition device gated by the switch gate under sx put 11 mV of clock ripple on the low
+* gate in a held code, and a nor on the switch gate itself kicked it by 10 mV when the master
+* opened with new data, 5 LSB at the output in the last window of the code before a change.
+* Tracking n=1 to n=16: every device but the transmission gate is n copies (m=n) of the LSB
+* one, as the switch it drives is n copies of the LSB switch: each stage sees the same fanout
+* for both, at every corner. Copies rather than one n-times-wider device: the kit's overlap
+* fringe and junction terms are per finger and per diffusion, and a 32-finger device has 18%
+* less overlap per um than a 2-finger one, enough to skew the two paths by 10 to 20 ps.
+* The copies share one mismatch draw; that moves only this driver's timing by a few ps.
+.subckt dac_driver d ck ckb gp gn avdd vss n=1
+* master transmission gate: it must charge m (the n-copy inverter's input) within the 0.45 ns
+* low phase at ss_cold. The NMOS (on ckb) is n copies; the PMOS, on the heavily loaded ck,
+* only sqrt(n) wide: the NMOS takes m to avdd - Vth, past the inverter's threshold, and the
+* PMOS finishes the rise at leisure. Off the ck-to-gate path, so it need not scale exactly.
+xtn m ckb d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m={n}
+xtp m ck d avdd sg13_lv_pmos w={sqrt(n)*0.3u} l=0.13u ng=1
+* static copies of the master: mb = !d, m2 = d (hold the evaluating gates against the foot's kick)
+xi1n mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 m={n}
+xi1p mb m avdd avdd sg13_lv_pmos w=0.4u l=0.13u ng=2 m={n}
+xi2n m2 mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 m={n}
+xi2p m2 mb avdd avdd sg13_lv_pmos w=0.4u l=0.13u ng=2 m={n}
+* precharge: one minimum finger a copy; sx and the foot node are back high well within the
+* 0.45 ns low phase at ss_hot (the 0.3 um fixed-size first cut left an MSB sx at 0.9 V)
+xpx sx ck avdd avdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={n}
+xpy sy ck avdd avdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={n}
+* restore: once a side has evaluated and the other output has fallen, its s node is pulled
+* back high at once, inside the transition, not half a cycle later at the ck fall (where its
+* rise kicked the high switch gate by ~50 mV, 5 LSB at the output, in the settling window)
+xrx sx gn avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=2 m={n}
+xry sy gp avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=2 m={n}
+* enables, static during the low phase: ex = nor(mb, gpc) is high only when d = 1 and gp is
+* still low (side x must evaluate), ey = nor(m2, gnc) the same for side y; the gate copy sits
+* on the supply side of the series PMOS, whose other end swings with the enable
+xe1p ex1 gpc avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=2 m={n}
+xe2p ex mb ex1 avdd sg13_lv_pmos w=0.6u l=0.13u ng=2 m={n}
+xe3n ex mb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n}
+xe4n ex gpc vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n}
+xf1p ey1 gnc avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=2 m={n}
+xf2p ey m2 ey1 avdd sg13_lv_pmos w=0.6u l=0.13u ng=2 m={n}
+xf3n ey m2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n}
+xf4n ey gnc vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n}
+* copies of the switch gates for the enables: an enable's swing must not reach a switch gate
+xb1n gpb gp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n}
+xb1p gpb gp avdd avdd sg13_lv_pmos w=0.2u l=0.13u ng=1 m={n}
+xb2n gpc gpb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n}
+xb2p gpc gpb avdd avdd sg13_lv_pmos w=0.2u l=0.13u ng=1 m={n}
+xb3n gnb gn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n}
+xb3p gnb gn avdd avdd sg13_lv_pmos w=0.2u l=0.13u ng=1 m={n}
+xb4n gnc gnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n}
+xb4p gnc gnb avdd avdd sg13_lv_pmos w=0.2u l=0.13u ng=1 m={n}
+* evaluating devices on the shared foot, which is precharged with sx and sy so that an
+* enable rising in the low phase shares no charge with sx or sy
+xex sx ex f vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
+xey sy ey f vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
+xft f ck vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
+xpf f ck avdd avdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={n}
+* gp = nand(sx, gn): wide PMOS on sx for the fast rise (fanout ~3 into the 2.8 fF switch gate
+* and the other NAND); gn, the late input, on top of the stack
+xgpa gp sx avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=2 m={n}
+xgpb gp gn avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=2 m={n}
+xgpt gp gn qp vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
+xgpu qp sx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
+* gn = nand(sy, gp), the same
+xgna gn sy avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=2 m={n}
+xgnb gn gp avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=2 m={n}
+xgnt gn gp qn vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
+xgnu qn sy vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
 .ends dac_driver

@@ -1,13 +1,19 @@
 * dac_switch.spice: NMOS differential steering pair for one LSB unit (n=1) or one segment (n=16)
 * gp drives the device to outp, gn the one to outn; bulk = vss.
-* The MSB pair is the LSB pair at 16x width and fingers (one device each side, same density).
+* The MSB pair is 16 copies (m=n) of the LSB pair, as drawn (unit cells), so its gate load and
+* its share of the output node are exactly 16 LSB pairs (the kit's overlap fringe and
+* junction terms are per finger). The copies share one mismatch draw: a switch offset moves
+* only the tail, which the cascode divides by its gain.
+* Gate levels from dac_driver: high avdd, low 0 V (vss).
 .subckt dac_switch tail gp gn outp outn vss n=1
-* W/L = 6/0.2 a unit (3 fingers of 2 um): near weak inversion, gm/Id about 20 /V,
-*   Vov <= 50 mV, so Vgs at ss_cold (1.08 V gate, body 0.5 V) is about 0.56 V and the
-*   tail sits near 0.5 V, over the 0.33 V that source and cascode need.
-*   L = 0.2 um, not 0.13 um: less reverse short-channel Vth rise (+50 mV at 0.13 um).
-*   Off side: gate 0.25 V against a 0.5 V tail, Vgs = -0.25 V, leakage far below 1 ppm.
-*   Saturation at ff_hot: out low 0.84 V, tail about 0.6 V, Vds 0.24 V against vdss about 0.1 V.
-xmp outp gp tail vss sg13_lv_nmos w={n*6u} l=0.2u ng={n*3}
-xmn outn gn tail vss sg13_lv_nmos w={n*6u} l=0.2u ng={n*3}
+* W/L = 1.5/0.2 a unit, 2 fingers of 0.75 um (even count: one shared drain strip, ad = 0.19 um x W).
+*   Output node: cgdol + cjd = 1.07 fF a unit device, 255 units a side = 0.27 pF, so with
+*   0.55 pF cmim (cap wcs), rsil and 10 fF of wire the node stays under 0.9 pF.
+*   Headroom, ss_cold: tail 0.43 V at 15.6 uA (Vgs 0.65 V with body effect), over the
+*   0.29 V that cascode (source 0.19 V, vdss 0.10 V) needs.
+*   Saturation, ff_hot: output low 0.84 V, tail 0.59 V, Vds - vdss = 60 mV.
+*   L = 0.2 um, not 0.13 um: the reverse short-channel Vth rise at 0.13 um costs 50 mV of tail.
+*   Off side: gate 0 V against a 0.43 to 0.6 V tail, leakage far below 1 ppm.
+xmp outp gp tail vss sg13_lv_nmos w=1.5u l=0.2u ng=2 m={n}
+xmn outn gn tail vss sg13_lv_nmos w=1.5u l=0.2u ng=2 m={n}
 .ends dac_switch

@@ -74,6 +74,39 @@ def test_wrong_level_is_a_code_error(tmp_path):
     assert figures["code_errors"] == 1
 
 
+def test_window_error_sign_and_size(tmp_path):
+    # tau 0.1 ns from 0.2 ns: the last 0.3 ns of the first period is 255 tau/0.3 (e^-5 - e^-8) short
+    write(tmp_path / "steps.dat", *synthetic(chain.step_codes(), tau_ns=0.1))
+    _, figures = run("steps", tmp_path)
+    expected = 255 * 0.1 / 0.3 * (math.exp(-5) - math.exp(-8))
+    assert figures["window_error_rise_lsb"] == pytest.approx(-expected, abs=0.02)
+    assert figures["window_error_fall_lsb"] == pytest.approx(expected, abs=0.02)
+
+
+def test_first_order_carries_have_no_glitch(tmp_path):
+    write(tmp_path / "steps.dat", *synthetic(chain.step_codes(), tau_ns=0.05))
+    _, figures = run("steps", tmp_path)
+    assert figures["step_delay_ns"] == pytest.approx(0.25, abs=0.005)
+    assert abs(figures["glitch_worst_lsbps"]) < 1.5
+    # largest error of a first-order 1 LSB step against its area-delayed ideal: 1 - 1/e
+    assert figures["glitch_peak_lsb"] == pytest.approx(1 - math.exp(-1), abs=0.02)
+
+
+def test_carry_doublet_is_seen_on_its_carry(tmp_path):
+    # +10 LSB for 100 ps before the 127 to 128 step: about +10 x 100 LSB ps there only
+    times, values = synthetic(chain.step_codes(), tau_ns=0.05)
+    group = chain.STEP_CODES.index(128, 1) * chain.STEP_HOLD
+    start = (chain.rise_ns(group + chain.LATENCY) + 0.15) * 1e-9
+    values = values + numpy.where((times >= start) & (times < start + 0.1e-9), 10 * LSB, 0.0)
+    write(tmp_path / "steps.dat", times, values)
+    _, figures = run("steps", tmp_path)
+    assert figures["glitch_127_128_lsbps"] == pytest.approx(1000, abs=20)
+    assert abs(figures["glitch_15_16_lsbps"]) < 1.5
+    assert figures["glitch_worst_lsbps"] == pytest.approx(figures["glitch_127_128_lsbps"])
+    # the doublet ends at the ideal step, where the step itself is 1 - 1/e behind
+    assert figures["glitch_peak_lsb"] == pytest.approx(10 + 1 - math.exp(-1), abs=0.05)
+
+
 def test_ramp_dnl(tmp_path):
     levels = lambda c: (c + (0.4 if c >= 16 else 0)) * LSB  # noqa: E731
     write(tmp_path / "ramp.dat", *synthetic(chain.ramp_codes(), tau_ns=0.03, levels=levels))

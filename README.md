@@ -44,8 +44,11 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic, runs the SFDR record at tt and writes its spectrum to docs/sfdr_tt.png |
+| `make` | builds the logic and the array layout, runs the SFDR record at tt and writes its spectrum to doc/sfdr_tt.png |
 | `make check` | builds from source, runs the tests, then `signoff run` on every configuration in signoff/ |
+
+`make crossings` (outside CI) runs the shortest bench of each block at the supply, temperature and
+passive crossings that the five corners leave out, and writes doc/crossings.md.
 
 The project needs `signoff`, the sign-off command of this machine. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -62,4 +65,5 @@ with numpy, pytest and matplotlib (matplotlib is installed from PyPI by .ci/run)
 | benches/ | ngspice decks; chain.py writes the steps and ramp decks and the sfdr command bench's deck |
 | analysis/ | INL and DNL by endpoint fit, SFDR of a coherent record, settling time, and the post scripts |
 | signoff/ | dac.limits.toml (the specification's limits, locked), dac.toml, pending |
-| docs/ | review table, design failures, plots |
+| layout/ | the Magic script of dac_array, its picture, and the netlist fold that the benches simulate |
+| doc/ | design review, design failures, crossings table, plots |

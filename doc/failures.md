@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and fix.
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| dac_vi | the V-to-I loop latched to a rail | fb went to the op-amp's inverting input, and the PMOS pass device inverts again, so the loop was positive | fb goes to the input device on the mirror's output side |
+| dac_vi | M4's Vds only 14 mV above Vdsat at ss_cold | the cascode gate bias resistor (25 kohm) left the cascode sources too low | bias resistor raised to 40 kohm (0.4 V drop) |
+| dac_vi | M7 gave 233 uA instead of 250 uA | at L = 0.5 um the shorter device has a higher threshold than M4 at 0.75 um | M7 widened from 96 to 104 um |
+| startup bench | a loop around `reset` and a second `tran` lost its counter | each analysis opens a new plot, and the vector went with the old one | the two ramps are written out in sequence, results carried in `set` variables |
+| dac_driver | the latch sat at mid-rail and the whole converter held its power-up code in the first steps run | the master's weak keeper fought the slave's keeper through the open transmission gate | buffered master outputs drive the slave |
+| dac_driver | transmission gates did not pass data | drain, source and gate were swapped (the kit device's order is d g s b) | terminals reordered |
+| dac_clkbuf | hold margin at the latch was thin | the first stage was too small, 127 ps from the clk port to ck | first stage widened, 93 ps at tt |
+| logic | Yosys `check -assert` found undriven outputs | the Liberty cells were read without pin directions | `read_liberty -lib` before synthesis |
+| logic | Icarus could not elaborate the flops | the kit's cell models need the primitives file (`ihp_dff_r`) | sg13g2_udp.v added to the build |
+| linearity bench | nutmeg rejected `min(a, b)` | it has no two-argument min or max | written as (a + b - abs(a - b)) / 2 |
+| linearity bench | the all-off repeat read 0 ppm too easily | `$&` prints six digits | the repeat compares the branch currents of the two operating-point plots directly |
+| sfdr bench | ngspice found no dac_vi | a command bench's netlist holds only its listed cell | the bench includes the other leaf schematics and the logic wrapper itself |
+| linearity bench | the source, cascode and switch Vdsat read 103.46 mV at 27 C and 80.37 mV at -40 C whatever the bias | bench fixtures estimated Vdsat as a difference of Vgs, floored at 4 kT/q, and the floor won for the cascode and the switch | the fixtures are gone; each margin uses the device's own PSP vdss at full scale |
+| linearity bench | the off switch gates sat at 0.25 V, the driver pulls them to 0 V | the bench copied an earlier driver's low level | gate levels are one parameter pair (gate_low, gate_high) of the deck |
+| CI time print | the sfdr bench was missing from the list of bench times | the list took a bench's start from its .sp file, and a command bench has none | every bench prints cpu_s; the list reads it from run.log or command.log and fails on a run without it |
+| CI time print | ngspice's rusage gave the same figure as the wall clock when two runs shared one core | this ngspice build reports elapsed time, not CPU time | decks read their own CPU seconds from the kernel (/proc) through ngspice's shell command |
+| main job | `make` stopped before the spectrum on a fresh clone | signoff sim exits 1 while the model's rows print nothing | the main record is judged by its figures: rows pending or stretch that printed nothing are listed as not judged, a missing sfdr_dbc or any other row fails |
+| dac_driver | ck to the output step took 0.47 ns at tt and 0.68 ns at ss_hot, and the LSB and MSB drivers crossed 84 to 132 ps apart | a 44-device master-slave latch with three tapered inverter stages a side, scaled by n^(1/3) and n^(2/3), whose delays track n only at one corner | a precharged slave on a shared ck foot into a cross-coupled NAND pair, every device n copies of the LSB one |
+| dac_driver | MSB gate stuck at 0.7 V | a fixed 0.3 um precharge left the MSB slave node at 0.5 to 0.9 V at the ck rise | precharge scaled with n |
+| dac_driver | LSB and MSB paths 10 to 20 ps apart | the kit's overlap and junction terms are per finger: a 32-finger device has 18% less overlap per um than a 2-finger one | n copies (m on the kit device) instead of one n-times-wider device |
+| dac_driver | 8 ps of LSB/MSB skew at ss_cold | a fixed-size master gate brought the MSB master node only to 0.68 V by the ck rise | n-copy NMOS and sqrt(n) PMOS in the master gate |
+| dac_clkbuf | ckb 61 ps behind ck, eating the hold margin | ckb came from an inverter on ck | ckb from an always-on gate and one inverter in parallel with ck's two inverters |
+| dac_driver | 47 mV of clock ripple on the high switch gate | the slave evaluated every cycle | a side evaluates only when its output must change |
+| dac_driver | the gate was kicked by 50 mV in the settling window | the slave node rose at the ck fall after a change | restore PMOS pulls the slave node high inside the transition |
+| dac_driver | a 4 LSB glitch in the last half period before each code change, and the steps bench could not find a settling time | new data turned on an evaluating device in the low phase, and the discharged foot drew charge from the precharged slave node | the foot node is precharged with the slave nodes |
+| dac_driver | 11 mV of ripple a cycle on the low switch gate in a held code, about 0.5 LSB at the output at full scale, so the output never stayed within 0.5 LSB | the condition device under each slave node was gated by the switch gate itself, and its source swung with the precharged foot | the condition moved into static enables, ex = nor(mb, gp) and ey = nor(m2, gn), settled in the low phase; 5 mV left, from the enables' own coupling |
+| driver bench | `>` inside a `let` wrote a file | the control language reads `>` as a redirect | `gt` and `lt` |
+| steps bench | the run failed at the cascode margin reads once dac_array came from its layout | Magic's extraction names devices X0, X1, ... in no fixed order | layout/merge_devices.py names each unit device after its schematic path (xl1_xm2), from the mid net that the layout labels |
+| dac_array | 284 dummy devices and twice the devices of the schematic in every chain run | Magic extracts every finger as a device and keeps the shorted dummy ring | the simulated netlist merges each unit's fingers and drops devices whose four terminals are one net |
