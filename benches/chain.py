@@ -94,6 +94,14 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
         "* converter",
         "xtop d0 d1 d2 d3 d4 d5 d6 d7 rst_n clk vref outp outn avdd dvdd 0 dac_top",
         "",
+        "* defined start for the 30 driver latches (gp low): an operating point can leave a",
+        "* cross-coupled pair at mid-rail, and its later fall kicked vcas by 150 mV, which the",
+        "* bias took tens of ns to recover",
+    ]
+    for kind in "lm":
+        lines.append(".ic " + " ".join(f"v(xtop.xcore.gp{kind}{index})=0" for index in range(1, SEGMENTS + 1)))
+    lines += [
+        "",
         f"* mixer input estimate, {LOAD_PF} pF cap_cmim on each output",
         f"xcp outp 0 cap_cmim w={side:.2f}u l={side:.2f}u",
         f"xcn outn 0 cap_cmim w={side:.2f}u l={side:.2f}u",
@@ -106,6 +114,8 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
         "set num_threads=1",
         "* KLU: faster on the whole chain; this deck has no noise analysis",
         "option klu",
+        "* reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU",
+        "option reltol=1e-3",
         f"tran 5p {stop_ns:.3f}n 0 10p",
         "let vout = v(outn) - v(outp)",
     ]

@@ -43,6 +43,12 @@ rd7 d7_src d7 50
 * converter
 xtop d0 d1 d2 d3 d4 d5 d6 d7 rst_n clk vref outp outn avdd dvdd 0 dac_top
 
+* defined start for the 30 driver latches (gp low): an operating point can leave a
+* cross-coupled pair at mid-rail, and its later fall kicked vcas by 150 mV, which the
+* bias took tens of ns to recover
+.ic v(xtop.xcore.gpl1)=0 v(xtop.xcore.gpl2)=0 v(xtop.xcore.gpl3)=0 v(xtop.xcore.gpl4)=0 v(xtop.xcore.gpl5)=0 v(xtop.xcore.gpl6)=0 v(xtop.xcore.gpl7)=0 v(xtop.xcore.gpl8)=0 v(xtop.xcore.gpl9)=0 v(xtop.xcore.gpl10)=0 v(xtop.xcore.gpl11)=0 v(xtop.xcore.gpl12)=0 v(xtop.xcore.gpl13)=0 v(xtop.xcore.gpl14)=0 v(xtop.xcore.gpl15)=0
+.ic v(xtop.xcore.gpm1)=0 v(xtop.xcore.gpm2)=0 v(xtop.xcore.gpm3)=0 v(xtop.xcore.gpm4)=0 v(xtop.xcore.gpm5)=0 v(xtop.xcore.gpm6)=0 v(xtop.xcore.gpm7)=0 v(xtop.xcore.gpm8)=0 v(xtop.xcore.gpm9)=0 v(xtop.xcore.gpm10)=0 v(xtop.xcore.gpm11)=0 v(xtop.xcore.gpm12)=0 v(xtop.xcore.gpm13)=0 v(xtop.xcore.gpm14)=0 v(xtop.xcore.gpm15)=0
+
 * mixer input estimate, 0.5 pF cap_cmim on each output
 xcp outp 0 cap_cmim w=18.26u l=18.26u
 xcn outn 0 cap_cmim w=18.26u l=18.26u
@@ -67,6 +73,8 @@ xcn outn 0 cap_cmim w=18.26u l=18.26u
 set num_threads=1
 * KLU: faster on the whole chain; this deck has no noise analysis
 option klu
+* reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU
+option reltol=1e-3
 tran 5p 60.500n 0 10p
 let vout = v(outn) - v(outp)
 * lowest tail and cascode margin once the clock runs: source and cascode stay saturated

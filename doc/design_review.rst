@@ -100,10 +100,12 @@ more. No limit was eased for any of them.
        (gate high 1.08 V, switch Vgs about 0.6 V), or pull the tail below the 0.25 V that
        source and cascode need, and no row measured it.
      - high
-     - The driver's last stage is asymmetric, so gp and gn cross high; the tail itself is
-       bound by the project row tail_minimum (lowest LSB and MSB tail while switching
-       >= 0.25 V).
-     - steps ``tail_min_v`` at every corner; driver ``cross_pct_lsb`` and ``cross_pct_msb``.
+     - The driver's output is a cross-coupled NAND pair: the rising gate goes up first and
+       the falling one follows only once it is high, so gp and gn cross at 85 to 90% of the
+       swing (driver bench, five corners). Two rows bind it: tail_minimum (lowest tail of
+       every unit and segment while switching >= 0.25 V) and cascode_margin (DR-15).
+     - steps ``tail_min_v`` and ``cascode_margin_mv`` at every corner; driver
+       ``cross_pct_lsb``, ``cross_pct_msb`` and ``cas_margin_lsb_mv``, ``cas_margin_msb_mv``.
    * - DR-12. The function row needs settling in about 0.8 ns, not 0.9: a code's level is the
        mean of its last 0.3 ns, so a tail of 100 ps leaving the 0.5 LSB band at 0.9 ns still
        leaves 1.2 LSB in that mean. The first landing settled in 0.89 ns at tt and counted 3
