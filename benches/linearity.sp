@@ -126,8 +126,6 @@ vgnm15 gnm15 0 {gate_high}
 
 .control
 set num_threads=1
-* KLU: 17% less CPU on these operating points; this deck has no noise analysis
-option klu
 * state 0: all off
 op
 set p0 = $curplot

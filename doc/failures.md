@@ -33,3 +33,4 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | driver bench | `>` inside a `let` wrote a file | the control language reads `>` as a redirect | `gt` and `lt` |
 | steps bench | the run failed at the cascode margin reads once dac_array came from its layout | Magic's extraction names devices X0, X1, ... in no fixed order | layout/merge_devices.py names each unit device after its schematic path (xl1_xm2), from the mid net that the layout labels |
 | dac_array | 284 dummy devices and twice the devices of the schematic in every chain run | Magic extracts every finger as a device and keeps the shorted dummy ring | the simulated netlist merges each unit's fingers and drops devices whose four terminals are one net |
+| linearity bench | one ff_hot mismatch sample (seed 13) lost its operating point: gmin and source stepping failed, and the run was void | the KLU solver, tried on the 32 operating points to save 17% of their CPU, did not converge where the default solver does | the linearity bench keeps the default solver; KLU stays in the transient benches only |
