@@ -124,6 +124,8 @@ vgnm14 gnm14 0 {gate_high}
 vgpm15 gpm15 0 {gate_low}
 vgnm15 gnm15 0 {gate_high}
 
+* start of the first operating point: typical bias levels (a guide only)
+.nodeset v(x)=0.4 v(vcas)=0.55 v(vcs)=0.37 v(i1)=0.55 v(xvi.gp)=0.67 v(xvi.s4)=0.78 v(xvi.s8)=0.78 v(xvi.vbc)=0.2
 .control
 set num_threads=1
 * state 0: all off

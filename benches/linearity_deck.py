@@ -125,7 +125,12 @@ def set_pair(side, index, on):
 
 
 def state_off():
+    # The bias loop's nodes start near their typical values: from zero, gmin stepping hung on
+    # one tt sample with the default solver and failed on one ff_hot sample with KLU.
     return [
+        "* start of the first operating point: typical bias levels (a guide only)",
+        ".nodeset v(x)=0.4 v(vcas)=0.55 v(vcs)=0.37 v(i1)=0.55 v(xvi.gp)=0.67 v(xvi.s4)=0.78 "
+        "v(xvi.s8)=0.78 v(xvi.vbc)=0.2",
         ".control",
         "set num_threads=1",
         "* state 0: all off",

@@ -5,7 +5,10 @@ built on the sg13_lv devices of IHP SG13G2 (1.08 to 1.32 V, -40 to 85 C). It del
 differential full scale into on-chip 50 ohm rsil loads. The code is split 4+4: the upper nibble
 drives 15 segments of 16 unit sources and the lower nibble 15 single units, each through a
 thermometer decoder in standard cells. NMOS differential switches are driven by a latched
-high-crossing-point driver, so both switches of a pair are never off together. The architecture is
+high-crossing-point driver, so both switches of a pair are never off together: a precharged
+slave evaluates only when its output must change, and a cross-coupled NAND pair raises one
+gate before it lets the other fall (crossing at 85 to 90% of the swing). The unit-source
+array is drawn (layout/dac_array.tcl) and every bench simulates its extracted netlist. The architecture is
 ported from 'Design of 8-bit 2 GHz Current-Steering DAC' to 130 nm: the clock drops from 2 GS/s
 to 1 GS/s because the lv devices are slower, and the unit sources are sized for matching rather
 than speed.
@@ -17,7 +20,7 @@ than speed.
              |-> d[7:4] -> 4-to-15 thermometer -> th_m[14:0] -+-> output register (30 DFF)
              '-> d[3:0] -> 4-to-15 thermometer -> th_l[14:0] -'        | dvdd, sg13g2_stdcell
  clk --+------------------------------------------------------------------'
-       '-> dac_clkbuf --> 30 x dac_driver (latch on clk rise, high-crossing outputs)   avdd
+       '-> dac_clkbuf --ck, ckb--> 30 x dac_driver (latch on clk rise, NAND-pair outputs) avdd
                                | gp, gn
                            30 x dac_switch (NMOS pair; MSB pair 16x the LSB pair)
                                | tail

@@ -34,3 +34,5 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | steps bench | the run failed at the cascode margin reads once dac_array came from its layout | Magic's extraction names devices X0, X1, ... in no fixed order | layout/merge_devices.py names each unit device after its schematic path (xl1_xm2), from the mid net that the layout labels |
 | dac_array | 284 dummy devices and twice the devices of the schematic in every chain run | Magic extracts every finger as a device and keeps the shorted dummy ring | the simulated netlist merges each unit's fingers and drops devices whose four terminals are one net |
 | linearity bench | one ff_hot mismatch sample (seed 13) lost its operating point: gmin and source stepping failed, and the run was void | the KLU solver, tried on the 32 operating points to save 17% of their CPU, did not converge where the default solver does | the linearity bench keeps the default solver; KLU stays in the transient benches only |
+| dac_driver | at ss_hot the 0 to 255 step overshoots by about 5 LSB and decays with a 100 ps time constant, 1.1 LSB left in the first level window, 5 code errors | not settled: the rising gate's charge reaches the output about 100 ps before the falling gate's, and the drawn segment tails (550 to 670 fF, mostly coupling between neighbouring Metal3 drain tracks) recover slowly through the switch | tried: NAND pull-down stacks 1.5 times wider for a faster fall, 0.918 ns and still 5 codes at ss_hot, not kept; open, see the pending list |
+| linearity bench | with the default solver back, one tt mismatch sample hung in gmin stepping until the 30-minute limit | the first operating point started every node at zero, and the bias loop's nodes (x, vcs, vcas, the op-amp output) found no path to their levels | a .nodeset of the typical bias levels guides the first operating point: the same figures, and 15 to 20 s a sample instead of 40 to 60 |
