@@ -22,7 +22,7 @@ xarr t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t vcas vcs 0 dac_
 vt t 0 0.5
 .control
 set num_threads=1
-save v(xarr.xr1.mid) v(x) v(fb) i(vp) v(i1) v(vcs) v(vcas) v(xdut.gp) v(xdut.s4) v(xdut.s8) v(xdut.vbc) i(vrtn) i(vi1) i(vi2) v(i1d) v(i2d) v(avdd)
+save v(xarr.xr1_mid) v(x) v(fb) i(vp) v(i1) v(vcs) v(vcas) v(xdut.gp) v(xdut.s4) v(xdut.s8) v(xdut.vbc) i(vrtn) i(vi1) i(vi2) v(i1d) v(i2d) v(avdd)
 op
 let vdd_ = v(avdd)
 let irppd = i(vrtn)*1e6
@@ -31,13 +31,14 @@ let i2u = i(vi2)*1e6
 echo "irppd_ua = $&irppd"
 echo "i1_ua = $&i1u"
 echo "i2_ua = $&i2u"
-* saturation margins, Vds - Vdsat (PSP vdss of the instance; schematic names are kept)
+* saturation margins, Vds - Vdsat (PSP vdss of the instance); the replica unit by its name in
+* the drawn array's netlist (xr1/xm1 is xr1_xm1: layout/merge_devices.py)
 let m7m = (v(avdd) - v(i1d) - @n.xdut.xm7.nsg13_lv_pmos[vdss])*1000
 let m4cm = (v(xdut.s4) - v(x) - @n.xdut.xm4c.nsg13_lv_pmos[vdss])*1000
 let m8cm = (v(xdut.s8) - v(i2d) - @n.xdut.xm8c.nsg13_lv_pmos[vdss])*1000
 let m4m = (v(avdd) - v(xdut.s4) - @n.xdut.xm4.nsg13_lv_pmos[vdss])*1000
 let m8m = (v(avdd) - v(xdut.s8) - @n.xdut.xm8.nsg13_lv_pmos[vdss])*1000
-let csm = (v(xarr.xr1.mid) - @n.xarr.xr1.xm1.nsg13_lv_nmos[vdss])*1000
+let csm = (v(xarr.xr1_mid) - @n.xarr.xr1_xm1.nsg13_lv_nmos[vdss])*1000
 echo "m7_vds_margin_mv = $&m7m"
 echo "m4_cascode_margin_mv = $&m4cm"
 echo "m8_cascode_margin_mv = $&m8cm"

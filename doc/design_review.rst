@@ -114,14 +114,16 @@ more. No limit was eased for any of them.
      - The whole chain budgeted to <= 0.75 ns at ss_hot and ss_cold: faster driver, output
        node within its budget (DR-13), fall ended soon after the crossing (DR-14).
      - steps prints the error of each 0 to 255 window mean beside ``settle_ns``; function row
-       at every corner.
+       at every corner. CI run with the extracted array: 0.02 LSB at tt, 0.29 at ss_cold, 1.14
+       at ss_hot, where the function row is still missed (signoff/pending).
    * - DR-13. The output node is 1.25 to 1.57 pF, not 1 pF: 1530 um of switch drain a side
        (overlap and junction) plus 0.55 pF of cmim at cap wcs gives 84 to 106 ps with 67 ohm,
        0.61 ns to 0.5 LSB. Measured 10-90% rise: 120 ps tt, 185 ps ss_hot.
      - high
      - The node budgeted from the kit's overlap and junction terms, <= 0.9 pF a side;
        switches narrowed and headroom checked again.
-     - driver bench prints ``out_node_ff`` from an operating point; steps ``settle_ns``.
+     - driver bench prints ``out_node_ff`` from an operating point: 711 to 818 fF over the five
+       corners (CI run); steps ``settle_ns``.
    * - DR-14. The slow falling gate keeps injecting charge after the crossing: a fall 5x
        slower than the rise moves about 0.4 pC through the overlaps into the output after the
        crossing, about 1.7 mA for 250 ps.
@@ -130,7 +132,8 @@ more. No limit was eased for any of them.
        settling budgeted from the end of the fall.
      - driver bench prints ck to the end of the fall (``fall_end_lsb_ps``,
        ``fall_end_msb_ps``) and the gate charge (``gate_charge_lsb_fc``,
-       ``gate_charge_msb_fc``).
+       ``gate_charge_msb_fc``): the fall ends 177 to 414 ps after the clk port, and 26 to 31 fC
+       moves through an MSB pair's gates after the crossing (CI run).
    * - DR-15. The 0.25 V tail row does not guard the cascode: at ss_cold its source sits at
        0.19 V and its vdss is 0.10 V, so it leaves saturation below a 0.29 V tail, and a
        0.26 V dip passes the row.
@@ -138,7 +141,8 @@ more. No limit was eased for any of them.
      - A project row on the cascode's own margin while switching (tail - mid - vdss >= 0,
        every corner), on an LSB unit and on the segment with the least tail capacitance; the
        tail row stays.
-     - steps ``cascode_margin_mv``, row cascode_margin at every corner.
+     - steps ``cascode_margin_mv``, row cascode_margin at every corner: at least 70.9 mV
+       (ss_hot) over every LSB unit and segment in the CI run.
    * - DR-16. CI does not fit a 2-core machine: the 800 devices that are not drivers cost 18
        to 21 CPU-minutes a sfdr corner, a drawn dummy ring adds about 140, and the whole CI
        comes to 270 to 310 CPU-minutes, 135 to 155 minutes on two cores against 120.

@@ -34,12 +34,38 @@ and latched by the drivers at n+2.
 
 ## 2. Results
 
-The table below gives each figure with its corner and source. Every figure comes from the
-schematic (no layout is drawn yet) simulated in ngspice by `signoff sim signoff/dac.toml BENCH
---corner CORNER`. The whole-corner results of the last CI run are in
-build/signoff/dac/spec/table.md after `make check`.
+The table below gives each row's worst figure over the five corners (tt; ss_hot, ss and 1.08 V
+at 85 C; ss_cold, ss and 1.08 V at -40 C; ff_cold, ff and 1.32 V at -40 C; ff_hot, ff and 1.08 V
+at 85 C), with its corner. Every figure comes from ngspice on the schematic blocks with the
+extracted dac_array (Magic, capacitance only), from the run named in the last column: the
+`signoff run signoff/dac.toml` of a clean clone (CI) on the committed tree, or, for the linearity
+and loop rows, `signoff sim signoff/dac.toml linearity` and `... loop` on the committed tree
+after two bench repairs that CI found (the linearity bench's first operating point and the
+loop bench's probe of the drawn replica unit). Linearity rows hold 16 fixed-seed mismatch samples a corner.
 
-RESULTS_TABLE
+| row | limit | worst figure | corner | state | run |
+|---|---|---|---|---|---|
+| dnl | <= 0.5 LSB | 0.138 LSB | ss_cold | met | linearity, 80 samples |
+| inl | <= 0.75 LSB | 0.227 LSB | ss_cold | met | linearity, 80 samples |
+| fullscale | -3 to +3 % | +1.54 % | ff_hot | met | linearity, 80 samples |
+| settling | <= 0.9 ns | 3.64 ns (0.666 to 0.897 ns at the other four) | ff_cold | missed | CI, steps |
+| function | 0 codes | 5 codes (1 at ss_cold and ff_hot, 0 at tt and ff_cold) | ss_hot | missed | CI, steps |
+| function_typical | <= 0.5 LSB | 0.241 LSB | tt | met | CI, ramp |
+| sfdr | >= 45 dBc | 61.5 dBc (62.4 to 63.1 at the others) | ff_hot | met | CI, sfdr |
+| power | <= 14 mW | 8.09 mW | tt | met | CI, sfdr |
+| phase_margin | >= 55 deg | 82.95 deg | ff_hot | met | loop, five corners, after its replica probe took the drawn array's names |
+| startup | <= 2 us | 0.165 us | ss_hot | met | CI, startup |
+| tail_minimum (project) | >= 0.25 V | 0.411 V | ss_cold | met | CI, steps |
+| cascode_margin (project) | >= 0 mV | 70.9 mV | ss_hot | met | CI, steps |
+| driver_skew (project) | <= 10 ps | 0.014 ps | ss_cold | met | CI, driver |
+| segment_spread (dac_array, project) | <= 3 % | 1.3e-12 % (no mismatch) | tt | met | `signoff run signoff/dac_array.toml` |
+| settling_fast (stretch) | <= 0.6 ns | 3.64 ns | ff_cold | missed | CI, steps |
+| model_agreement, logic rows | | not built | | pending | |
+
+The full-scale current is 3.59 to 4.51 mA over the corners (reported, not bound). dac_array has no
+DRC error and matches its schematic in LVS (`signoff run signoff/dac_array.toml`). The rows that
+are missed or not built stand in signoff/pending with their reasons; doc/failures.md holds each
+failure met on the way and what was tried.
 
 ## 3. Use
 
