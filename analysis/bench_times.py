@@ -34,9 +34,20 @@ def run_folders(top):
         names = set(folders) | set(files)
         for log in LOGS:
             if log in names or log + ".cmd" in names:
-                found.append((folder, os.path.join(folder, log)))
+                if not signoff_log(os.path.join(folder, log + ".cmd")):
+                    found.append((folder, os.path.join(folder, log)))
                 break
     return found
+
+
+def signoff_log(command_file):
+    """True where the log is a planted fault's own `signoff run`, not a bench: its benches
+    have run folders of their own below it."""
+    try:
+        with open(command_file, encoding="utf-8", errors="replace") as handle:
+            return re.search(r"\bsignoff run\b", handle.read()) is not None
+    except OSError:
+        return False
 
 
 def cpu_seconds(log):

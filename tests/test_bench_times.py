@@ -80,3 +80,24 @@ def test_missing_log_fails(tmp_path):
 def test_missing_or_empty_top_fails(tmp_path):
     assert run(tmp_path / "absent").returncode != 0
     assert run(tmp_path).returncode != 0
+
+
+def test_fault_run_counts_its_benches_not_its_own_log(tmp_path):
+    # a planted fault's folder holds signoff's own log; its bench runs lie below it
+    known_tree(tmp_path)
+    fault = tmp_path / "faults" / "miller_cap_typo"
+    write(fault / "run.log", "SIGNOFF FAIL dac\n")
+    write(fault / "run.log.cmd", "cd /tmp/x && /opt/signoff/bin/signoff run signoff/dac.toml --only =spec\n")
+    write(fault / "run" / "spec" / "loop" / "tt" / "run.log", "pm_deg = 7.8\ncpu_s = 6\n")
+    write(fault / "run" / "spec" / "loop" / "tt" / "run.log.cmd", "cd x && ngspice -b run.sp\n")
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "total cpu minutes = 40.1 over 4 runs"
+
+
+def test_bench_log_without_cpu_beside_a_command_line_still_fails(tmp_path):
+    known_tree(tmp_path)
+    write(tmp_path / "spec" / "steps" / "tt" / "run.log", "settle_ns = 0.7\n")
+    write(tmp_path / "spec" / "steps" / "tt" / "run.log.cmd", "cd x && ngspice -b run.sp\n")
+    result = run(tmp_path)
+    assert result.returncode != 0 and "no 'cpu_s = number' line" in result.stderr

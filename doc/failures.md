@@ -36,3 +36,4 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | linearity bench | one ff_hot mismatch sample (seed 13) lost its operating point: gmin and source stepping failed, and the run was void | the KLU solver, tried on the 32 operating points to save 17% of their CPU, did not converge where the default solver does | the linearity bench keeps the default solver; KLU stays in the transient benches only |
 | dac_driver | at ss_hot the 0 to 255 step overshoots by about 5 LSB and decays with a 100 ps time constant, 1.1 LSB left in the first level window, 5 code errors | not settled: the rising gate's charge reaches the output about 100 ps before the falling gate's, and the drawn segment tails (550 to 670 fF, mostly coupling between neighbouring Metal3 drain tracks) recover slowly through the switch | tried: NAND pull-down stacks 1.5 times wider for a faster fall, 0.918 ns and still 5 codes at ss_hot, not kept; open, see the pending list |
 | linearity bench | with the default solver back, one tt mismatch sample hung in gmin stepping until the 30-minute limit | the first operating point started every node at zero, and the bias loop's nodes (x, vcs, vcas, the op-amp output) found no path to their levels | a .nodeset of the typical bias levels guides the first operating point: the same figures, and 15 to 20 s a sample instead of 40 to 60 |
+| CI time print | the listing failed on each planted fault's folder | a fault's folder holds signoff's own log of its planted run, which prints no cpu_s; its benches have their own folders below it | a folder whose command line is a `signoff run` is not counted as a bench run |
