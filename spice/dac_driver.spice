@@ -7,7 +7,7 @@
 * Structure, 38 devices:
 *   master  transmission gate, open while ck is low, into m (dynamic while ck is high);
 *           two inverters give static mb and m2
-*   enables ex = nor(mb, gp) and ey = nor(m2, gn), settled in the low phase: high only on the
+*   enables ex = nor(mb, gpc) and ey = nor(m2, gnc), settled in the low phase: high only on the
 *           side whose output must change, so a held code evaluates nothing and leaves the
 *           s nodes and the switch gates still (evaluating every cycle put 47 mV of clock
 *           ripple on the high gate, 24 LSB peak to peak at the output at full scale)

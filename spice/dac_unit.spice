@@ -5,7 +5,8 @@
 .subckt dac_unit d vcas vcs vss
 * M1 source: W/L = 10/3 (2 fingers of 5 um). WL = 30 um2 for matching: gm/Id about 12-13 /V,
 *   sigma(I)/I = sqrt((13 x 3.9 mV)^2 + 0.5%^2)/sqrt(30) = 0.94% (<= 1.2%).
-*   W/L 3.3 keeps Vdsat (PSP vdss) at 0.135 V tt, 0.146 V ss -40 C (<= 0.15 V).
+*   W/L 3.3: PSP vdss measured 0.183 V at tt, 0.147 V at ss -40 C and up to 0.21 V at 85 C
+*   (linearity bench), over the 0.15 V planned at 85 C; the margin is read at every corner.
 *   L = 3 um also gives the source a high ro under the cascode.
 xm1 mid vcs vss vss sg13_lv_nmos w=10u l=3u ng=2
 * M2 cascode: W/L = 12/0.5 (2 fingers of 6 um), near weak inversion (gm/Id about 22 /V)
