@@ -171,11 +171,16 @@ def states_one_on():
     return lines
 
 
+def set_all(on):
+    """Every LSB and MSB pair on, or every one off."""
+    lines = ["foreach k " + " ".join(str(k) for k in UNITS)]
+    lines += ["  " + line for side in ("l", "m") for line in set_pair(side, "$k", on)]
+    return lines + ["end"]
+
+
 def state_full_scale():
-    lines = ["* full scale: all 30 on", "foreach k " + " ".join(str(k) for k in UNITS)]
-    lines += ["  " + line for side in ("l", "m") for line in set_pair(side, "$k", True)]
+    lines = ["* full scale: all 30 on"] + set_all(True)
     lines += [
-        "end",
         "op",
         "let ifs = i(vtp)",
         "let irppd = i(vrtn)",
@@ -238,11 +243,9 @@ def saturation_margins():
 
 def state_off_again():
     """DR-3: the all-off state repeated; outn current and Irppd against state 0, ppm."""
-    lines = ["* all off again (DR-3): change of the outn current and of Irppd against state 0, ppm",
-             "foreach k " + " ".join(str(k) for k in UNITS)]
-    lines += ["  " + line for side in ("l", "m") for line in set_pair(side, "$k", False)]
+    lines = ["* all off again (DR-3): change of the outn current and of Irppd against state 0, ppm"]
+    lines += set_all(False)
     lines += [
-        "end",
         "op",
         "let r1 = abs(i(vtn)/{$p0}.vtn#branch - 1)",
         "let r2 = abs(i(vrtn)/{$p0}.vrtn#branch - 1)",
