@@ -112,6 +112,10 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
     lines += [
         ".control",
         "set num_threads=1",
+        "* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices (here",
+        "* the logic's bridges and d_cosim, whose edges are breakpoints anyway); 7 keeps the analog",
+        "* time step of a circuit without them: the same figures at two thirds of the CPU",
+        "set xtrtol=7",
         "* KLU: faster on the whole chain; this deck has no noise analysis",
         "option klu",
         "* reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU",

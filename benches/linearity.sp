@@ -2,10 +2,10 @@
 * Written by benches/linearity_deck.py; edit that file and run it again, not this deck.
 * DNL and INL are computed from the printed currents by analysis/post_linearity.py.
 * dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench
-* sources at the driver's static levels (gate_low, gate_high). States are set by `alter`
-* of those sources with an `op` after each: no re-parse, one mismatch draw (DR-3).
-* Order: all off; each LSB unit on alone (15); each segment on alone (15); all on (full
-* scale, Irppd and saturation margins read there); all off again (DR-3 repeat check).
+* sources at the driver's static levels (gate_low, gate_high), chosen by the state number
+* v(sel), which `alter` sets with an `op` after each: no re-parse, one mismatch draw (DR-3).
+* Order: all off (0); each LSB unit on alone (1-15); each segment on alone (16-30); all on
+* (31: full scale, Irppd and saturation margins read there); all off again (DR-3 repeat).
 * Saturation margins use each device's own PSP vdss.
 
 * driver's static gate levels
@@ -62,67 +62,69 @@ cop outp 0 0.5p
 con outn 0 0.5p
 * temperature in C as a node
 btk tk 0 v=temper
-* switch gates, all off to start: gp low, gn high
-vgpl1 gpl1 0 {gate_low}
-vgnl1 gnl1 0 {gate_high}
-vgpl2 gpl2 0 {gate_low}
-vgnl2 gnl2 0 {gate_high}
-vgpl3 gpl3 0 {gate_low}
-vgnl3 gnl3 0 {gate_high}
-vgpl4 gpl4 0 {gate_low}
-vgnl4 gnl4 0 {gate_high}
-vgpl5 gpl5 0 {gate_low}
-vgnl5 gnl5 0 {gate_high}
-vgpl6 gpl6 0 {gate_low}
-vgnl6 gnl6 0 {gate_high}
-vgpl7 gpl7 0 {gate_low}
-vgnl7 gnl7 0 {gate_high}
-vgpl8 gpl8 0 {gate_low}
-vgnl8 gnl8 0 {gate_high}
-vgpl9 gpl9 0 {gate_low}
-vgnl9 gnl9 0 {gate_high}
-vgpl10 gpl10 0 {gate_low}
-vgnl10 gnl10 0 {gate_high}
-vgpl11 gpl11 0 {gate_low}
-vgnl11 gnl11 0 {gate_high}
-vgpl12 gpl12 0 {gate_low}
-vgnl12 gnl12 0 {gate_high}
-vgpl13 gpl13 0 {gate_low}
-vgnl13 gnl13 0 {gate_high}
-vgpl14 gpl14 0 {gate_low}
-vgnl14 gnl14 0 {gate_high}
-vgpl15 gpl15 0 {gate_low}
-vgnl15 gnl15 0 {gate_high}
-vgpm1 gpm1 0 {gate_low}
-vgnm1 gnm1 0 {gate_high}
-vgpm2 gpm2 0 {gate_low}
-vgnm2 gnm2 0 {gate_high}
-vgpm3 gpm3 0 {gate_low}
-vgnm3 gnm3 0 {gate_high}
-vgpm4 gpm4 0 {gate_low}
-vgnm4 gnm4 0 {gate_high}
-vgpm5 gpm5 0 {gate_low}
-vgnm5 gnm5 0 {gate_high}
-vgpm6 gpm6 0 {gate_low}
-vgnm6 gnm6 0 {gate_high}
-vgpm7 gpm7 0 {gate_low}
-vgnm7 gnm7 0 {gate_high}
-vgpm8 gpm8 0 {gate_low}
-vgnm8 gnm8 0 {gate_high}
-vgpm9 gpm9 0 {gate_low}
-vgnm9 gnm9 0 {gate_high}
-vgpm10 gpm10 0 {gate_low}
-vgnm10 gnm10 0 {gate_high}
-vgpm11 gpm11 0 {gate_low}
-vgnm11 gnm11 0 {gate_high}
-vgpm12 gpm12 0 {gate_low}
-vgnm12 gnm12 0 {gate_high}
-vgpm13 gpm13 0 {gate_low}
-vgnm13 gnm13 0 {gate_high}
-vgpm14 gpm14 0 {gate_low}
-vgnm14 gnm14 0 {gate_high}
-vgpm15 gpm15 0 {gate_low}
-vgnm15 gnm15 0 {gate_high}
+* state number: 0 all off, 1-15 LSB unit k alone, 16-30 segment k alone, 31 all on
+vsel sel 0 0
+* switch gates at the driver's levels: gp high and gn low while the pair is on
+bgpl1 gpl1 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 0.5) * u(1.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl1 gnl1 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 0.5) * u(1.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl2 gpl2 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 1.5) * u(2.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl2 gnl2 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 1.5) * u(2.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl3 gpl3 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 2.5) * u(3.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl3 gnl3 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 2.5) * u(3.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl4 gpl4 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 3.5) * u(4.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl4 gnl4 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 3.5) * u(4.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl5 gpl5 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 4.5) * u(5.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl5 gnl5 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 4.5) * u(5.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl6 gpl6 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 5.5) * u(6.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl6 gnl6 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 5.5) * u(6.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl7 gpl7 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 6.5) * u(7.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl7 gnl7 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 6.5) * u(7.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl8 gpl8 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 7.5) * u(8.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl8 gnl8 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 7.5) * u(8.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl9 gpl9 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 8.5) * u(9.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl9 gnl9 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 8.5) * u(9.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl10 gpl10 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 9.5) * u(10.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl10 gnl10 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 9.5) * u(10.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl11 gpl11 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 10.5) * u(11.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl11 gnl11 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 10.5) * u(11.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl12 gpl12 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 11.5) * u(12.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl12 gnl12 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 11.5) * u(12.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl13 gpl13 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 12.5) * u(13.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl13 gnl13 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 12.5) * u(13.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl14 gpl14 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 13.5) * u(14.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl14 gnl14 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 13.5) * u(14.5 - v(sel)) + u(v(sel) - 30.5))
+bgpl15 gpl15 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 14.5) * u(15.5 - v(sel)) + u(v(sel) - 30.5))
+bgnl15 gnl15 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 14.5) * u(15.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm1 gpm1 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 15.5) * u(16.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm1 gnm1 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 15.5) * u(16.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm2 gpm2 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 16.5) * u(17.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm2 gnm2 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 16.5) * u(17.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm3 gpm3 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 17.5) * u(18.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm3 gnm3 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 17.5) * u(18.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm4 gpm4 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 18.5) * u(19.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm4 gnm4 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 18.5) * u(19.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm5 gpm5 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 19.5) * u(20.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm5 gnm5 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 19.5) * u(20.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm6 gpm6 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 20.5) * u(21.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm6 gnm6 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 20.5) * u(21.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm7 gpm7 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 21.5) * u(22.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm7 gnm7 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 21.5) * u(22.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm8 gpm8 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 22.5) * u(23.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm8 gnm8 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 22.5) * u(23.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm9 gpm9 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 23.5) * u(24.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm9 gnm9 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 23.5) * u(24.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm10 gpm10 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 24.5) * u(25.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm10 gnm10 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 24.5) * u(25.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm11 gpm11 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 25.5) * u(26.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm11 gnm11 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 25.5) * u(26.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm12 gpm12 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 26.5) * u(27.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm12 gnm12 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 26.5) * u(27.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm13 gpm13 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 27.5) * u(28.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm13 gnm13 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 27.5) * u(28.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm14 gpm14 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 28.5) * u(29.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm14 gnm14 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 28.5) * u(29.5 - v(sel)) + u(v(sel) - 30.5))
+bgpm15 gpm15 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 29.5) * u(30.5 - v(sel)) + u(v(sel) - 30.5))
+bgnm15 gnm15 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 29.5) * u(30.5 - v(sel)) + u(v(sel) - 30.5))
 
 * start of the first operating point: typical bias levels (a guide only)
 .nodeset v(x)=0.4 v(vcas)=0.55 v(vcs)=0.37 v(i1)=0.55 v(xvi.gp)=0.67 v(xvi.s4)=0.78 v(xvi.s8)=0.78 v(xvi.vbc)=0.2
@@ -131,10 +133,6 @@ set num_threads=1
 * state 0: all off
 op
 set p0 = $curplot
-let high = v(gatehigh)
-set high = "$&high"
-let low = v(gatelow)
-set low = "$&low"
 let vh = v(avdd)
 let t = v(tk)
 echo "vdd_v = $&vh"
@@ -142,39 +140,20 @@ echo "temp_c = $&t"
 let ioff = i(vtp)*1e6
 set ioff = "$&ioff"
 setplot const
-let il = vector(15)
-let ism = vector(15)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vgpl$k dc = $high
-  alter vgnl$k dc = $low
+let ion = vector(30)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  alter vsel dc = $k
   op
   let d = i(vtp)*1e6 - $ioff
   set d = "$&d"
   setplot const
   let ix = $k - 1
-  let il[ix] = $d
-  alter vgpl$k dc = $low
-  alter vgnl$k dc = $high
+  let ion[ix] = $d
 end
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vgpm$k dc = $high
-  alter vgnm$k dc = $low
-  op
-  let d = i(vtp)*1e6 - $ioff
-  set d = "$&d"
-  setplot const
-  let ix = $k - 1
-  let ism[ix] = $d
-  alter vgpm$k dc = $low
-  alter vgnm$k dc = $high
-end
+let il = ion[0,14]
+let ism = ion[15,29]
 * full scale: all 30 on
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vgpl$k dc = $high
-  alter vgnl$k dc = $low
-  alter vgpm$k dc = $high
-  alter vgnm$k dc = $low
-end
+alter vsel dc = 31
 op
 let ifs = i(vtp)
 let irppd = i(vrtn)
@@ -692,12 +671,7 @@ echo "outp_low_v = $&outp_low_v"
 echo "vcs_v = $&vcs_v"
 echo "vcas_v = $&vcas_v"
 * all off again (DR-3): change of the outn current and of Irppd against state 0, ppm
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vgpl$k dc = $low
-  alter vgnl$k dc = $high
-  alter vgpm$k dc = $low
-  alter vgnm$k dc = $high
-end
+alter vsel dc = 0
 op
 let r1 = abs(i(vtn)/{$p0}.vtn#branch - 1)
 let r2 = abs(i(vrtn)/{$p0}.vrtn#branch - 1)

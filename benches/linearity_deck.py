@@ -1,7 +1,7 @@
 # ==============================================================================
 # linearity_deck.py: writes benches/linearity.sp
 # ==============================================================================
-"""Writes the linearity deck: 32 operating points of one circuit, set by `alter`.
+"""Writes the linearity deck: 33 operating points of one circuit, one mismatch draw.
 
 Run `python3 benches/linearity_deck.py` after any change here; the deck is committed.
 """
@@ -69,10 +69,10 @@ def header():
         "* Written by benches/linearity_deck.py; edit that file and run it again, not this deck.",
         "* DNL and INL are computed from the printed currents by analysis/post_linearity.py.",
         "* dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench",
-        "* sources at the driver's static levels (gate_low, gate_high). States are set by `alter`",
-        "* of those sources with an `op` after each: no re-parse, one mismatch draw (DR-3).",
-        "* Order: all off; each LSB unit on alone (15); each segment on alone (15); all on (full",
-        "* scale, Irppd and saturation margins read there); all off again (DR-3 repeat check).",
+        "* sources at the driver's static levels (gate_low, gate_high), chosen by the state number",
+        "* v(sel), which `alter` sets with an `op` after each: no re-parse, one mismatch draw (DR-3).",
+        "* Order: all off (0); each LSB unit on alone (1-15); each segment on alone (16-30); all on",
+        "* (31: full scale, Irppd and saturation margins read there); all off again (DR-3 repeat).",
         "* Saturation margins use each device's own PSP vdss.",
         "",
     ]
@@ -109,19 +109,24 @@ def circuit():
         "con outn 0 0.5p",
         "* temperature in C as a node",
         "btk tk 0 v=temper",
-        "* switch gates, all off to start: gp low, gn high",
+        "* state number: 0 all off, 1-15 LSB unit k alone, 16-30 segment k alone, 31 all on",
+        "vsel sel 0 0",
+        "* switch gates at the driver's levels: gp high and gn low while the pair is on",
     ]
-    for side in ("l", "m"):
+    for side, first in (("l", 0), ("m", SEGMENTS)):
         for k in UNITS:
-            lines.append(f"vgp{side}{k} gp{side}{k} 0 {{gate_low}}")
-            lines.append(f"vgn{side}{k} gn{side}{k} 0 {{gate_high}}")
+            on = pair_on(first + k)
+            lines.append(f"bgp{side}{k} gp{side}{k} 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*({on})")
+            lines.append(f"bgn{side}{k} gn{side}{k} 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*({on})")
     return lines + [""]
 
 
-def set_pair(side, index, on):
-    """alter lines turning one switch pair on (gp high) or off (gp low)."""
-    gp, gn = ("$high", "$low") if on else ("$low", "$high")
-    return [f"alter vgp{side}{index} dc = {gp}", f"alter vgn{side}{index} dc = {gn}"]
+ALL_ON = 2 * SEGMENTS + 1
+
+
+def pair_on(state):
+    """1 in the pair's own state and in the all-on state, else 0 (sel takes whole numbers)."""
+    return f"u(v(sel) - {state - 0.5}) * u({state + 0.5} - v(sel)) + u(v(sel) - {ALL_ON - 0.5})"
 
 
 def state_off():
@@ -136,10 +141,6 @@ def state_off():
         "* state 0: all off",
         "op",
         "set p0 = $curplot",
-        "let high = v(gatehigh)",
-        "set high = \"$&high\"",
-        "let low = v(gatelow)",
-        "set low = \"$&low\"",
         "let vh = v(avdd)",
         "let t = v(tk)",
         "echo \"vdd_v = $&vh\"",
@@ -147,39 +148,30 @@ def state_off():
         "let ioff = i(vtp)*1e6",
         "set ioff = \"$&ioff\"",
         "setplot const",
-        "let il = vector(15)",
-        "let ism = vector(15)",
+        f"let ion = vector({2 * SEGMENTS})",
     ]
 
 
 def states_one_on():
-    """Each LSB unit, then each segment, on alone; current read at the outp load."""
-    lines = []
-    for side, vector in (("l", "il"), ("m", "ism")):
-        lines.append("foreach k " + " ".join(str(k) for k in UNITS))
-        lines += ["  " + line for line in set_pair(side, "$k", True)]
-        lines += [
-            "  op",
-            "  let d = i(vtp)*1e6 - $ioff",
-            "  set d = \"$&d\"",
-            "  setplot const",
-            "  let ix = $k - 1",
-            f"  let {vector}[ix] = $d",
-        ]
-        lines += ["  " + line for line in set_pair(side, "$k", False)]
-        lines.append("end")
-    return lines
-
-
-def set_all(on):
-    """Every LSB and MSB pair on, or every one off."""
-    lines = ["foreach k " + " ".join(str(k) for k in UNITS)]
-    lines += ["  " + line for side in ("l", "m") for line in set_pair(side, "$k", on)]
-    return lines + ["end"]
+    """States 1 to 30: each LSB unit, then each segment, on alone; current read at the outp
+    load against state 0."""
+    return [
+        "foreach k " + " ".join(str(k) for k in range(1, 2 * SEGMENTS + 1)),
+        "  alter vsel dc = $k",
+        "  op",
+        "  let d = i(vtp)*1e6 - $ioff",
+        "  set d = \"$&d\"",
+        "  setplot const",
+        "  let ix = $k - 1",
+        "  let ion[ix] = $d",
+        "end",
+        f"let il = ion[0,{SEGMENTS - 1}]",
+        f"let ism = ion[{SEGMENTS},{2 * SEGMENTS - 1}]",
+    ]
 
 
 def state_full_scale():
-    lines = ["* full scale: all 30 on"] + set_all(True)
+    lines = ["* full scale: all 30 on", f"alter vsel dc = {ALL_ON}"]
     lines += [
         "op",
         "let ifs = i(vtp)",
@@ -243,16 +235,15 @@ def saturation_margins():
 
 def state_off_again():
     """DR-3: the all-off state repeated; outn current and Irppd against state 0, ppm."""
-    lines = ["* all off again (DR-3): change of the outn current and of Irppd against state 0, ppm"]
-    lines += set_all(False)
-    lines += [
+    return [
+        "* all off again (DR-3): change of the outn current and of Irppd against state 0, ppm",
+        "alter vsel dc = 0",
         "op",
         "let r1 = abs(i(vtn)/{$p0}.vtn#branch - 1)",
         "let r2 = abs(i(vrtn)/{$p0}.vrtn#branch - 1)",
         "let dr3_repeat_ppm = 1e6*(r1 + r2 + abs(r1 - r2))/2",
         "echo \"dr3_repeat_ppm = $&dr3_repeat_ppm\"",
     ]
-    return lines
 
 
 def unit_currents():

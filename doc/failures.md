@@ -37,3 +37,5 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | dac_driver | at ss_hot the 0 to 255 step overshoots by about 5 LSB and decays with a 100 ps time constant, 1.1 LSB left in the first level window, 5 code errors | not settled: the rising gate's charge reaches the output about 100 ps before the falling gate's, and the drawn segment tails (550 to 670 fF, mostly coupling between neighbouring Metal3 drain tracks) recover slowly through the switch | tried: NAND pull-down stacks 1.5 times wider for a faster fall, 0.918 ns and still 5 codes at ss_hot, not kept; open, see the pending list |
 | linearity bench | with the default solver back, one tt mismatch sample hung in gmin stepping until the 30-minute limit | the first operating point started every node at zero, and the bias loop's nodes (x, vcs, vcas, the op-amp output) found no path to their levels | a .nodeset of the typical bias levels guides the first operating point: the same figures, and 15 to 20 s a sample instead of 40 to 60 |
 | CI time print | the listing failed on each planted fault's folder | a fault's folder holds signoff's own log of its planted run, which prints no cpu_s; its benches have their own folders below it | a folder whose command line is a `signoff run` is not counted as a bench run |
+| CI time | every whole-chain run (steps, ramp, sfdr) took about 1.5 times the CPU its time step needed, and CI came to about 309 CPU-minutes against 240 | ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once it holds an XSPICE device (the logic's bridges and d_cosim), about 210 time points a nanosecond | `set xtrtol=7` in the chain decks restores the analog default: steps at tt 212 s instead of 329 s CPU, settle_ns 0.66637 against 0.66612, the same code errors, glitch areas within 1 LSB.ps (runs by hand from the steps tt deck, both on the same loaded machine) |
+| linearity bench | 37.6 CPU-s a sample on average (80 samples of the last whole run), and in the log read (ff_cold sample 1) every operating point went through dynamic gmin stepping | not found: after `alter` of the 60 gate sources the direct Newton solve did not converge; a single `op` of the same state converged directly in 70 iterations | the gates are behavioural sources of one state number v(sel), set by `alter` with an `op` after each (still no re-parse, one draw); 12 of 17 tt samples now converge directly (13 to 16 s), 5 still step every point (47 to 55 s); mean 23 s a sample; tt figures equal to the fifth digit (sample 1: lsb_spread_pct 3.34289 against 3.34281). A dc sweep of sel was tried first and stepped at every point |
