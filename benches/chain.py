@@ -54,9 +54,23 @@ def bit_source(name, node, codes, bit, level):
     return lines
 
 
+def trtol_lines(fine):
+    """ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device
+    (here the logic's bridges and d_cosim). The steps bench keeps 1: its settling band sees
+    the clock's feedthrough spikes (about 0.5 LSB at ff_cold), which trtol 7 with reltol 1e-3
+    steps over (settle 0.60 ns instead of 3.64 ns at ff_cold; 3.64 ns again with trtol 7 and
+    reltol 1e-4). The ramp and sfdr benches judge means over 0.3 ns windows and whole periods,
+    and take 7: two thirds of the CPU; on the steps deck at tt its window means moved by at
+    most 0.003 LSB."""
+    if fine:
+        return ["* trtol stays at 1 (XSPICE's cut): the settling band must see the clock spikes"]
+    return ["* trtol 7, the analog default: this bench judges window and period means only",
+            "set xtrtol=7"]
+
+
 def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", header=None, levels=True,
-         monitors=False):
-    """Deck text; codes[k] is taken at rising edge k."""
+         monitors=False, fine=False):
+    """Deck text; codes[k] is taken at rising edge k. fine keeps XSPICE's trtol of 1."""
     stop_ns = rise_ns(len(codes) - 1 + stop_edges_after)
     side = math.sqrt(LOAD_PF * 1000 / CMIM_FF_PER_UM2)
     lines = [title]
@@ -112,10 +126,9 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
     lines += [
         ".control",
         "set num_threads=1",
-        "* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices (here",
-        "* the logic's bridges and d_cosim, whose edges are breakpoints anyway); 7 keeps the analog",
-        "* time step of a circuit without them: the same figures at two thirds of the CPU",
-        "set xtrtol=7",
+    ]
+    lines += trtol_lines(fine)
+    lines += [
         "* KLU: faster on the whole chain; this deck has no noise analysis",
         "option klu",
         "* reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU",
@@ -207,7 +220,7 @@ def write_committed():
     note = "* Written by benches/chain.py; edit that file and run it again, not this deck"
     for name, codes in (("steps", step_codes()), ("ramp", ramp_codes())):
         text = deck(codes, f"{name}: whole converter on a code sequence at 1 GS/s\n{note}",
-                    waveform=f"{name}.dat", monitors=name == "steps")
+                    waveform=f"{name}.dat", monitors=name == "steps", fine=name == "steps")
         with open(os.path.join(root, f"{name}.sp"), "w") as handle:
             handle.write(text)
 

@@ -107,23 +107,12 @@ xbl14 dl14 dsrc dvdd 0 sg13g2_buf_2
 xdl14 dl14 ck ckb gpl14 gnl14 avdd 0 dac_driver n=1
 xbm14 dm14 dsrc dvdd 0 sg13g2_buf_2
 xdm14 dm14 ck ckb gpm14 gnm14 avdd 0 dac_driver n=16
-
-* defined start: each output latch at gp low, gn high
-.nodeset v(gpl0)=0 v(gnl0)=1 v(gpm0)=0 v(gnm0)=1
-.nodeset v(gpl1)=0 v(gnl1)=1 v(gpm1)=0 v(gnm1)=1
-.nodeset v(gpl2)=0 v(gnl2)=1 v(gpm2)=0 v(gnm2)=1
-.nodeset v(gpl3)=0 v(gnl3)=1 v(gpm3)=0 v(gnm3)=1
-.nodeset v(gpl4)=0 v(gnl4)=1 v(gpm4)=0 v(gnm4)=1
-.nodeset v(gpl5)=0 v(gnl5)=1 v(gpm5)=0 v(gnm5)=1
-.nodeset v(gpl6)=0 v(gnl6)=1 v(gpm6)=0 v(gnm6)=1
-.nodeset v(gpl7)=0 v(gnl7)=1 v(gpm7)=0 v(gnm7)=1
-.nodeset v(gpl8)=0 v(gnl8)=1 v(gpm8)=0 v(gnm8)=1
-.nodeset v(gpl9)=0 v(gnl9)=1 v(gpm9)=0 v(gnm9)=1
-.nodeset v(gpl10)=0 v(gnl10)=1 v(gpm10)=0 v(gnm10)=1
-.nodeset v(gpl11)=0 v(gnl11)=1 v(gpm11)=0 v(gnm11)=1
-.nodeset v(gpl12)=0 v(gnl12)=1 v(gpm12)=0 v(gnm12)=1
-.nodeset v(gpl13)=0 v(gnl13)=1 v(gpm13)=0 v(gnm13)=1
-.nodeset v(gpl14)=0 v(gnl14)=1 v(gpm14)=0 v(gnm14)=1
+* defined start: each output latch at gp low (gn then high), held through the operating point
+* as in the chain decks. A .nodeset only guided it, and with the NAND pull-ups at their present
+* width the operating point at ss_cold was the balanced state (gp = gn = 0.54 V), which the
+* simulator left only after about 4 ns of numerical drift, so the 5 ns edge measured nothing
+.ic v(gpl0)=0 v(gpl1)=0 v(gpl2)=0 v(gpl3)=0 v(gpl4)=0 v(gpl5)=0 v(gpl6)=0 v(gpl7)=0 v(gpl8)=0 v(gpl9)=0 v(gpl10)=0 v(gpl11)=0 v(gpl12)=0 v(gpl13)=0 v(gpl14)=0
+.ic v(gpm0)=0 v(gpm1)=0 v(gpm2)=0 v(gpm3)=0 v(gpm4)=0 v(gpm5)=0 v(gpm6)=0 v(gpm7)=0 v(gpm8)=0 v(gpm9)=0 v(gpm10)=0 v(gpm11)=0 v(gpm12)=0 v(gpm13)=0 v(gpm14)=0
 
 .save v(avdd) v(vcs) v(vcas) v(clk) v(ck) v(ckb) v(gpl0) v(gnl0) v(gpm0) v(gnm0) v(dl0) i(vqpl) i(vqnl) i(vqpm) i(vqnm)
 .save v(tl) v(tm) v(xul.mid) v(xum.xu1.mid) @n.xul.xm2.nsg13_lv_nmos[vdss] @n.xum.xu1.xm2.nsg13_lv_nmos[vdss]

@@ -56,9 +56,7 @@ xcn outn 0 cap_cmim w=18.26u l=18.26u
 .save v(outp) v(outn) i(vavdd) v(clk)
 .control
 set num_threads=1
-* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices (here
-* the logic's bridges and d_cosim, whose edges are breakpoints anyway); 7 keeps the analog
-* time step of a circuit without them: the same figures at two thirds of the CPU
+* trtol 7, the analog default: this bench judges window and period means only
 set xtrtol=7
 * KLU: faster on the whole chain; this deck has no noise analysis
 option klu

@@ -71,10 +71,7 @@ xcn outn 0 cap_cmim w=18.26u l=18.26u
 .save v(xtop.xcore.tm14) v(xtop.xcore.xarray.xm14_xu1_mid) @n.xtop.xcore.xarray.xm14_xu1_xm2.nsg13_lv_nmos[vdss] v(xtop.xcore.tm15) v(xtop.xcore.xarray.xm15_xu1_mid) @n.xtop.xcore.xarray.xm15_xu1_xm2.nsg13_lv_nmos[vdss]
 .control
 set num_threads=1
-* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices (here
-* the logic's bridges and d_cosim, whose edges are breakpoints anyway); 7 keeps the analog
-* time step of a circuit without them: the same figures at two thirds of the CPU
-set xtrtol=7
+* trtol stays at 1 (XSPICE's cut): the settling band must see the clock spikes
 * KLU: faster on the whole chain; this deck has no noise analysis
 option klu
 * reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU

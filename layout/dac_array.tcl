@@ -4,8 +4,9 @@
 # 16 x 17 grid of units (255 array units, 16 replica units, 1 spare dummy) inside
 # one ring of dummy units. Each unit: M1 source (10/3, 2 fingers) beside M2
 # cascode (12/0.5, 2 fingers), both from the kit's generator.
-# Per row: vss on Metal1, vcs and vcas straps on Metal2. Per column: one Metal3
-# drain track per unit slot down to a Metal4 bus for each drain port (bottom edge).
+# Per row: vss on Metal1, vcs and vcas straps on Metal2. Per column: one drain track
+# per unit slot down to a Metal4 bus for each drain port (bottom edge), on Metal3 for
+# even grid rows and Metal5 for odd ones, so that no two neighbouring tracks share a layer.
 # Usage: magic -dnull -noconsole -rcfile <kit magicrc> dac_array.tcl <out.gds>
 
 set out [lindex $argv end]
@@ -16,7 +17,7 @@ snap internal
 set W 10.30                     ;# cell pitch in x
 set H 7.50                      ;# cell pitch in y
 set slot0 0.60                  ;# first drain track centre
-set pitch 0.48                  ;# Metal3 track pitch (0.26 wide, 0.22 apart)
+set pitch 0.48                  ;# track pitch (0.26 wide, 0.22 apart); layers alternate
 set y_mid {2.00 2.34}           ;# mid bar (Metal2)
 set y_d {3.20 3.54}             ;# drain stub (Metal2)
 set y_vcs {6.25 6.59}           ;# vcs strap (Metal2)
@@ -29,6 +30,31 @@ proc rect {layer x1 y1 x2 y2} {
 proc slot_x {k} {
     global slot0 pitch
     return [expr {$slot0 + $pitch * $k}]
+}
+# A unit's drain track from its Metal2 stub (yd0..yd1) down to its Metal4 bus at yb.
+# Neighbouring tracks of a column belong to other segments and run side by side for up
+# to 17 rows: on one layer at 0.22 um they coupled each segment tail to its neighbours'
+# by 480 to 610 fF, which a partial code step (15 to 127) moves against the held tails.
+# Even rows use Metal3, odd rows Metal5 (a via stack at the stub), so tracks on one layer
+# are 0.70 um apart.
+proc track {row xs yd0 yd1 yb} {
+    set x1 [expr {$xs - 0.13}]
+    set x2 [expr {$xs + 0.13}]
+    set v1 [expr {$xs - 0.10}]
+    set v2 [expr {$xs + 0.10}]
+    rect via2 $v1 [expr {$yd0 + 0.07}] $v2 [expr {$yd1 - 0.07}]
+    if {$row % 2 == 0} {
+        rect metal3 $x1 [expr {$yb - 0.15}] $x2 $yd1
+        rect via3 $v1 [expr {$yb - 0.10}] $v2 [expr {$yb + 0.10}]
+    } else {
+        # landing pads 0.6 um tall for the minimum metal area
+        rect metal3 $x1 [expr {$yd0 - 0.13}] $x2 [expr {$yd1 + 0.13}]
+        rect via3 $v1 [expr {$yd0 + 0.07}] $v2 [expr {$yd1 - 0.07}]
+        rect metal4 $x1 [expr {$yd0 - 0.13}] $x2 [expr {$yd1 + 0.13}]
+        rect via4 $v1 [expr {$yd0 + 0.07}] $v2 [expr {$yd1 - 0.07}]
+        rect metal5 $x1 [expr {$yb - 0.15}] $x2 [expr {$yd1 + 0.13}]
+        rect via4 $v1 [expr {$yb - 0.10}] $v2 [expr {$yb + 0.10}]
+    }
 }
 
 # ---- devices ----
@@ -153,9 +179,10 @@ set ports {}
 for {set j 1} {$j <= 15} {incr j} { lappend ports tl$j }
 for {set j 1} {$j <= 15} {incr j} { lappend ports tm$j }
 set nbus [llength $ports]
+# buses 0.3 um wide at a 1.0 um pitch (0.7 um apart: each pair of neighbours runs 190 um)
 proc bus_y {name} {
     global ports
-    return [expr {-0.80 - 0.60 * [lsearch $ports $name]}]
+    return [expr {-0.80 - 1.00 * [lsearch $ports $name]}]
 }
 set nrep 0
 # mid node named in the top cell as the flat netlist names the schematic's (x1/n is x1_n)
@@ -203,9 +230,7 @@ for {set R 0} {$R <= 18} {incr R} {
         mid_label $inst $x0 $y0
         # drain track down to its bus
         set yb [bus_y $kind]
-        rect metal3 [expr {$xs - 0.13}] [expr {$yb - 0.15}] [expr {$xs + 0.13}] $yd1
-        rect via2 [expr {$xs - 0.10}] [expr {$yd0 + 0.07}] [expr {$xs + 0.10}] [expr {$yd1 - 0.07}]
-        rect via3 [expr {$xs - 0.10}] [expr {$yb - 0.10}] [expr {$xs + 0.10}] [expr {$yb + 0.10}]
+        track $r $xs $yd0 $yd1 $yb
     }
 }
 

@@ -75,15 +75,19 @@ xex sx ex f vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
 xey sy ey f vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
 xft f ck vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
 xpf f ck avdd avdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={n}
-* gp = nand(sx, gn): wide PMOS on sx for the fast rise (fanout ~3 into the 2.8 fF switch gate
-* and the other NAND); gn, the late input, on top of the stack
-xgpa gp sx avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=2 m={n}
-xgpb gp gn avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=2 m={n}
+* gp = nand(sx, gn): wide PMOS on sx for the fast rise into the 2.8 fF switch gate and the
+* other NAND; gn, the late input, on top of the stack. Both pull-ups are twice the first cut
+* (0.5 and 0.3 um): the last 80 mV of the rising gate took 100 ps at ss_hot, the tail of the
+* turning-on switch followed it down by 30 mV while the other side was already off, and its
+* recovery through the switch (85 ps) overshot the output by 5 LSB (settle 0.895 ns at ss_hot;
+* 0.714 ns with these widths)
+xgpa gp sx avdd avdd sg13_lv_pmos w=1.0u l=0.13u ng=2 m={n}
+xgpb gp gn avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=2 m={n}
 xgpt gp gn qp vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
 xgpu qp sx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
 * gn = nand(sy, gp), the same
-xgna gn sy avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=2 m={n}
-xgnb gn gp avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=2 m={n}
+xgna gn sy avdd avdd sg13_lv_pmos w=1.0u l=0.13u ng=2 m={n}
+xgnb gn gp avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=2 m={n}
 xgnt gn gp qn vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
 xgnu qn sy vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2 m={n}
 .ends dac_driver

@@ -34,8 +34,10 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | steps bench | the run failed at the cascode margin reads once dac_array came from its layout | Magic's extraction names devices X0, X1, ... in no fixed order | layout/merge_devices.py names each unit device after its schematic path (xl1_xm2), from the mid net that the layout labels |
 | dac_array | 284 dummy devices and twice the devices of the schematic in every chain run | Magic extracts every finger as a device and keeps the shorted dummy ring | the simulated netlist merges each unit's fingers and drops devices whose four terminals are one net |
 | linearity bench | one ff_hot mismatch sample (seed 13) lost its operating point: gmin and source stepping failed, and the run was void | the KLU solver, tried on the 32 operating points to save 17% of their CPU, did not converge where the default solver does | the linearity bench keeps the default solver; KLU stays in the transient benches only |
-| dac_driver | at ss_hot the 0 to 255 step overshoots by about 5 LSB and decays with a 100 ps time constant, 1.1 LSB left in the first level window, 5 code errors | not settled: the rising gate's charge reaches the output about 100 ps before the falling gate's, and the drawn segment tails (550 to 670 fF, mostly coupling between neighbouring Metal3 drain tracks) recover slowly through the switch | tried: NAND pull-down stacks 1.5 times wider for a faster fall, 0.918 ns and still 5 codes at ss_hot, not kept; open, see the pending list |
+| dac_driver | at ss_hot the 0 to 255 step overshoots by about 5 LSB and decays with an 85 ps time constant, 1.13 LSB left in the first level window, 5 code errors, settle 0.895 ns | the last 80 mV of the rising switch gate took 100 ps at ss_hot; the other side was already off, so the tail followed that gate down by 30 mV, and its recovery through the switch drew the extra charge from the output (probed by hand: tail, gate and channel currents of segment 1 and LSB 1) | attempt 1: NAND pull-down stacks 1.5 times wider, 0.918 ns and still 5 codes, not kept. Attempt 2: vcas decoupling 5 to 20 and 40 pF, first window 1.20 and 1.22 LSB, not kept (vcas moves 8 mV, but not the cause). Attempt 3: both NAND pull-ups twice as wide (1.0 and 0.6 um a copy): 0.714 ns at ss_hot and no error in the full-scale windows, kept |
+| dac_array | with the faster gates, 15 to 127 and 127 to 239 left -0.95 and -0.61 LSB in their first window at ss_cold, -0.64 at ff_hot for 127 to 239 | in a partial step the switching tails move against the held ones, and each segment tail was coupled to six neighbours' by 480 to 610 fF in all (0.22 um between Metal3 drain tracks of neighbouring rows, which belong to other segments and run side by side for up to 17 rows) | drain tracks alternate between Metal3 (even rows) and Metal5 (odd rows), buses 0.7 um apart: tail-to-tail coupling 190 to 230 fF, each segment tail 262 to 295 fF in all; function met at ss_hot, ss_cold and ff_hot (steps, by hand) |
+| driver bench | at ss_cold with the wider pull-ups, ck to crossing read 1294 ps and the crossing 238% | the operating point put every latch in its balanced state (gp = gn = 0.54 V), which a .nodeset only guided; the clocked enables depend on the gate copies, so nothing moved it until about 4 ns of numerical drift | the bench holds gp low through the operating point (.ic), as the chain decks do |
 | linearity bench | with the default solver back, one tt mismatch sample hung in gmin stepping until the 30-minute limit | the first operating point started every node at zero, and the bias loop's nodes (x, vcs, vcas, the op-amp output) found no path to their levels | a .nodeset of the typical bias levels guides the first operating point: the same figures, and 15 to 20 s a sample instead of 40 to 60 |
 | CI time print | the listing failed on each planted fault's folder | a fault's folder holds signoff's own log of its planted run, which prints no cpu_s; its benches have their own folders below it | a folder whose command line is a `signoff run` is not counted as a bench run |
-| CI time | every whole-chain run (steps, ramp, sfdr) took about 1.5 times the CPU its time step needed, and CI came to about 309 CPU-minutes against 240 | ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once it holds an XSPICE device (the logic's bridges and d_cosim), about 210 time points a nanosecond | `set xtrtol=7` in the chain decks restores the analog default: steps at tt 212 s instead of 329 s CPU, settle_ns 0.66637 against 0.66612, the same code errors, glitch areas within 1 LSB.ps (runs by hand from the steps tt deck, both on the same loaded machine) |
+| CI time | every whole-chain run (steps, ramp, sfdr) took about 1.5 times the CPU its time step needed, and CI came to about 309 CPU-minutes against 240 | ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once it holds an XSPICE device (the logic's bridges and d_cosim), about 210 time points a nanosecond | `set xtrtol=7` in the ramp and sfdr decks, which judge window and period means: on the steps deck at tt, 212 s instead of 329 s CPU, settle_ns 0.66637 against 0.66612, the same code errors, glitch areas within 1 LSB.ps. Not in the steps deck: at ff_cold, trtol 7 with reltol 1e-3 stepped over the clock's feedthrough spikes and read settle 0.60 ns where trtol 1 reads 3.64 ns (and trtol 7 with reltol 1e-4 and 5 ps steps 3.64 ns too) |
 | linearity bench | 37.6 CPU-s a sample on average (80 samples of the last whole run), and in the log read (ff_cold sample 1) every operating point went through dynamic gmin stepping | not found: after `alter` of the 60 gate sources the direct Newton solve did not converge; a single `op` of the same state converged directly in 70 iterations | the gates are behavioural sources of one state number v(sel), set by `alter` with an `op` after each (still no re-parse, one draw); 12 of 17 tt samples now converge directly (13 to 16 s), 5 still step every point (47 to 55 s); mean 23 s a sample; tt figures equal to the fifth digit (sample 1: lsb_spread_pct 3.34289 against 3.34281). A dc sweep of sel was tried first and stepped at every point |
