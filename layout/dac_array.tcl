@@ -17,7 +17,7 @@ snap internal
 set W 10.30                     ;# cell pitch in x
 set H 7.50                      ;# cell pitch in y
 set slot0 0.60                  ;# first drain track centre
-set pitch 0.48                  ;# track pitch (0.26 wide, 0.22 apart); layers alternate
+set pitch 0.58                  ;# track pitch (0.26 wide, 0.32 apart); layers alternate
 set y_mid {2.00 2.34}           ;# mid bar (Metal2)
 set y_d {3.20 3.54}             ;# drain stub (Metal2)
 set y_vcs {6.25 6.59}           ;# vcs strap (Metal2)
@@ -36,7 +36,7 @@ proc slot_x {k} {
 # to 17 rows: on one layer at 0.22 um they coupled each segment tail to its neighbours'
 # by 480 to 610 fF, which a partial code step (15 to 127) moves against the held tails.
 # Even rows use Metal3, odd rows Metal5 (a via stack at the stub), so tracks on one layer
-# are 0.70 um apart.
+# are 0.90 um apart.
 proc track {row xs yd0 yd1 yb} {
     set x1 [expr {$xs - 0.13}]
     set x2 [expr {$xs + 0.13}]
@@ -117,7 +117,7 @@ rect via1 8.27 7.00 8.63 7.20
 rect via1 9.15 7.00 9.51 7.20
 # drain stub, reached from the tracks above
 lassign $y_d ya yb
-rect metal2 0.40 $ya 9.02 $yb
+rect metal2 0.40 $ya 10.05 $yb
 rect via1 8.79 [expr {$ya + 0.07}] 8.99 [expr {$yb - 0.07}]
 
 # ---- dummy unit: every terminal on vss ----

@@ -4,7 +4,7 @@
 * gp, gn  switch gates: gp follows d, gn its complement; low 0 V, high avdd
 * n   1 for an LSB switch, 16 for an MSB segment switch (gate load scales with n)
 *
-* Structure, 38 devices:
+* Structure, 40 devices:
 *   master  transmission gate, open while ck is low, into m (dynamic while ck is high);
 *           two inverters give static mb and m2
 *   enables ex = nor(mb, gpc) and ey = nor(m2, gnc), settled in the low phase: high only on the
@@ -40,10 +40,19 @@ xi1n mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 m={n}
 xi1p mb m avdd avdd sg13_lv_pmos w=0.4u l=0.13u ng=2 m={n}
 xi2n m2 mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 m={n}
 xi2p m2 mb avdd avdd sg13_lv_pmos w=0.4u l=0.13u ng=2 m={n}
-* precharge: one minimum finger a copy; sx and the foot node are back high well within the
-* 0.45 ns low phase at ss_hot (the 0.3 um fixed-size first cut left an MSB sx at 0.9 V)
-xpx sx ck avdd avdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={n}
-xpy sy ck avdd avdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={n}
+* precharge: sx and the foot node are back high well within the 0.45 ns low phase at ss_hot
+* (the 0.3 um fixed-size first cut left an MSB sx at 0.9 V). 0.3 um a copy, twice the
+* compensating device below: about half the channel charge that the precharge device takes
+* or gives at each ck edge goes to sx, the other half to avdd
+xpx sx ck avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m={n}
+xpy sy ck avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m={n}
+* clock-feedthrough compensation: a minimum PMOS on ckb with drain and source on the s node
+* gives sx and sy the opposite of the precharge device's charge at each ck edge. Without it
+* sx moved by 9 mV and the floating sy by 44 mV at each edge of a held code, through the wide
+* NAND pull-up into the on switch gate (1 mV), and through the switch's gm into the output:
+* -0.56 and +0.34 LSB spikes at ff_cold, settle 3.64 ns (0.60 ns with these devices)
+xcx sx ckb sx avdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={n}
+xcy sy ckb sy avdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={n}
 * restore: once a side has evaluated and the other output has fallen, its s node is pulled
 * back high at once, inside the transition, not half a cycle later at the ck fall (where its
 * rise kicked the high switch gate by ~50 mV, 5 LSB at the output, in the settling window)

@@ -35,7 +35,8 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | dac_array | 284 dummy devices and twice the devices of the schematic in every chain run | Magic extracts every finger as a device and keeps the shorted dummy ring | the simulated netlist merges each unit's fingers and drops devices whose four terminals are one net |
 | linearity bench | one ff_hot mismatch sample (seed 13) lost its operating point: gmin and source stepping failed, and the run was void | the KLU solver, tried on the 32 operating points to save 17% of their CPU, did not converge where the default solver does | the linearity bench keeps the default solver; KLU stays in the transient benches only |
 | dac_driver | at ss_hot the 0 to 255 step overshoots by about 5 LSB and decays with an 85 ps time constant, 1.13 LSB left in the first level window, 5 code errors, settle 0.895 ns | the last 80 mV of the rising switch gate took 100 ps at ss_hot; the other side was already off, so the tail followed that gate down by 30 mV, and its recovery through the switch drew the extra charge from the output (probed by hand: tail, gate and channel currents of segment 1 and LSB 1) | attempt 1: NAND pull-down stacks 1.5 times wider, 0.918 ns and still 5 codes, not kept. Attempt 2: vcas decoupling 5 to 20 and 40 pF, first window 1.20 and 1.22 LSB, not kept (vcas moves 8 mV, but not the cause). Attempt 3: both NAND pull-ups twice as wide (1.0 and 0.6 um a copy): 0.714 ns at ss_hot and no error in the full-scale windows, kept |
-| dac_array | with the faster gates, 15 to 127 and 127 to 239 left -0.95 and -0.61 LSB in their first window at ss_cold, -0.64 at ff_hot for 127 to 239 | in a partial step the switching tails move against the held ones, and each segment tail was coupled to six neighbours' by 480 to 610 fF in all (0.22 um between Metal3 drain tracks of neighbouring rows, which belong to other segments and run side by side for up to 17 rows) | drain tracks alternate between Metal3 (even rows) and Metal5 (odd rows), buses 0.7 um apart: tail-to-tail coupling 190 to 230 fF, each segment tail 262 to 295 fF in all; function met at ss_hot, ss_cold and ff_hot (steps, by hand) |
+| dac_array | with the faster gates, 15 to 127 and 127 to 239 left -0.95 and -0.61 LSB in their first window at ss_cold, -0.64 at ff_hot for 127 to 239 | in a partial step the switching tails move against the held ones, and each segment tail was coupled to six neighbours' by 480 to 610 fF in all (0.22 um between Metal3 drain tracks of neighbouring rows, which belong to other segments and run side by side for up to 17 rows) | drain tracks alternate between Metal3 (even rows) and Metal5 (odd rows), buses 0.7 um apart: tail-to-tail coupling 190 to 230 fF, function met at ss_hot, ss_cold and ff_hot (steps, by hand); then the track pitch from 0.48 to 0.58 um (0.90 um between tracks of one layer): 167 to 192 fF, each segment tail 240 to 261 fF in all. The 15 to 127 window at ss_hot stays at -0.499 LSB, 0.001 LSB inside the function band |
+| dac_driver | with the wider NAND pull-ups, settling at ff_cold still 3.65 ns | in a held code, the precharge devices' channel charge moved sx by 9 mV and the floating sy by 44 mV at each ck edge; through the pull-up's overlap the on switch gate moved by about 1 mV, and the switch's gm turned that into -0.56 and +0.34 LSB spikes at the output before the tail followed (probed by hand at ff_cold) | attempt: the pull-up on sx back to 0.5 um, ff_cold 0.600 ns but ss_hot 0.975 ns and 4 codes, not kept; 0.75 um, no change at ff_cold, not kept; a compensating PMOS on ckb (drain and source on the s node) as wide as the precharge device, spikes +0.37 and -0.50 LSB (overcompensated: it takes all of its channel charge, the precharge device about half), settle 2.08 ns; precharge devices twice as wide with the same compensating device: ff_cold 0.599 ns, ss_hot 0.702 ns, ss_cold 0.680 ns, kept. dac_clkbuf then 100.8 ps at ss_hot (100 ps budget), a larger second stage and ckb inverter made it 103.9 ps and ckb 10 ps early, not kept |
 | driver bench | at ss_cold with the wider pull-ups, ck to crossing read 1294 ps and the crossing 238% | the operating point put every latch in its balanced state (gp = gn = 0.54 V), which a .nodeset only guided; the clocked enables depend on the gate copies, so nothing moved it until about 4 ns of numerical drift | the bench holds gp low through the operating point (.ic), as the chain decks do |
 | linearity bench | with the default solver back, one tt mismatch sample hung in gmin stepping until the 30-minute limit | the first operating point started every node at zero, and the bias loop's nodes (x, vcs, vcas, the op-amp output) found no path to their levels | a .nodeset of the typical bias levels guides the first operating point: the same figures, and 15 to 20 s a sample instead of 40 to 60 |
 | CI time print | the listing failed on each planted fault's folder | a fault's folder holds signoff's own log of its planted run, which prints no cpu_s; its benches have their own folders below it | a folder whose command line is a `signoff run` is not counted as a bench run |
