@@ -1,12 +1,12 @@
-* linearity.sp: static linearity and full scale of the DAC, 32 states of one circuit
+* linearity.sp: static linearity and full scale of the DAC, 3 states of one circuit
 * Written by benches/linearity_deck.py; edit that file and run it again, not this deck.
 * DNL and INL are computed from the printed currents by analysis/post_linearity.py.
 * dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench
 * sources at the driver's static levels (gate_low, gate_high), chosen by the state number
 * v(sel), which `alter` sets with an `op` after each: no re-parse, one mismatch draw (DR-3).
-* Order: all off (0); each LSB unit on alone (1-15); each segment on alone (16-30); all on
-* (31: full scale, Irppd and saturation margins read there); all off again (DR-3 repeat).
-* Saturation margins use each device's own PSP vdss.
+* Order: all off (0); all on (1: full scale, Irppd, saturation margins, and the current of
+* every LSB unit and segment as the drain current of its on switch); all off again (DR-3
+* repeat). Saturation margins use each device's own PSP vdss.
 
 * driver's static gate levels
 .param gate_low=0 gate_high={vdd}
@@ -62,69 +62,69 @@ cop outp 0 0.5p
 con outn 0 0.5p
 * temperature in C as a node
 btk tk 0 v=temper
-* state number: 0 all off, 1-15 LSB unit k alone, 16-30 segment k alone, 31 all on
+* state number: 0 all off, 1 all on
 vsel sel 0 0
-* switch gates at the driver's levels: gp high and gn low while the pair is on
-bgpl1 gpl1 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 0.5) * u(1.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl1 gnl1 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 0.5) * u(1.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl2 gpl2 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 1.5) * u(2.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl2 gnl2 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 1.5) * u(2.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl3 gpl3 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 2.5) * u(3.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl3 gnl3 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 2.5) * u(3.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl4 gpl4 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 3.5) * u(4.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl4 gnl4 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 3.5) * u(4.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl5 gpl5 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 4.5) * u(5.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl5 gnl5 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 4.5) * u(5.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl6 gpl6 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 5.5) * u(6.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl6 gnl6 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 5.5) * u(6.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl7 gpl7 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 6.5) * u(7.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl7 gnl7 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 6.5) * u(7.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl8 gpl8 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 7.5) * u(8.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl8 gnl8 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 7.5) * u(8.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl9 gpl9 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 8.5) * u(9.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl9 gnl9 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 8.5) * u(9.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl10 gpl10 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 9.5) * u(10.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl10 gnl10 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 9.5) * u(10.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl11 gpl11 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 10.5) * u(11.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl11 gnl11 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 10.5) * u(11.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl12 gpl12 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 11.5) * u(12.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl12 gnl12 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 11.5) * u(12.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl13 gpl13 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 12.5) * u(13.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl13 gnl13 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 12.5) * u(13.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl14 gpl14 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 13.5) * u(14.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl14 gnl14 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 13.5) * u(14.5 - v(sel)) + u(v(sel) - 30.5))
-bgpl15 gpl15 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 14.5) * u(15.5 - v(sel)) + u(v(sel) - 30.5))
-bgnl15 gnl15 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 14.5) * u(15.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm1 gpm1 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 15.5) * u(16.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm1 gnm1 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 15.5) * u(16.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm2 gpm2 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 16.5) * u(17.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm2 gnm2 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 16.5) * u(17.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm3 gpm3 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 17.5) * u(18.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm3 gnm3 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 17.5) * u(18.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm4 gpm4 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 18.5) * u(19.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm4 gnm4 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 18.5) * u(19.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm5 gpm5 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 19.5) * u(20.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm5 gnm5 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 19.5) * u(20.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm6 gpm6 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 20.5) * u(21.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm6 gnm6 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 20.5) * u(21.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm7 gpm7 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 21.5) * u(22.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm7 gnm7 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 21.5) * u(22.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm8 gpm8 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 22.5) * u(23.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm8 gnm8 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 22.5) * u(23.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm9 gpm9 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 23.5) * u(24.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm9 gnm9 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 23.5) * u(24.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm10 gpm10 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 24.5) * u(25.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm10 gnm10 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 24.5) * u(25.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm11 gpm11 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 25.5) * u(26.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm11 gnm11 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 25.5) * u(26.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm12 gpm12 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 26.5) * u(27.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm12 gnm12 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 26.5) * u(27.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm13 gpm13 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 27.5) * u(28.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm13 gnm13 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 27.5) * u(28.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm14 gpm14 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 28.5) * u(29.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm14 gnm14 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 28.5) * u(29.5 - v(sel)) + u(v(sel) - 30.5))
-bgpm15 gpm15 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*(u(v(sel) - 29.5) * u(30.5 - v(sel)) + u(v(sel) - 30.5))
-bgnm15 gnm15 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*(u(v(sel) - 29.5) * u(30.5 - v(sel)) + u(v(sel) - 30.5))
+* switch gates at the driver's levels: gp high and gn low while the pairs are on
+bgpl1 gpl1 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl1 gnl1 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl2 gpl2 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl2 gnl2 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl3 gpl3 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl3 gnl3 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl4 gpl4 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl4 gnl4 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl5 gpl5 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl5 gnl5 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl6 gpl6 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl6 gnl6 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl7 gpl7 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl7 gnl7 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl8 gpl8 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl8 gnl8 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl9 gpl9 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl9 gnl9 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl10 gpl10 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl10 gnl10 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl11 gpl11 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl11 gnl11 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl12 gpl12 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl12 gnl12 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl13 gpl13 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl13 gnl13 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl14 gpl14 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl14 gnl14 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpl15 gpl15 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnl15 gnl15 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm1 gpm1 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm1 gnm1 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm2 gpm2 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm2 gnm2 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm3 gpm3 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm3 gnm3 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm4 gpm4 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm4 gnm4 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm5 gpm5 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm5 gnm5 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm6 gpm6 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm6 gnm6 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm7 gpm7 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm7 gnm7 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm8 gpm8 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm8 gnm8 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm9 gpm9 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm9 gnm9 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm10 gpm10 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm10 gnm10 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm11 gpm11 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm11 gnm11 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm12 gpm12 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm12 gnm12 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm13 gpm13 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm13 gnm13 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm14 gpm14 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm14 gnm14 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgpm15 gpm15 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
+bgnm15 gnm15 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
 
 * start of the first operating point: typical bias levels (a guide only)
 .nodeset v(x)=0.4 v(vcas)=0.55 v(vcs)=0.37 v(i1)=0.55 v(xvi.gp)=0.67 v(xvi.s4)=0.78 v(xvi.s8)=0.78 v(xvi.vbc)=0.2
@@ -137,23 +137,8 @@ let vh = v(avdd)
 let t = v(tk)
 echo "vdd_v = $&vh"
 echo "temp_c = $&t"
-let ioff = i(vtp)*1e6
-set ioff = "$&ioff"
-setplot const
-let ion = vector(30)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  alter vsel dc = $k
-  op
-  let d = i(vtp)*1e6 - $ioff
-  set d = "$&d"
-  setplot const
-  let ix = $k - 1
-  let ion[ix] = $d
-end
-let il = ion[0,14]
-let ism = ion[15,29]
 * full scale: all 30 on
-alter vsel dc = 31
+alter vsel dc = 1
 op
 let ifs = i(vtp)
 let irppd = i(vrtn)
@@ -163,6 +148,101 @@ let fs_error_pct = 100*(ifs/(16*irppd) - 1)
 echo "fs_ma = $&fs_ma"
 echo "irppd_ua = $&irppd_ua"
 echo "fs_error_pct = $&fs_error_pct"
+* unit and segment currents at full scale, uA
+let il = vector(15)
+let ism = vector(15)
+let x = @n.xsl1.xmp.nsg13_lv_nmos[ids]*1e6
+let il[0] = x
+echo "i_lsb1 = $&x"
+let x = @n.xsl2.xmp.nsg13_lv_nmos[ids]*1e6
+let il[1] = x
+echo "i_lsb2 = $&x"
+let x = @n.xsl3.xmp.nsg13_lv_nmos[ids]*1e6
+let il[2] = x
+echo "i_lsb3 = $&x"
+let x = @n.xsl4.xmp.nsg13_lv_nmos[ids]*1e6
+let il[3] = x
+echo "i_lsb4 = $&x"
+let x = @n.xsl5.xmp.nsg13_lv_nmos[ids]*1e6
+let il[4] = x
+echo "i_lsb5 = $&x"
+let x = @n.xsl6.xmp.nsg13_lv_nmos[ids]*1e6
+let il[5] = x
+echo "i_lsb6 = $&x"
+let x = @n.xsl7.xmp.nsg13_lv_nmos[ids]*1e6
+let il[6] = x
+echo "i_lsb7 = $&x"
+let x = @n.xsl8.xmp.nsg13_lv_nmos[ids]*1e6
+let il[7] = x
+echo "i_lsb8 = $&x"
+let x = @n.xsl9.xmp.nsg13_lv_nmos[ids]*1e6
+let il[8] = x
+echo "i_lsb9 = $&x"
+let x = @n.xsl10.xmp.nsg13_lv_nmos[ids]*1e6
+let il[9] = x
+echo "i_lsb10 = $&x"
+let x = @n.xsl11.xmp.nsg13_lv_nmos[ids]*1e6
+let il[10] = x
+echo "i_lsb11 = $&x"
+let x = @n.xsl12.xmp.nsg13_lv_nmos[ids]*1e6
+let il[11] = x
+echo "i_lsb12 = $&x"
+let x = @n.xsl13.xmp.nsg13_lv_nmos[ids]*1e6
+let il[12] = x
+echo "i_lsb13 = $&x"
+let x = @n.xsl14.xmp.nsg13_lv_nmos[ids]*1e6
+let il[13] = x
+echo "i_lsb14 = $&x"
+let x = @n.xsl15.xmp.nsg13_lv_nmos[ids]*1e6
+let il[14] = x
+echo "i_lsb15 = $&x"
+let x = @n.xsm1.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[0] = x
+echo "i_seg1 = $&x"
+let x = @n.xsm2.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[1] = x
+echo "i_seg2 = $&x"
+let x = @n.xsm3.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[2] = x
+echo "i_seg3 = $&x"
+let x = @n.xsm4.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[3] = x
+echo "i_seg4 = $&x"
+let x = @n.xsm5.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[4] = x
+echo "i_seg5 = $&x"
+let x = @n.xsm6.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[5] = x
+echo "i_seg6 = $&x"
+let x = @n.xsm7.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[6] = x
+echo "i_seg7 = $&x"
+let x = @n.xsm8.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[7] = x
+echo "i_seg8 = $&x"
+let x = @n.xsm9.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[8] = x
+echo "i_seg9 = $&x"
+let x = @n.xsm10.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[9] = x
+echo "i_seg10 = $&x"
+let x = @n.xsm11.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[10] = x
+echo "i_seg11 = $&x"
+let x = @n.xsm12.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[11] = x
+echo "i_seg12 = $&x"
+let x = @n.xsm13.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[12] = x
+echo "i_seg13 = $&x"
+let x = @n.xsm14.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[13] = x
+echo "i_seg14 = $&x"
+let x = @n.xsm15.xmp.nsg13_lv_nmos[ids]*1e6
+let ism[14] = x
+echo "i_seg15 = $&x"
+let lsb_spread_pct = 100*(vecmax(il) - vecmin(il))/mean(il)
+echo "lsb_spread_pct = $&lsb_spread_pct"
 * saturation margins at full scale: worst Vds - vdss over the probed devices
 let cs_least = 10
 let cas_least = 10
@@ -677,69 +757,6 @@ let r1 = abs(i(vtn)/{$p0}.vtn#branch - 1)
 let r2 = abs(i(vrtn)/{$p0}.vrtn#branch - 1)
 let dr3_repeat_ppm = 1e6*(r1 + r2 + abs(r1 - r2))/2
 echo "dr3_repeat_ppm = $&dr3_repeat_ppm"
-setplot const
-let x = il[0]
-echo "i_lsb1 = $&x"
-let x = il[1]
-echo "i_lsb2 = $&x"
-let x = il[2]
-echo "i_lsb3 = $&x"
-let x = il[3]
-echo "i_lsb4 = $&x"
-let x = il[4]
-echo "i_lsb5 = $&x"
-let x = il[5]
-echo "i_lsb6 = $&x"
-let x = il[6]
-echo "i_lsb7 = $&x"
-let x = il[7]
-echo "i_lsb8 = $&x"
-let x = il[8]
-echo "i_lsb9 = $&x"
-let x = il[9]
-echo "i_lsb10 = $&x"
-let x = il[10]
-echo "i_lsb11 = $&x"
-let x = il[11]
-echo "i_lsb12 = $&x"
-let x = il[12]
-echo "i_lsb13 = $&x"
-let x = il[13]
-echo "i_lsb14 = $&x"
-let x = il[14]
-echo "i_lsb15 = $&x"
-let x = ism[0]
-echo "i_seg1 = $&x"
-let x = ism[1]
-echo "i_seg2 = $&x"
-let x = ism[2]
-echo "i_seg3 = $&x"
-let x = ism[3]
-echo "i_seg4 = $&x"
-let x = ism[4]
-echo "i_seg5 = $&x"
-let x = ism[5]
-echo "i_seg6 = $&x"
-let x = ism[6]
-echo "i_seg7 = $&x"
-let x = ism[7]
-echo "i_seg8 = $&x"
-let x = ism[8]
-echo "i_seg9 = $&x"
-let x = ism[9]
-echo "i_seg10 = $&x"
-let x = ism[10]
-echo "i_seg11 = $&x"
-let x = ism[11]
-echo "i_seg12 = $&x"
-let x = ism[12]
-echo "i_seg13 = $&x"
-let x = ism[13]
-echo "i_seg14 = $&x"
-let x = ism[14]
-echo "i_seg15 = $&x"
-let lsb_spread_pct = 100*(vecmax(il) - vecmin(il))/mean(il)
-echo "lsb_spread_pct = $&lsb_spread_pct"
 * CPU seconds of this run
 shell python3 -c "import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); print(chr(10) + 'cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc

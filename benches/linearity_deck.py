@@ -1,7 +1,7 @@
 # ==============================================================================
 # linearity_deck.py: writes benches/linearity.sp
 # ==============================================================================
-"""Writes the linearity deck: 33 operating points of one circuit, one mismatch draw.
+"""Writes the linearity deck: 3 operating points of one circuit, one mismatch draw.
 
 Run `python3 benches/linearity_deck.py` after any change here; the deck is committed.
 """
@@ -65,15 +65,15 @@ def switches():
 # ---- deck sections ----
 def header():
     return [
-        "* linearity.sp: static linearity and full scale of the DAC, 32 states of one circuit",
+        "* linearity.sp: static linearity and full scale of the DAC, 3 states of one circuit",
         "* Written by benches/linearity_deck.py; edit that file and run it again, not this deck.",
         "* DNL and INL are computed from the printed currents by analysis/post_linearity.py.",
         "* dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench",
         "* sources at the driver's static levels (gate_low, gate_high), chosen by the state number",
         "* v(sel), which `alter` sets with an `op` after each: no re-parse, one mismatch draw (DR-3).",
-        "* Order: all off (0); each LSB unit on alone (1-15); each segment on alone (16-30); all on",
-        "* (31: full scale, Irppd and saturation margins read there); all off again (DR-3 repeat).",
-        "* Saturation margins use each device's own PSP vdss.",
+        "* Order: all off (0); all on (1: full scale, Irppd, saturation margins, and the current of",
+        "* every LSB unit and segment as the drain current of its on switch); all off again (DR-3",
+        "* repeat). Saturation margins use each device's own PSP vdss.",
         "",
     ]
 
@@ -109,24 +109,16 @@ def circuit():
         "con outn 0 0.5p",
         "* temperature in C as a node",
         "btk tk 0 v=temper",
-        "* state number: 0 all off, 1-15 LSB unit k alone, 16-30 segment k alone, 31 all on",
+        "* state number: 0 all off, 1 all on",
         "vsel sel 0 0",
-        "* switch gates at the driver's levels: gp high and gn low while the pair is on",
+        "* switch gates at the driver's levels: gp high and gn low while the pairs are on",
     ]
-    for side, first in (("l", 0), ("m", SEGMENTS)):
+    on = "u(v(sel) - 0.5)"
+    for side in ("l", "m"):
         for k in UNITS:
-            on = pair_on(first + k)
-            lines.append(f"bgp{side}{k} gp{side}{k} 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*({on})")
-            lines.append(f"bgn{side}{k} gn{side}{k} 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*({on})")
+            lines.append(f"bgp{side}{k} gp{side}{k} 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*{on}")
+            lines.append(f"bgn{side}{k} gn{side}{k} 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*{on}")
     return lines + [""]
-
-
-ALL_ON = 2 * SEGMENTS + 1
-
-
-def pair_on(state):
-    """1 in the pair's own state and in the all-on state, else 0 (sel takes whole numbers)."""
-    return f"u(v(sel) - {state - 0.5}) * u({state + 0.5} - v(sel)) + u(v(sel) - {ALL_ON - 0.5})"
 
 
 def state_off():
@@ -145,33 +137,11 @@ def state_off():
         "let t = v(tk)",
         "echo \"vdd_v = $&vh\"",
         "echo \"temp_c = $&t\"",
-        "let ioff = i(vtp)*1e6",
-        "set ioff = \"$&ioff\"",
-        "setplot const",
-        f"let ion = vector({2 * SEGMENTS})",
-    ]
-
-
-def states_one_on():
-    """States 1 to 30: each LSB unit, then each segment, on alone; current read at the outp
-    load against state 0."""
-    return [
-        "foreach k " + " ".join(str(k) for k in range(1, 2 * SEGMENTS + 1)),
-        "  alter vsel dc = $k",
-        "  op",
-        "  let d = i(vtp)*1e6 - $ioff",
-        "  set d = \"$&d\"",
-        "  setplot const",
-        "  let ix = $k - 1",
-        "  let ion[ix] = $d",
-        "end",
-        f"let il = ion[0,{SEGMENTS - 1}]",
-        f"let ism = ion[{SEGMENTS},{2 * SEGMENTS - 1}]",
     ]
 
 
 def state_full_scale():
-    lines = ["* full scale: all 30 on", f"alter vsel dc = {ALL_ON}"]
+    lines = ["* full scale: all 30 on", "alter vsel dc = 1"]
     lines += [
         "op",
         "let ifs = i(vtp)",
@@ -246,11 +216,22 @@ def state_off_again():
     ]
 
 
+def switch_current(switch):
+    """Drain current of a switch's outp device (on at full scale), uA."""
+    return f"@n.{switch}.xmp.nsg13_lv_nmos[ids]*1e6"
+
+
 def unit_currents():
-    lines = ["setplot const"]
-    for vector, name in (("il", "i_lsb"), ("ism", "i_seg")):
+    """Each LSB unit's and each segment's current, read at full scale as its on switch's drain
+    current. Reading each one alone instead (30 more operating points, each through gmin
+    stepping at the cold corners) gave DNL and INL within 0.0002 LSB on ss_cold sample 1:
+    every current 140 to 150 ppm lower at the full-scale output level, a common factor."""
+    lines = ["* unit and segment currents at full scale, uA", f"let il = vector({SEGMENTS})",
+             f"let ism = vector({SEGMENTS})"]
+    for vector, name, kind in (("il", "i_lsb", "l"), ("ism", "i_seg", "m")):
         for k in UNITS:
-            lines += [f"let x = {vector}[{k - 1}]", f"echo \"{name}{k} = $&x\""]
+            lines += [f"let x = {switch_current(f'xs{kind}{k}')}", f"let {vector}[{k - 1}] = x",
+                      f"echo \"{name}{k} = $&x\""]
     lines += [
         "let lsb_spread_pct = 100*(vecmax(il) - vecmin(il))/mean(il)",
         "echo \"lsb_spread_pct = $&lsb_spread_pct\"",
@@ -259,8 +240,8 @@ def unit_currents():
 
 
 def deck():
-    lines = header() + circuit() + state_off() + states_one_on() + state_full_scale()
-    lines += saturation_margins() + state_off_again() + unit_currents()
+    lines = header() + circuit() + state_off() + state_full_scale() + unit_currents()
+    lines += saturation_margins() + state_off_again()
     lines += ["* CPU seconds of this run", CPU_LINE, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

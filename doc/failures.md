@@ -41,4 +41,4 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | linearity bench | with the default solver back, one tt mismatch sample hung in gmin stepping until the 30-minute limit | the first operating point started every node at zero, and the bias loop's nodes (x, vcs, vcas, the op-amp output) found no path to their levels | a .nodeset of the typical bias levels guides the first operating point: the same figures, and 15 to 20 s a sample instead of 40 to 60 |
 | CI time print | the listing failed on each planted fault's folder | a fault's folder holds signoff's own log of its planted run, which prints no cpu_s; its benches have their own folders below it | a folder whose command line is a `signoff run` is not counted as a bench run |
 | CI time | every whole-chain run (steps, ramp, sfdr) took about 1.5 times the CPU its time step needed, and CI came to about 309 CPU-minutes against 240 | ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once it holds an XSPICE device (the logic's bridges and d_cosim), about 210 time points a nanosecond | `set xtrtol=7` in the ramp and sfdr decks, which judge window and period means: on the steps deck at tt, 212 s instead of 329 s CPU, settle_ns 0.66637 against 0.66612, the same code errors, glitch areas within 1 LSB.ps. Not in the steps deck: at ff_cold, trtol 7 with reltol 1e-3 stepped over the clock's feedthrough spikes and read settle 0.60 ns where trtol 1 reads 3.64 ns (and trtol 7 with reltol 1e-4 and 5 ps steps 3.64 ns too) |
-| linearity bench | 37.6 CPU-s a sample on average (80 samples of the last whole run), and in the log read (ff_cold sample 1) every operating point went through dynamic gmin stepping | not found: after `alter` of the 60 gate sources the direct Newton solve did not converge; a single `op` of the same state converged directly in 70 iterations | the gates are behavioural sources of one state number v(sel), set by `alter` with an `op` after each (still no re-parse, one draw); 12 of 17 tt samples now converge directly (13 to 16 s), 5 still step every point (47 to 55 s); mean 23 s a sample; tt figures equal to the fifth digit (sample 1: lsb_spread_pct 3.34289 against 3.34281). A dc sweep of sel was tried first and stepped at every point |
+| linearity bench | 37.6 CPU-s a sample on average (80 samples of a whole run), every operating point through dynamic gmin stepping in the log read (ff_cold sample 1); the bench took 61.5 CPU-minutes of CI's 240 | not found: a single `op` of a state often converges directly in 70 iterations, but after an `alter` it did not in most samples, and at the cold corners never (a dc sweep of the state, a larger itl1, rshunt, gmin 1e-10 and KLU were tried) | attempt: gates as behavioural sources of one state number: 12 of 17 tt samples direct (13 to 16 s), but ss_cold 80 to 150 s and ff_cold 46 to 454 s a sample, 69.9 CPU-minutes in a whole CI run, not kept. Kept: three operating points (all off, all on, all off again), each unit's and segment's current read at full scale as its on switch's drain current: 6 to 10 s a sample; DNL and INL within 0.00015 LSB of the one-alone states on ss_cold sample 1, tt sample 12 and ff_cold sample 5 |
