@@ -101,7 +101,7 @@ more. No limit was eased for any of them.
        source and cascode need, and no row measured it.
      - high
      - The driver's output is a cross-coupled NAND pair: the rising gate goes up first and
-       the falling one follows only once it is high, so gp and gn cross at 85 to 90% of the
+       the falling one follows only once it is high, so gp and gn cross at 91 to 94% of the
        swing (driver bench, five corners). Two rows bind it: tail_minimum (lowest tail of
        every unit and segment while switching >= 0.25 V) and cascode_margin (DR-15).
      - steps ``tail_min_v`` and ``cascode_margin_mv`` at every corner; driver
@@ -114,16 +114,19 @@ more. No limit was eased for any of them.
      - The whole chain budgeted to <= 0.75 ns at ss_hot and ss_cold: faster driver, output
        node within its budget (DR-13), fall ended soon after the crossing (DR-14).
      - steps prints the error of each 0 to 255 window mean beside ``settle_ns``; function row
-       at every corner. CI run with the extracted array: 0.02 LSB at tt, 0.29 at ss_cold, 1.14
-       at ss_hot, where the function row is still missed (signoff/pending).
+       at every corner. CI run of b9605b4 with the extracted array: settle 0.599 (ff_cold) to
+       0.703 ns (ss_hot), full-scale window errors at most 0.20 LSB (ss_cold), 0 code errors at
+       every corner; the closest window is 15 to 127 at ss_hot, 0.499 LSB. Getting there took
+       wider NAND pull-ups in the driver and drain tracks on alternating metals in the array
+       (doc/failures.md).
    * - DR-13. The output node is 1.25 to 1.57 pF, not 1 pF: 1530 um of switch drain a side
        (overlap and junction) plus 0.55 pF of cmim at cap wcs gives 84 to 106 ps with 67 ohm,
        0.61 ns to 0.5 LSB. Measured 10-90% rise: 120 ps tt, 185 ps ss_hot.
      - high
      - The node budgeted from the kit's overlap and junction terms, <= 0.9 pF a side;
        switches narrowed and headroom checked again.
-     - driver bench prints ``out_node_ff`` from an operating point: 711 to 818 fF over the five
-       corners (CI run); steps ``settle_ns``.
+     - driver bench prints ``out_node_ff`` from an operating point: 710 to 818 fF over the five
+       corners (CI run of b9605b4); steps ``settle_ns``.
    * - DR-14. The slow falling gate keeps injecting charge after the crossing: a fall 5x
        slower than the rise moves about 0.4 pC through the overlaps into the output after the
        crossing, about 1.7 mA for 250 ps.
@@ -132,8 +135,8 @@ more. No limit was eased for any of them.
        settling budgeted from the end of the fall.
      - driver bench prints ck to the end of the fall (``fall_end_lsb_ps``,
        ``fall_end_msb_ps``) and the gate charge (``gate_charge_lsb_fc``,
-       ``gate_charge_msb_fc``): the fall ends 177 to 414 ps after the clk port, and 26 to 31 fC
-       moves through an MSB pair's gates after the crossing (CI run).
+       ``gate_charge_msb_fc``): the fall ends 190 to 439 ps after the clk port, and 27 to 33 fC
+       moves through an MSB pair's gates after the crossing (CI run of b9605b4).
    * - DR-15. The 0.25 V tail row does not guard the cascode: at ss_cold its source sits at
        0.19 V and its vdss is 0.10 V, so it leaves saturation below a 0.29 V tail, and a
        0.26 V dip passes the row.
@@ -141,16 +144,19 @@ more. No limit was eased for any of them.
      - A project row on the cascode's own margin while switching (tail - mid - vdss >= 0,
        every corner), on an LSB unit and on the segment with the least tail capacitance; the
        tail row stays.
-     - steps ``cascode_margin_mv``, row cascode_margin at every corner: at least 70.9 mV
-       (ss_hot) over every LSB unit and segment in the CI run.
+     - steps ``cascode_margin_mv``, row cascode_margin at every corner: at least 85.0 mV
+       (ss_hot) over every LSB unit and segment in the CI run of b9605b4.
    * - DR-16. CI does not fit a 2-core machine: the 800 devices that are not drivers cost 18
        to 21 CPU-minutes a sfdr corner, a drawn dummy ring adds about 140, and the whole CI
        comes to 270 to 310 CPU-minutes, 135 to 155 minutes on two cores against 120.
      - medium
      - CI budgeted in CPU minutes (<= 240); each bench prints its CPU time; the dummy ring
-       adds no simulated device; the model's glitch fit taken from the sfdr record; KLU in
-       transients.
+       adds no simulated device; the model's glitch fit taken from the sfdr record; KLU and
+       reltol 1e-3 in the chain transients; trtol 7 in ramp and sfdr (ngspice cuts it to 1 for
+       the logic's XSPICE devices; steps keeps 1, whose settling band needs it); the linearity
+       bench reads each current at full scale in 3 operating points instead of 33.
      - every bench prints ``cpu_s`` (ngspice's own CPU seconds, read by the deck from the
        kernel; the sfdr command adds its child's); ``make signoff`` lists every run folder's
        CPU seconds and the total CPU minutes (analysis/bench_times.py), and .ci/run prints
-       the total at its end.
+       the total at its end: 176.5 CPU-minutes and 1819 s of wall time in the CI run of
+       b9605b4 (sfdr 102.7, steps 31.2, ramp 20.0, driver 12.1, linearity 7.7).

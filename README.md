@@ -7,7 +7,7 @@ drives 15 segments of 16 unit sources and the lower nibble 15 single units, each
 thermometer decoder in standard cells. NMOS differential switches are driven by a latched
 high-crossing-point driver, so both switches of a pair are never off together: a precharged
 slave evaluates only when its output must change, and a cross-coupled NAND pair raises one
-gate before it lets the other fall (crossing at 85 to 90% of the swing). The unit-source
+gate before it lets the other fall (crossing at 91 to 94% of the swing). The unit-source
 array is drawn (layout/dac_array.tcl) and every bench simulates its extracted netlist. The architecture is
 ported from 'Design of 8-bit 2 GHz Current-Steering DAC' to 130 nm: the clock drops from 2 GS/s
 to 1 GS/s because the lv devices are slower, and the unit sources are sized for matching rather
@@ -37,35 +37,40 @@ and latched by the drivers at n+2.
 The table below gives each row's worst figure over the five corners (tt; ss_hot, ss and 1.08 V
 at 85 C; ss_cold, ss and 1.08 V at -40 C; ff_cold, ff and 1.32 V at -40 C; ff_hot, ff and 1.08 V
 at 85 C), with its corner. Every figure comes from ngspice on the schematic blocks with the
-extracted dac_array (Magic, capacitance only), from the run named in the last column: the
-`signoff run signoff/dac.toml` of a clean clone (CI) on the committed tree, or, for the linearity
-and loop rows, `signoff sim signoff/dac.toml linearity` and `... loop` on the committed tree
-after two bench repairs that CI found (the linearity bench's first operating point and the
-loop bench's probe of the drawn replica unit). Linearity rows hold 16 fixed-seed mismatch samples a corner.
+extracted dac_array (Magic, capacitance only), from one run: `bash .ci/run` (`signoff run` of
+signoff/dac.toml and signoff/dac_array.toml) on a clean clone of commit b9605b4, empty HOME.
+Linearity rows hold 16 fixed-seed mismatch samples a corner.
 
 | row | limit | worst figure | corner | state | run |
 |---|---|---|---|---|---|
-| dnl | <= 0.5 LSB | 0.138 LSB | ss_cold | met | linearity, 80 samples |
-| inl | <= 0.75 LSB | 0.227 LSB | ss_cold | met | linearity, 80 samples |
-| fullscale | -3 to +3 % | +1.54 % | ff_hot | met | linearity, 80 samples |
-| settling | <= 0.9 ns | 3.64 ns (0.666 to 0.897 ns at the other four) | ff_cold | missed | CI, steps |
-| function | 0 codes | 5 codes (1 at ss_cold and ff_hot, 0 at tt and ff_cold) | ss_hot | missed | CI, steps |
-| function_typical | <= 0.5 LSB | 0.241 LSB | tt | met | CI, ramp |
-| sfdr | >= 45 dBc | 61.5 dBc (62.4 to 63.1 at the others) | ff_hot | met | CI, sfdr |
-| power | <= 14 mW | 8.09 mW | tt | met | CI, sfdr |
-| phase_margin | >= 55 deg | 82.95 deg | ff_hot | met | loop, five corners, after its replica probe took the drawn array's names |
+| dnl | <= 0.5 LSB | 0.138 LSB | ss_cold | met | CI, linearity, 80 samples |
+| inl | <= 0.75 LSB | 0.227 LSB | ss_cold | met | CI, linearity, 80 samples |
+| fullscale | -3 to +3 % | +1.54 % | ff_hot | met | CI, linearity, 80 samples |
+| settling | <= 0.9 ns | 0.703 ns (0.599 to 0.681 ns at the others) | ss_hot | met | CI, steps |
+| function | 0 codes | 0 codes at every corner | all | met | CI, steps |
+| function_typical | <= 0.5 LSB | 0.034 LSB | tt | met | CI, ramp |
+| sfdr | >= 45 dBc | 62.27 dBc (62.42 to 62.51 at the others) | ff_cold | met | CI, sfdr |
+| power | <= 14 mW | 8.45 mW | tt | met | CI, sfdr |
+| phase_margin | >= 55 deg | 82.95 deg | ff_hot | met | CI, loop |
 | startup | <= 2 us | 0.165 us | ss_hot | met | CI, startup |
-| tail_minimum (project) | >= 0.25 V | 0.411 V | ss_cold | met | CI, steps |
-| cascode_margin (project) | >= 0 mV | 70.9 mV | ss_hot | met | CI, steps |
-| driver_skew (project) | <= 10 ps | 0.014 ps | ss_cold | met | CI, driver |
-| segment_spread (dac_array, project) | <= 3 % | 1.3e-12 % (no mismatch) | tt | met | `signoff run signoff/dac_array.toml` |
-| settling_fast (stretch) | <= 0.6 ns | 3.64 ns | ff_cold | missed | CI, steps |
+| tail_minimum (project) | >= 0.25 V | 0.426 V | ss_cold | met | CI, steps |
+| cascode_margin (project) | >= 0 mV | 85.0 mV | ss_hot | met | CI, steps |
+| driver_skew (project) | <= 10 ps | 0.011 ps | ss_cold | met | CI, driver |
+| segment_spread (dac_array, project) | <= 3 % | 3.4e-13 % (no mismatch) | tt | met | CI, array |
+| settling_fast (stretch) | <= 0.6 ns | 0.703 ns (met only at ff_cold, 0.599 ns) | ss_hot | missed | CI, steps |
 | model_agreement, logic rows | | not built | | pending | |
 
-The full-scale current is 3.59 to 4.51 mA over the corners (reported, not bound). dac_array has no
-DRC error and matches its schematic in LVS (`signoff run signoff/dac_array.toml`). The rows that
-are missed or not built stand in signoff/pending with their reasons; doc/failures.md holds each
-failure met on the way and what was tried.
+Two timing budgets of the architecture (not rows) are missed at the slow corners in the same
+run's driver bench: dac_clkbuf takes 100.8 ps at ss_hot and 100.9 ps at ss_cold against 100 ps,
+and latch and driver 212 to 214 ps from ck to the gp/gn crossing against 200 ps; the settling
+and function rows that these budgets serve are met. The function row is met with little room: the first level window after the 15 to 127 step sits
+0.499 LSB below its code at ss_hot, against 0.5. The full-scale current is reported, not bound.
+dac_array has no DRC error and matches its schematic in LVS (542 devices, 33 ports), and its
+planted wrong-strap fault is caught by LVS; the planted Miller-capacitor fault is caught by the
+phase-margin row. The rows not built stand in signoff/pending with their reasons;
+doc/failures.md holds each failure met on the way and what was tried. CI took 176.5
+CPU-minutes (sfdr 102.7, steps 31.2, ramp 20.0, driver 12.1, linearity 7.7, startup 1.9, loop
+0.4, the planted faults' own runs 0.4) and 1819 s of wall time on 8 cores.
 
 ## 3. Use
 
