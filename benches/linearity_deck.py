@@ -224,8 +224,9 @@ def switch_current(switch):
 def unit_currents():
     """Each LSB unit's and each segment's current, read at full scale as its on switch's drain
     current. Reading each one alone instead (30 more operating points, each through gmin
-    stepping at the cold corners) gave DNL and INL within 0.0002 LSB on ss_cold sample 1:
-    every current 140 to 150 ppm lower at the full-scale output level, a common factor."""
+    stepping at the cold corners) gave DNL and INL within 0.00015 LSB on ss_cold sample 1,
+    tt sample 12 and ff_cold sample 5: every current 140 to 150 ppm lower at the full-scale
+    output level (ss_cold sample 1), a common factor."""
     lines = ["* unit and segment currents at full scale, uA", f"let il = vector({SEGMENTS})",
              f"let ism = vector({SEGMENTS})"]
     for vector, name, kind in (("il", "i_lsb", "l"), ("ism", "i_seg", "m")):

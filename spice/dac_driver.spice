@@ -12,7 +12,8 @@
 *           s nodes and the switch gates still (evaluating every cycle put 47 mV of clock
 *           ripple on the high gate, 24 LSB peak to peak at the output at full scale)
 *   slave   precharged pair sx/sy (high while ck is low) on a shared ck foot, itself precharged
-*           so that an enable rising in the low phase draws no charge from sx or sy
+*           so that an enable rising in the low phase draws no charge from sx or sy; a
+*           device on ckb cancels the precharge device's clock feedthrough on each s node
 *   output  cross-coupled NAND pair: gp = nand(sx, gn), gn = nand(sy, gp). The side whose
 *           s input falls rises at once through its PMOS; the other side falls only once that
 *           output is high, so gp and gn cross high and the pair is never off together.
