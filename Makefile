@@ -8,7 +8,9 @@ SFDR_TT  := $(SFDR_OUT)/spec/sfdr/tt
 # crossings: every bench of analysis/crossings.py unless BENCHES names some
 BENCHES  ?=
 
-.PHONY: all rtl layout decks sfdr-tt test signoff times check crossings clean
+MODEL_PARAMS ?= build/model/tt/model.params
+
+.PHONY: all rtl layout flow decks sfdr-tt model-check model-sweep model-static test signoff times check crossings clean
 
 # main job: the SFDR record at tt and its spectrum
 all: sfdr-tt
@@ -20,10 +22,15 @@ rtl:
 layout:
 	$(MAKE) -C layout all
 
+# dac_logic through the stock flow in build/flow; the flow and reset benches read it
+flow:
+	bash flow/run.sh
+
 decks:
 	$(PYTHON) benches/chain.py
 	$(PYTHON) benches/linearity_deck.py
-	git diff --exit-code -- benches/steps.sp benches/ramp.sp benches/linearity.sp
+	$(PYTHON) benches/latch_deck.py
+	git diff --exit-code -- benches/steps.sp benches/ramp.sp benches/linearity.sp benches/latch.sp
 
 # The record's rows that print nothing yet (the model's) are listed as not judged; a
 # missing sfdr_dbc or any other missed row fails, after the spectrum is drawn.
@@ -35,11 +42,26 @@ sfdr-tt: rtl layout
 	fi; \
 	exit $$status
 
+# the model's fit and the model alone at tt, on short runs (the sfdr bench's block run and
+# warm-up); judged against the dnl, inl and sfdr rows; writes build/model/tt/model.params
+model-check: rtl layout
+	$(PYTHON) analysis/model_check.py build/model/check
+
+# long records on the model (outside CI), from the parameters of model-check at tt:
+# SFDR over fin = b/256, b = 1..127 (build/model/sweep/sfdr_fin.csv, doc/model_sfdr_fin.png)
+model-sweep:
+	$(PYTHON) analysis/model_sweep.py $(MODEL_PARAMS) --source "fit of make model-check"
+
+# the 256-code static transfer on the model with the linearity bench's 16 draws at tt
+model-static: layout
+	signoff sim signoff/dac.toml linearity --corner tt --out build/model/linearity_tt -j 2
+	$(PYTHON) analysis/model_static.py $(MODEL_PARAMS) build/model/linearity_tt
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, then the CPU time of each bench run and the total
-signoff: rtl layout
+signoff: rtl layout flow
 	@status=0; ran=""; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -54,7 +76,7 @@ signoff: rtl layout
 times:
 	@$(PYTHON) analysis/bench_times.py --total $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
-check: rtl layout decks test signoff
+check: rtl layout flow decks test signoff
 
 # shortest bench of each block at the supply, temperature and passive crossings that the
 # five corners leave out (outside CI); writes doc/crossings.md

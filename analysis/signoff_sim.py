@@ -33,9 +33,11 @@ LOGS = ("run.log", "post.log", "command.log")
 FOLLOW_SECONDS = 5
 
 
-def command(config, benches, corners, out, samples=None, cores=None):
-    """The `signoff sim` command line."""
+def command(config, benches, corners, out, samples=None, cores=None, defines=None):
+    """The `signoff sim` command line; defines sets entries of [vars]."""
     line = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--out", out]
+    for name, value in (defines or {}).items():
+        line += ["-D", f"{name}={value}"]
     if samples is not None:
         line += ["--samples", str(samples)]
     if cores is not None:

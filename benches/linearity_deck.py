@@ -78,7 +78,9 @@ def header():
     ]
 
 
-def circuit():
+def circuit(outputs=None):
+    """The linearity circuit; outputs replaces the two loads (with their 0 V sources and
+    capacitors) by other lines, as the model's block run does."""
     tails = " ".join(f"tl{k}" for k in UNITS) + " " + " ".join(f"tm{k}" for k in UNITS)
     lines = [
         "* driver's static gate levels",
@@ -99,7 +101,7 @@ def circuit():
     ]
     lines += [f"xsl{k} tl{k} gpl{k} gnl{k} outp outn 0 dac_switch n=1" for k in UNITS]
     lines += [f"xsm{k} tm{k} gpm{k} gnm{k} outp outn 0 dac_switch n=16" for k in UNITS]
-    lines += [
+    lines += outputs or [
         "* loads; 0 V sources at their tops: i(vtp) = current of outp",
         "xldp outp topp 0 dac_load",
         "xldn outn topn 0 dac_load",
@@ -107,6 +109,8 @@ def circuit():
         "vtn avdd topn 0",
         "cop outp 0 0.5p",
         "con outn 0 0.5p",
+    ]
+    lines += [
         "* temperature in C as a node",
         "btk tk 0 v=temper",
         "* state number: 0 all off, 1 all on",

@@ -81,23 +81,34 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make` | builds the logic and the array layout, runs the SFDR record at tt and writes its spectrum to doc/sfdr_tt.png |
 | `make check` | builds from source, runs the tests, then `signoff run` on every configuration in signoff/ |
 
-`make crossings` (outside CI) runs the shortest bench of each block at the supply, temperature and
-passive crossings that the five corners leave out, and writes doc/crossings.md.
+Other targets, outside CI:
+
+| command | what it does |
+|---|---|
+| `make model-check` | the model's fit and the model alone at tt on short runs (the sfdr bench's block run and whole-chain warm-up, no record), judged against the dnl, inl and sfdr rows; writes build/model/tt/model.params |
+| `make model-sweep` | SFDR over fin = b/256 (b = 1 to 127) on the model fitted by model-check; writes doc/model_sfdr_fin.png |
+| `make model-static` | the 256-code static transfer on the model with the 16 mismatch draws of the linearity bench at tt |
+| `make flow` | dac_logic through the stock OpenROAD flow on ihp-sg13g2 in build/flow (also a step of `make check`) |
+| `make crossings` | the shortest bench of each block at the supply, temperature and passive crossings that the five corners leave out; writes doc/crossings.md |
 
 The project needs `signoff`, the sign-off command of this machine. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which lists every row not yet met and every part not yet built.
-Other tools: ngspice 45, Yosys, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, Python 3
-with numpy, pytest and matplotlib (matplotlib is installed from PyPI by .ci/run).
+Other tools: ngspice 45, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
+($FLOW_HOME, default /opt/orfs/flow), Magic, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with
+numpy, pytest and matplotlib (matplotlib is installed from PyPI by .ci/run).
 
 ## 4. Files
 
 | path | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block; dac_core and dac_top are the levels above |
-| rtl/ | dac_logic.sv, the thermometer decoder, the Yosys script and the Icarus build for d_cosim |
-| benches/ | ngspice decks; chain.py writes the steps and ramp decks and the sfdr command bench's deck |
-| analysis/ | INL and DNL by endpoint fit, SFDR of a coherent record, settling time, and the post scripts |
-| signoff/ | dac.limits.toml (the specification's limits, locked), dac.toml, pending |
+| rtl/ | dac_logic.sv, the thermometer decoder, the Yosys script, the Icarus build for d_cosim, the logic bench (tb_dac_logic.sv) and the reset test (tb_reset.sv) |
+| model/ | dac_model.sv, the real-number model of the converter; record_tb.sv, its harness for code records; ideal.params |
+| flow/ | the stock flow's configuration, constraints (constraint.sdc), run script and corner report |
+| benches/ | ngspice decks and command benches; chain.py writes the steps and ramp decks and the sfdr bench's deck, latch_deck.py and linearity_deck.py their decks, model_blocks.py the model's block run |
+| analysis/ | INL and DNL by endpoint fit, SFDR of a coherent record, settling time, glitch, the model's fit and runs, latch setup and hold, the flow's reports, the post scripts and plots |
+| signoff/ | dac.limits.toml (the specification's limits, locked), dac.toml, dac_array.toml, pending |
 | layout/ | the Magic script of dac_array, its picture, and the netlist fold that the benches simulate |
-| doc/ | design review, design failures, crossings table, plots |
+| tests/ | tests of the measurement code; cases/ (inputs written here), faults/ (planted test bugs) |
+| doc/ | datasheet, design review, design failures, crossings table, plots |

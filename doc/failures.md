@@ -42,3 +42,7 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | CI time print | the listing failed on each planted fault's folder | a fault's folder holds signoff's own log of its planted run, which prints no cpu_s; its benches have their own folders below it | a folder whose command line is a `signoff run` is not counted as a bench run |
 | CI time | every whole-chain run (steps, ramp, sfdr) took about 1.5 times the CPU its time step needed, and CI came to about 309 CPU-minutes against 240 | ngspice cuts the truncation-error tolerance trtol from 7 to 1 for the whole circuit once it holds an XSPICE device (the logic's bridges and d_cosim), about 210 time points a nanosecond | `set xtrtol=7` in the ramp and sfdr decks, which judge window and period means: on the steps deck at tt, 212 s instead of 329 s CPU, settle_ns 0.66637 against 0.66612, the same code errors, glitch areas within 1 LSB.ps. Not in the steps deck: at ff_cold, trtol 7 with reltol 1e-3 stepped over the clock's feedthrough spikes and read settle 0.60 ns where trtol 1 reads 3.64 ns (and trtol 7 with reltol 1e-4 and 5 ps steps 3.64 ns too) |
 | linearity bench | 37.6 CPU-s a sample on average (80 samples of a whole run), every operating point through dynamic gmin stepping in the log read (ff_cold sample 1); the bench took 61.5 CPU-minutes of CI's 240 | not found: a single `op` of a state often converges directly in 70 iterations, but after an `alter` it did not in most samples, and at the cold corners never (a dc sweep of the state, a larger itl1, rshunt, gmin 1e-10 and KLU were tried) | attempt: gates as behavioural sources of one state number: 12 of 17 tt samples direct (13 to 16 s), but ss_cold 80 to 150 s and ff_cold 46 to 454 s a sample, 69.9 CPU-minutes in a whole CI run, not kept. Kept: three operating points (all off, all on, all off again), each unit's and segment's current read at full scale as its on switch's drain current: 6 to 10 s a sample; DNL and INL within 0.00015 LSB of the one-alone states on ss_cold sample 1, tt sample 12 and ff_cold sample 5 |
+| model block run | each segment's output conductance came out with two significant digits | the block run printed the currents at its two output voltages, and `$&` gives six digits, so their 0.004 % difference kept two | the current's fall is computed inside the run and printed as a conductance in nS |
+| latch bench | no setup at ss_cold: no capture within 100 ps of the largest setup met, so there was no reference delay | the data offsets reached about 200 ps of setup, and the n=16 latch needs 219 ps at ss_cold | offsets from -400 to +150 ps of the clk edge, 6 edges a driver (7.5 ps grid), the reference taken within 100 ps of the grid's largest setup; the time step held at 2 ps (1 ps doubled the CPU, figures within the grid) |
+| model fault | the first planted segment fault (a unit drawn without its drain track) never reached the model | `make layout` extracts through LVS, which found the open drain, so the build stopped | the fault wires one unit of segment 8 to segment 7 in both schematic and layout: LVS-clean, segment 7 steers 17 units and segment 8 15, and model-check reads a DNL of 0.999 LSB |
+| logic bench | the model stopped on an unknown switch state at the first edge | a reset held low from time 0 gives Icarus no falling edge, so the flops stayed unknown | the benches lower rst_n at 1 ps |
