@@ -10,7 +10,7 @@ BENCHES  ?=
 
 MODEL_PARAMS ?= build/model/tt/model.params
 
-.PHONY: all rtl layout flow decks sfdr-tt model-check model-sweep model-static test signoff times check crossings clean
+.PHONY: all rtl layout flow flow-ports decks sfdr-tt model-check model-sweep model-static test signoff times check crossings clean
 
 # main job: the SFDR record at tt and its spectrum
 all: sfdr-tt
@@ -25,6 +25,10 @@ layout:
 # dac_logic through the stock flow in build/flow; the flow and reset benches read it
 flow:
 	bash flow/run.sh
+
+# slack of the input and output groups of the routed logic, for the datasheet (outside CI)
+flow-ports:
+	RESULTS=build/flow/results/ihp-sg13g2/dac_logic/base openroad -exit -no_init -threads 1 flow/ports.tcl
 
 decks:
 	$(PYTHON) benches/chain.py

@@ -51,7 +51,6 @@ LEAD_IN = 8                 # the record's last codes before its first, so it st
 # warm-up steps, each held model_fit.HOLD_PERIODS periods; events name the fitted steps
 WARM_UP = [128, 0, 255, 0, 15, 16, 15, 127, 128, 127, 239, 240, 239]
 EVENTS = {2: "up", 3: "down", 5: "up_1", 6: "down_1", 8: "up_8", 9: "down_8", 11: "up_15", 12: "down_15"}
-LSB_V = 2 * 4e-3 / 256 * 50  # nominal LSB of vout, for the step fit's height check only
 SCHEMATIC_CELLS = ["dac_vi", "dac_bias", "dac_switch", "dac_driver", "dac_clkbuf", "dac_load"]
 HEARTBEAT_S = 60
 # ngspice's batch progress line, ended by a carriage return
@@ -183,8 +182,12 @@ def main():
     run_deck(text, "sfdr_chain", folder, stop_ns, "chain_done")
     wave = read_wrdata(os.path.join(folder, "sfdr.dat"), ["vout", "iavdd"])
 
-    # dynamic parameters from the warm-up of the same record
-    params.update(model_fit.dynamic_parameters(wave["time"], wave["vout"], event_edges(), chain.PERIOD_NS * NS, LSB_V))
+    # dynamic parameters from the warm-up of the same record; the LSB of vout from the block
+    # run serves the fit's check that a step is there
+    lsb = [params[f"i_lsb_{k}"] for k in range(1, 16)]
+    seg = [params[f"i_seg_{k}"] for k in range(1, 16)]
+    lsb_v = 2 * params["r_load_ohm"] * (sum(lsb) + sum(seg)) / 255
+    params.update(model_fit.dynamic_parameters(wave["time"], wave["vout"], event_edges(), chain.PERIOD_NS * NS, lsb_v))
     params_path = os.path.join(folder, "model.params")
     model_fit.write_params(params_path, params, [
         f"dac_model parameters, corner {corner}: written by benches/sfdr.py (analysis/model_fit.py)",
@@ -196,10 +199,7 @@ def main():
     model_115, _ = model_sfdr(params_path, codes_115, first_115, RECORD, NYQUIST_BIN,
                               os.path.join(folder, "model_115"))
 
-    lsb = [params[f"i_lsb_{k}"] for k in range(1, 16)]
-    seg = [params[f"i_seg_{k}"] for k in range(1, 16)]
     model_dnl, model_inl = dnl_inl_from_currents(lsb, seg)
-    lsb_v = 2 * params["r_load_ohm"] * (sum(lsb) + sum(seg)) / 255
 
     if record == "full":
         means = period_means(wave, first, RECORD)

@@ -45,8 +45,11 @@ more. No limit was eased for any of them.
      - The logic wrapper delays its outputs by the fast Liberty's clk-to-Q (106 ps) at every
        corner; bench data change on the falling edge; the flow constrains the output ports
        from dac_clkbuf's delay range.
-     - steps ``code_errors`` counts a code seen at any edge but n+2; the flow's hold slack
-       on the output ports waits for the stock flow.
+     - steps ``code_errors`` counts a code seen at any edge but n+2; the latch bench
+       measures the driver latch's setup and hold through dac_clkbuf at every corner (rows
+       latch_port_setup <= 130 ps and latch_port_hold <= 60 ps, the output delays of
+       flow/constraint.sdc), and the stock flow's hold slack on the q ports is row
+       logic_hold_slack.
    * - DR-5. The PMOS copies cannot hold M4's Vds: M4's drain at 0.40 V and M8's at vcs give
        1.4 to 3.8% copy error, the same sign as code 255's -0.39%; M7 under vcas falls into
        triode at ss_cold.
@@ -93,8 +96,10 @@ more. No limit was eased for any of them.
    * - DR-11. CI did not fit: the model re-simulating the whole-chain record doubled the
        longest runs, about 280 CPU-minutes before builds.
      - medium
-     - One whole-chain record a corner: the sfdr command bench carries the model; the
-       model's fit also runs alone for its fault.
+     - One whole-chain record a corner: the sfdr command bench carries the model, fitted
+       from its own block run (operating points of the array, switches and bias) and from
+       the warm-up steps of its own record; ``make model-check`` runs the block run and the
+       warm-up alone, on which the planted segment fault is caught.
      - CI prints each bench run's CPU seconds (see DR-16).
    * - R2-1. A crossing at 70% of the swing can leave both switches of a pair off at ss_cold
        (gate high 1.08 V, switch Vgs about 0.6 V), or pull the tail below the 0.25 V that
