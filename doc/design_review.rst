@@ -164,4 +164,7 @@ more. No limit was eased for any of them.
        kernel; the sfdr command adds its child's); ``make signoff`` lists every run folder's
        CPU seconds and the total CPU minutes (analysis/bench_times.py), and .ci/run prints
        the total at its end: 176.5 CPU-minutes and 1819 s of wall time in the CI run of
-       b9605b4 (sfdr 102.7, steps 31.2, ramp 20.0, driver 12.1, linearity 7.7).
+       b9605b4 (sfdr 102.7, steps 31.2, ramp 20.0, driver 12.1, linearity 7.7); with the model,
+       the latch bench and the flow, 209.6 CPU-minutes and 2441 s in the CI run of 2a255dd
+       (sfdr 119.7 with its block run, warm-up and model; latch 7.8; the flow 2.5, counted
+       by the flow bench). The wall time is over the 30-minute budget; the CPU budget holds.

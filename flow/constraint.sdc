@@ -7,7 +7,7 @@
 # The latch takes q at ck = clk + t_clkbuf. Its setup and hold referred to the clk port, worst
 # over the five analog corners, each corner's latch against its own dac_clkbuf (latch bench,
 # analysis/post_latch.py): setup - t_clkbuf is 117.9 ps at ss_cold (218.8 - 100.8), and
-# t_clkbuf + hold 46.6 ps at ss_cold (100.8 - 54.2); runs of the commit that adds the bench.
+# t_clkbuf + hold 46.65 ps at ss_cold (100.84 - 54.19); CI run of commit 2a255dd.
 # The rows latch_port_setup and latch_port_hold hold the circuit to these two bounds.
 # q settled this long before the clk edge
 set t_port_setup 0.130

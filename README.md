@@ -8,7 +8,9 @@ thermometer decoder in standard cells. NMOS differential switches are driven by 
 high-crossing-point driver, so both switches of a pair are never off together: a precharged
 slave evaluates only when its output must change, and a cross-coupled NAND pair raises one
 gate before it lets the other fall (crossing at 91 to 94% of the swing). The unit-source
-array is drawn (layout/dac_array.tcl) and every bench simulates its extracted netlist. The architecture is
+array is drawn (layout/dac_array.tcl) and every bench simulates its extracted netlist. A
+real-number SystemVerilog model (model/dac_model.sv), fitted at each corner from the circuit's
+own runs, serves system simulation; doc/datasheet.md is the datasheet. The architecture is
 ported from 'Design of 8-bit 2 GHz Current-Steering DAC' to 130 nm: the clock drops from 2 GS/s
 to 1 GS/s because the lv devices are slower, and the unit sources are sized for matching rather
 than speed.
@@ -36,10 +38,12 @@ and latched by the drivers at n+2.
 
 The table below gives each row's worst figure over the five corners (tt; ss_hot, ss and 1.08 V
 at 85 C; ss_cold, ss and 1.08 V at -40 C; ff_cold, ff and 1.32 V at -40 C; ff_hot, ff and 1.08 V
-at 85 C), with its corner. Every figure comes from ngspice on the schematic blocks with the
-extracted dac_array (Magic, capacitance only), from one run: `bash .ci/run` (`signoff run` of
-signoff/dac.toml and signoff/dac_array.toml) on a clean clone of commit b9605b4, empty HOME.
-Linearity rows hold 16 fixed-seed mismatch samples a corner.
+at 85 C), with its corner. Every analog figure comes from ngspice on the schematic blocks with
+the extracted dac_array (Magic, capacitance only); the model's from the real-number model
+fitted by the sfdr bench at each corner; the logic's from Icarus and the stock OpenROAD flow.
+All come from one run: `bash .ci/run` (`signoff run` of signoff/dac.toml and
+signoff/dac_array.toml) on a clean clone of commit 2a255dd, empty HOME, which ended SIGNOFF
+PASS for both configurations. Linearity rows hold 16 fixed-seed mismatch samples a corner.
 
 | row | limit | worst figure | corner | state | run |
 |---|---|---|---|---|---|
@@ -49,28 +53,50 @@ Linearity rows hold 16 fixed-seed mismatch samples a corner.
 | settling | <= 0.9 ns | 0.703 ns (0.599 to 0.681 ns at the others) | ss_hot | met | CI, steps |
 | function | 0 codes | 0 codes at every corner | all | met | CI, steps |
 | function_typical | <= 0.5 LSB | 0.034 LSB | tt | met | CI, ramp |
-| sfdr | >= 45 dBc | 62.27 dBc (62.42 to 62.51 at the others) | ff_cold | met | CI, sfdr |
+| sfdr | >= 45 dBc | 62.27 dBc (62.42 to 62.52 at the others) | ff_cold | met | CI, sfdr |
 | power | <= 14 mW | 8.45 mW | tt | met | CI, sfdr |
 | phase_margin | >= 55 deg | 82.95 deg | ff_hot | met | CI, loop |
 | startup | <= 2 us | 0.165 us | ss_hot | met | CI, startup |
+| model_agreement | <= 3 dB | 0.256 dB (0.054 to 0.237 at the others) | tt | met | CI, sfdr (model) |
+| logic_bench | 0 checks | 0 of 32,741 | none | met | CI, logic |
+| logic_reset | 0 outputs | 0 (synthesised and routed) | none | met | CI, reset |
+| logic_setup_slack | >= 0 ns | 0.0289 ns | slow Liberty | met | CI, flow |
+| logic_hold_slack | >= 0 ns | 0.1551 ns | fast Liberty | met | CI, flow |
+| logic_route | 0 violations | 0 | none | met | CI, flow |
 | tail_minimum (project) | >= 0.25 V | 0.426 V | ss_cold | met | CI, steps |
 | cascode_margin (project) | >= 0 mV | 85.0 mV | ss_hot | met | CI, steps |
 | driver_skew (project) | <= 10 ps | 0.011 ps | ss_cold | met | CI, driver |
+| latch_port_setup (project) | <= 130 ps | 117.9 ps | ss_cold | met | CI, latch |
+| latch_port_hold (project) | <= 60 ps | 46.65 ps | ss_cold | met | CI, latch |
 | segment_spread (dac_array, project) | <= 3 % | 3.4e-13 % (no mismatch) | tt | met | CI, array |
+| sfdr_nyquist_model (stretch) | >= 42 dBc | 48.67 dBc (up to 57.21) | ss_hot | met | CI, sfdr (model) |
 | settling_fast (stretch) | <= 0.6 ns | 0.703 ns (met only at ff_cold, 0.599 ns) | ss_hot | missed | CI, steps |
-| model_agreement, logic rows | | not built | | pending | |
+| fullscale_current (reported) | | 3.593 to 4.508 mA | | | CI, linearity |
+| logic_power (reported) | | 4.32 mW, typical Liberty, activity 0.5 | | | CI, flow |
 
-Two timing budgets of the architecture (not rows) are missed at the slow corners in the same
-run's driver bench: dac_clkbuf takes 100.8 ps at ss_hot and 100.9 ps at ss_cold against 100 ps,
-and latch and driver 212 to 214 ps from ck to the gp/gn crossing against 200 ps; the settling
-and function rows that these budgets serve are met. The function row is met with little room: the first level window after the 15 to 127 step sits
-0.499 LSB below its code at ss_hot, against 0.5. The full-scale current is reported, not bound.
-dac_array has no DRC error and matches its schematic in LVS (542 devices, 33 ports), and its
-planted wrong-strap fault is caught by LVS; the planted Miller-capacitor fault is caught by the
-phase-margin row. The rows not built stand in signoff/pending with their reasons;
-doc/failures.md holds each failure met on the way and what was tried. CI took 176.5
-CPU-minutes (sfdr 102.7, steps 31.2, ramp 20.0, driver 12.1, linearity 7.7, startup 1.9, loop
-0.4, the planted faults' own runs 0.4) and 1819 s of wall time on 8 cores.
+The model's SFDR at 3/256 is 62.22, 62.37, 62.37, 62.05 and 62.23 dBc (tt, ss_hot, ss_cold,
+ff_cold, ff_hot) against the transistors' 62.47, 62.52, 62.42, 62.27 and 62.47. The model's
+fit, the long records on it and what it leaves out are in doc/datasheet.md, section 10. The
+latch rows hold the driver latch's setup and hold, referred to the clk port through dac_clkbuf
+at the same corner, to the output delays that flow/constraint.sdc gives the logic.
+
+Two timing budgets of the architecture (not rows) are missed at the slow corners in the driver
+bench: dac_clkbuf takes 100.8 ps at ss_hot and 100.9 ps at ss_cold against 100 ps, and latch
+and driver 212 to 214 ps from ck to the gp/gn crossing against 200 ps; the settling and
+function rows that these budgets serve are met. The function row is met with little room: the
+first level window after the 15 to 127 step sits 0.499 LSB below its code at ss_hot, against
+0.5. dac_array has no DRC error and matches its schematic in LVS (542 devices, 33 ports). Four
+planted faults are caught: the wrong strap in the array by LVS, the Miller-capacitor typo by
+the phase-margin row, the off-by-one decoder by the logic bench, and a unit of segment 8 wired
+to segment 7 in schematic and layout alike (LVS-clean) by `make model-check` (a DNL of 0.999
+LSB in the fitted currents). signoff/pending is empty. doc/failures.md holds each failure met on
+the way and what was tried.
+
+CI took 209.6 CPU-minutes, within the 240 budget (sfdr 119.7, steps 31.5, ramp 21.3, driver
+13.0, linearity 7.9, latch 7.8, the planted faults' own runs 3.4, flow 2.5, startup 1.8, loop
+0.4, logic 0.3), and 2441 s of wall time on 8 cores, over the architecture's 30-minute budget:
+the sfdr record, now 34 cycles of warm-up ahead of its 256, takes 23 to 25 CPU-minutes a
+corner, and the planted faults run for 339 s after it.
 
 ## 3. Use
 

@@ -3,7 +3,8 @@
 maesteer is an 8-bit, 1 GS/s segmented current-steering DAC for the transmit baseband of a
 sub-6 GHz radio on IHP SG13G2, built on the sg13_lv devices. It delivers 4 mA differential full
 scale into two on-chip 50 ohm rsil loads. This datasheet gives the design as it stands at
-commit b37fc8d, whose circuits, layout script and benches are those of commit b9605b4.
+commit 2a255dd, whose circuits and layout script are those of commit b9605b4; 2a255dd adds the
+real-number model, the logic's bench, reset test and stock flow, and the latch bench.
 
 ## 1. Description
 
@@ -23,8 +24,9 @@ The figures of this datasheet come from three kinds of run, named in each table.
 | run | what it is |
 |---|---|
 | CI b9605b4 | `bash .ci/run` (`signoff run` of signoff/dac.toml and signoff/dac_array.toml) on a clean clone of commit b9605b4, 16 fixed-seed mismatch samples a corner for the linearity rows |
-| datasheet runs | `signoff sim signoff/dac.toml BENCH --corner ...` on the tree of commit b37fc8d, one ngspice thread a run, listed in section 13 |
-| model | the real-number SystemVerilog model, fitted at each corner (section 10) |
+| CI 2a255dd | the same on a clean clone of commit 2a255dd: the model, latch, logic, reset and flow figures, and the sfdr record with its new warm-up |
+| datasheet runs | `signoff sim signoff/dac.toml BENCH --corner ...` on the tree of commit b37fc8d and the model's and flow's make targets on that of 2a255dd, one ngspice thread a run, listed in section 13 |
+| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI 2a255dd, or at tt by `make model-check` (section 10) |
 
 Unless a table says otherwise, a figure comes from ngspice on the schematic blocks with the
 extracted dac_array (Magic, capacitance only). Only dac_array is drawn. The output node
@@ -69,7 +71,9 @@ missed there. Those runs are not part of the sign-off.
 
 ## 4. Results by corner
 
-The per-corner figures of the whole chain and the driver are given below, all from CI b9605b4.
+The per-corner figures of the whole chain and the driver are given below, all from CI b9605b4;
+CI 2a255dd gave the same figures for every row of this section that it reruns (its sfdr
+record, with the model's warm-up steps ahead of it, the same SFDR to 0.01 dB).
 The steps and ramp benches run the whole converter (real logic, drivers, switches, bias and the
 extracted array) on a code sequence at 1 GS/s. The sfdr bench runs a coherent 256-point sine
 at fin = 3/256 fclk.
@@ -130,7 +134,9 @@ section 5. Their settling and glitch figures equal those of CI b9605b4 at tt.
 ## 5. Curves
 
 The spectrum of the SFDR record at tt is drawn by `make`, which runs the sfdr bench at tt
-(schematic blocks with the extracted array). Its title gives the SFDR of that record.
+(schematic blocks with the extracted array) and plots it with analysis/plot_spectrum.py. Its
+title gives the SFDR of that record. The picture here is from `make` on a fresh clone of
+2a255dd (62.47 dBc, as in CI).
 
 ![Spectrum at 3/256 fclk, tt](sfdr_tt.png)
 
@@ -184,16 +190,52 @@ The architecture budgets 100 ps to the clock buffer and 200 ps to the latch and 
 are missed at ss_hot and ss_cold (section 12), while the settling and function rows that they
 serve are met.
 
-Every bench changes d[7:0] on the falling clk edge, half a period from each rising edge. The
-setup and hold times of the data port are the stock flow's to report and are not given yet
-(section 11, Logic timing).
+The driver latch takes the thermometer lines at ck. Its setup and hold at its d input come
+from the latch bench of CI 2a255dd (schematic): dac_clkbuf drives 15 n=1 and 15 n=16 drivers,
+each on a real switch pair, and every driver's d changes once a cycle at its own offset from
+the clk edge (90 offsets a kind on a 7.5 ps grid, so each figure is within one grid step above
+the true limit). A setup is met when the capture is right and its crossing at most 10 % late; a
+hold below zero means d may change that long before ck and the old code is still kept. The last
+two columns refer both to the clk port through the same corner's clock buffer: they are the
+output delays that the logic's flow is given (section 11), and rows latch_port_setup
+(<= 130 ps) and latch_port_hold (<= 60 ps) hold the circuit to them.
+
+| corner | latch setup, worse of n=1 and n=16 (ps) | latch hold (ps) | clk port to ck (ps) | setup less clk to ck (ps) | clk to ck plus hold (ps) |
+|---|---|---|---|---|---|
+| tt | 111.8 | -29.0 | 70.4 | 41.4 | 41.4 |
+| ss_hot | 194.9 | -55.7 | 100.7 | 94.2 | 45.0 |
+| ss_cold | 218.8 | -54.2 | 100.8 | 117.9 | 46.65 |
+| ff_cold | 66.0 | -15.9 | 52.0 | 14.0 | 36.2 |
+| ff_hot | 101.7 | -32.5 | 71.3 | 30.4 | 38.8 |
+
+The n=16 latch sets the setup at every corner (its master node carries 16 copies of the
+inverter) and the n=1 latch the hold.
+
+Every bench changes d[7:0] on the falling clk edge, half a period from each rising edge, and
+the flow is given the same input delay (0.5 ns). The setup and hold of the data port at the clk
+pin follow from the slack of the input group in the routed logic of CI 2a255dd's flow (`make
+flow-ports`, stock flow's final database with its extraction, 5 % derate): setup = 0.5 ns less
+the setup slack, hold = 0.5 ns less the hold slack.
+
+| Liberty corner | setup slack of d and rst_n (ns) | d setup at the clk pin (ns) | hold slack (ns) | d hold after the clk pin (ns) |
+|---|---|---|---|---|
+| slow, 1.08 V, 125 C | 0.4785 | 0.022 | 0.2613 | 0.239 |
+| fast, 1.32 V, -40 C | 0.4978 | 0.002 | 0.4018 | 0.098 |
+
+The hold at the clk pin is long because the clock reaches the input register through the
+flow's clock tree; data that change on the falling edge keep 0.26 ns of margin on both sides
+at the slow corner. The reset's recovery slack is 0.0676 ns at the slow corner: release rst_n
+while clk is low.
 
 ## 7. Power
 
 The analog supply takes 8.45 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr,
-CI b9605b4), against the specification's 14 mW. The row binds tt only, and no other corner was
-measured. The logic supply's power is the stock flow's figure and is not given yet
-(section 11).
+CI b9605b4, and 8.4508 mW in the sfdr record of CI 2a255dd), against the specification's 14 mW.
+The row binds tt only; the same bench printed 6.76 mW at ss_hot, 6.82 at ss_cold, 10.46 at
+ff_cold and 6.95 at ff_hot (CI 2a255dd), which no row binds. The logic's power is 4.32 mW at the
+typical Liberty (1.2 V, 25 C) and 1 GHz with an input activity of 0.5, from the stock flow's
+routed netlist and extraction (flow bench, CI 2a255dd); it is reported and not bound, and it
+does not include the 30 buffers that the benches place between the logic and the drivers.
 
 ## 8. Layout
 
@@ -233,34 +275,98 @@ the switches and the output node rather than by the unit source. The price is ar
 
 ## 10. Model
 
-**Figures pending.** This section is filled from the runs named below once the model lands.
+model/dac_model.sv is a real-number SystemVerilog model of the analog core, for system
+simulation in Icarus (`iverilog -g2012`). It takes the 30 thermometer lines q and the clock, and
+gives outp, outn and vout = outn - outp. Its equations:
 
-The real-number SystemVerilog model carries unit mismatch, finite output impedance, settling
-and rollover glitch, fitted at each corner from the sfdr bench's own block run and record.
+- static level of each node, over the switches steered to it (on to outp, off to outn):
+  V = (avdd - R sum(i_k - g_k v_ref)) / (1 + R sum g_k), from I_k(V) = i_k + g_k (V - v_ref);
+- settling: a code latched at the clk edge te moves nothing until te + delay, then each node
+  relaxes to its new level first order with tau (the up set when the code rose, the down set
+  when it fell);
+- rollover glitch: at a major carry (16c - 1 to 16c and back, a step of one code), a
+  first-order pulse of area A_c on vout, linear in c between the carries c = 1, 8 and 15.
+
+Its parameters are read from a file (+params=FILE). At each corner the sfdr bench fits them from
+its own runs: the 15 unit and 15 segment currents and their output conductances from an
+operating-point run of the array (extracted), switches and bias with outp at avdd and 0.25 V
+lower, the load from a run of dac_load; delay, tau and the six carry glitches from the warm-up
+steps of the same whole-chain record (0 to 255 and back, and the carries 15/16, 127/128 and
+239/240 both ways, each code held two periods). No parameter is typed in or carried between
+corners. The table gives the fitted figures of CI 2a255dd; without mismatch every unit is
+alike, so one unit and one segment are given.
+
+| fitted figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| full scale, sum of the 30 currents (mA) | 4.020 | 3.594 | 3.670 | 4.508 | 3.629 |
+| load (ohm) | 50.00 | 66.93 | 44.98 | 34.37 | 66.93 |
+| segment output resistance (Mohm) | 4.04 | 3.32 | 4.60 | 5.19 | 3.38 |
+| delay up, down (ps) | 268.4, 267.5 | 376.3, 375.2 | 377.7, 376.7 | 203.6, 203.4 | 264.7, 263.8 |
+| tau up, down (ps) | 35.2, 35.2 | 59.9, 60.0 | 48.5, 48.5 | 20.4, 20.5 | 46.8, 46.7 |
+| glitch 15/16, 127/128, 239/240 up (LSB.ps) | 294, 9, -290 | 467, 17, -447 | 257, 37, -205 | 175, 11, -167 | 493, 0, -508 |
+| glitch the same carries down (LSB.ps) | 283, -12, -279 | 445, -18, -434 | 180, -38, -218 | 158, -15, -163 | 515, -4, -478 |
+
+The model then runs in Icarus, through the RTL of dac_logic, on the same 256-point record as the
+transistors, and its SFDR is compared with theirs (row model_agreement), and on a sine at
+115/256 fclk (stretch row). All are met, with the worst error 0.26 dB at tt.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| model SFDR at 3/256 fclk (dBc) | | pending | pending | pending | pending | pending | sfdr bench, `signoff run signoff/dac.toml` |
-| model against transistors at 3/256 fclk (dB) | <= 3 | pending | pending | pending | pending | pending | sfdr bench, `signoff run signoff/dac.toml` |
-| model SFDR at 115/256 fclk (dBc), stretch | >= 42 | pending | pending | pending | pending | pending | sfdr bench, `signoff run signoff/dac.toml` |
+| transistor SFDR at 3/256 fclk (dBc) | >= 45 | 62.472 | 62.515 | 62.422 | 62.268 | 62.468 | sfdr, CI 2a255dd |
+| model SFDR at 3/256 fclk (dBc) | | 62.216 | 62.374 | 62.368 | 62.053 | 62.231 | sfdr, CI 2a255dd |
+| model against transistors (dB) | <= 3 | 0.256 | 0.141 | 0.054 | 0.216 | 0.237 | sfdr, CI 2a255dd |
+| model SFDR at 115/256 fclk (dBc), stretch | >= 42 | 54.793 | 48.671 | 49.166 | 57.213 | 54.481 | sfdr, CI 2a255dd |
 
-The fit alone runs at tt by `make model-check`. The model's SFDR over fin (section 5) is drawn
-by analysis/model_sweep.py from the fitted parameters at tt.
+Long records on the model, outside CI, on the parameters that `make model-check` fitted at tt
+(its short run gives the same parameters as the tt sfdr record, from the same warm-up):
+
+- `make model-sweep`: SFDR over fin = b/256 fclk, b = 1 to 127 (section 5, model_sfdr_fin.png):
+  62.2 dBc at 3/256, 54.8 dBc at 115/256, the least 44.1 dBc at 112/256 (437.5 MHz). Above
+  about 280 MHz the model falls below the ideal 8-bit codes: the period mean of a code keeps
+  part of the previous one (delay and tau make 0.30 of the period at tt), which lowers the
+  tone near Nyquist more than the quantisation spurs that fold below it.
+- `make model-static`: the 256-code static transfer with the currents of the linearity
+  bench's 16 mismatch draws at tt (the rest of the parameters from the tt fit): worst DNL
+  0.10887 LSB (draw 14) and INL 0.18202 LSB (draw 7), against the linearity bench's 0.10888
+  and 0.18204 on the same draws; the output conductance moves them by at most 0.00002 LSB.
+- `make model-check`: at tt, the model's DNL and INL from the fitted currents (0.00001 LSB
+  each without mismatch) and its SFDR (62.216 dBc) against the dnl, inl and sfdr rows. A
+  planted fault wires one unit of segment 8 to segment 7 in schematic and layout alike, so LVS
+  matches: model-check reads a DNL of 0.999 LSB and fails, as the CI's fault run shows.
+
+What the model leaves out: the glitch acts only on a one-code step across a carry (none of the
+sine records holds one, so it does not move their SFDR); other steps that cross a segment
+boundary get none. Settling is one pole after a delay, with no clock feedthrough, no code
+dependence of the delay, no noise and no supply or bias kick-back. The logic bench runs the
+model with model/ideal.params, an ideal converter (4 mA, 50 ohm, no output conductance, 250 ps
+and 60 ps, no glitch).
 
 ## 11. Logic timing
 
-**Figures pending.** This section is filled from the runs named below once the logic's bench,
-reset test and flow land.
+The logic (input register, two thermometer decoders, output register) is checked by three
+command benches of CI 2a255dd, at no analog corner. The logic bench runs the synthesised
+netlist on the kit's cell models in Icarus into the model (model/ideal.params): every code,
+every pair of codes across each of the 15 major carries both ways (each code of the 16 below
+to each of the 16 above: 7,680 pairs), and a reset in the middle of a sequence; it checks the
+30 thermometer lines, the latency and the model's settled level within 0.5 LSB. The reset
+test runs the synthesised and the routed netlist with every flop unknown and the data unknown,
+and counts outputs not known while reset holds and after it. The stock OpenROAD flow
+(flow/run.sh, the kit's ihp-sg13g2 platform) places and routes dac_logic at the slow and fast
+Liberty corners with a 5 % derate (early 0.95, late 1.05), an input delay of 0.5 ns and the
+output delays of section 6 (q settled 0.130 ns before the clk edge, held 0.060 ns after it).
 
 | figure | limit | value | run |
 |---|---|---|---|
-| failed checks of the self-checking logic bench | 0 | pending | logic bench, `signoff run signoff/dac.toml` |
-| outputs unknown after reset, Icarus, synthesised and routed netlists | 0 | pending | reset test, `signoff run signoff/dac.toml` |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | >= 0 | pending | stock OpenROAD flow, `signoff run signoff/dac.toml` |
-| worst hold slack, slow and fast corners, 5 % derate (ns) | >= 0 | pending | stock OpenROAD flow, `signoff run signoff/dac.toml` |
-| router violations after detailed routing | 0 | pending | stock OpenROAD flow, `signoff run signoff/dac.toml` |
-| setup and hold time of d[7:0] to clk (ps) | | pending | stock OpenROAD flow |
-| logic power at the flow's typical corner (mW), reported | | pending | stock OpenROAD flow |
+| failed checks of the self-checking logic bench | 0 | 0 of 32,741 (8,177 codes, 7,680 carry pairs) | logic, CI 2a255dd |
+| outputs unknown after reset, synthesised and routed netlists | 0 | 0 and 0 | reset, CI 2a255dd |
+| worst setup slack, slow and fast corners (ns) | >= 0 | 0.0289 (slow; fast 0.3272) | flow, CI 2a255dd |
+| worst hold slack, slow and fast corners (ns) | >= 0 | 0.1551 (fast; slow 0.2613) | flow, CI 2a255dd |
+| router violations after detailed routing | 0 | 0 | flow, CI 2a255dd |
+| logic power at the typical Liberty, activity 0.5 (mW), reported | | 4.32 | flow, CI 2a255dd |
+
+The worst setup path ends at the q outputs at the slow corner: 0.0289 ns is what the output
+delay of 0.130 ns leaves. The planted off-by-one decoder (value k below 15 sets k + 1 lines) is
+caught by the logic bench in CI's fault run.
 
 ## 12. Unmet and not run
 
@@ -275,10 +381,14 @@ The following are missed, open or not run in the state that this datasheet descr
   sits 0.499 LSB below its code at ss_hot, against 0.5.
 - Mismatch was not run on the whole-chain benches (steps, ramp, sfdr). Only the linearity
   rows hold mismatch samples.
-- The crossings between the corners were not run on steps, ramp or sfdr.
-- The model, the logic bench, the reset test and the stock flow are not built, so their rows
-  (sections 10 and 11), the setup and hold time of the data port and the logic power are not
-  given.
+- The crossings between the corners were not run on steps, ramp, sfdr or the latch bench.
+- The model's glitch term acts on one-code carries only, and the model has no clock
+  feedthrough, noise or bias kick-back (section 10). Its long records ran at tt only.
+- The latch bench finds setup and hold on a 7.5 ps grid of offsets, so each figure may be up to
+  one step above the true limit; it ran without mismatch.
+- The logic's setup slack at the slow corner is 0.0289 ns, on the q outputs.
+- CI took about 41 minutes of wall time on 8 cores, over the architecture's 30-minute budget;
+  its CPU minutes are within the 240 budget (README, section 2).
 - Only dac_array is drawn. The drivers, switches, clock buffer, bias and loads are simulated
   from their schematics with estimated wire loads.
 - The margin of the unit source above its saturation voltage at ss_cold is open against the
@@ -289,8 +399,10 @@ The following are missed, open or not run in the state that this datasheet descr
 
 ## 13. Datasheet runs
 
-The plots of section 5 and the typical figures of section 4 were made by these commands on the
-tree of commit b37fc8d, one ngspice thread a run.
+The plots of section 5, the typical figures of section 4 and the driver timing of section 6 were
+made by these commands on the tree of commit b37fc8d (its circuits are those of 2a255dd), one
+ngspice thread a run; the model's long records and the data port's slack on the tree of
+2a255dd.
 
 | command | CPU | used for |
 |---|---|---|
@@ -300,3 +412,7 @@ tree of commit b37fc8d, one ngspice thread a run.
 | `python3 analysis/plot_linearity.py /tmp/ds_lin tt doc/dnl_inl_tt.png "schematic with the extracted dac_array"` | | dnl_inl_tt.png |
 | `signoff sim signoff/dac.toml driver --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --out /tmp/ds_driver` | 953.2 s (170 to 208 s a corner) | section 6 |
 | `$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/layout/dac_array.gds'); b = l.top_cell().dbbox(); print(b.width(), b.height())"` | | section 8 |
+| `make model-check` | 188 s (its sfdr run) | section 10: the tt parameters (build/model/tt/model.params) |
+| `make model-sweep` | 360 s | section 10, model_sfdr_fin.png |
+| `make model-static` | not counted | section 10 |
+| `make flow-ports` (after `make flow`) | | section 6: slack of the input and output groups |

@@ -46,3 +46,4 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | latch bench | no setup at ss_cold: no capture within 100 ps of the largest setup met, so there was no reference delay | the data offsets reached about 200 ps of setup, and the n=16 latch needs 219 ps at ss_cold | offsets from -400 to +150 ps of the clk edge, 6 edges a driver (7.5 ps grid), the reference taken within 100 ps of the grid's largest setup; the time step held at 2 ps (1 ps doubled the CPU, figures within the grid) |
 | model fault | the first planted segment fault (a unit drawn without its drain track) never reached the model | `make layout` extracts through LVS, which found the open drain, so the build stopped | the fault wires one unit of segment 8 to segment 7 in both schematic and layout: LVS-clean, segment 7 steers 17 units and segment 8 15, and model-check reads a DNL of 0.999 LSB |
 | logic bench | the model stopped on an unknown switch state at the first edge | a reset held low from time 0 gives Icarus no falling edge, so the flops stayed unknown | the benches lower rst_n at 1 ps |
+| sfdr bench | the first whole CI with the model stopped the sfdr bench at ff_cold: "step at 11.5 ns: height 0.3098 V, expected at least 0.3125" | the fit's check that the full-scale step is there took 200 LSB of a nominal 50 ohm LSB, and the loads are 34.4 ohm at ff_cold (rsil bcs, -40 C) | the check takes the LSB of vout from the same run's block run (fitted currents and load); replayed on that run's own waveform: sfdr 62.268 dBc, model error 0.216 dB |
