@@ -14,6 +14,7 @@ log is missing or cannot be read, or has no finite cpu_s, fails the whole listin
 import math
 import os
 import re
+import resource
 import sys
 
 LOGS = ("run.log", "command.log")
@@ -22,6 +23,14 @@ CPU_LINE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$")
 
 class TimeError(Exception):
     pass
+
+
+def own_cpu_seconds():
+    """CPU seconds of this process and of every child it waited for (a command bench's
+    simulator runs): what a command bench prints as cpu_s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_folders(top):

@@ -17,12 +17,12 @@ failed run fails. The fitted parameter file is copied to
 build/model/tt/model.params for the model's long records.
 """
 import os
-import resource
 import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from analysis.bench_times import own_cpu_seconds  # noqa: E402
 from analysis.linearity import MeasurementError  # noqa: E402
 from analysis.signoff_sim import ROOT, command, configuration, run, run_figures  # noqa: E402
 
@@ -58,13 +58,6 @@ def judge(figures, bounds):
     return failures
 
 
-def print_cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_s = {seconds:.2f}")
-
-
 def main(out):
     bounds = limits(configuration(CONFIG))
     folder = os.path.join(ROOT, out, "spec", "sfdr", CORNER)
@@ -93,5 +86,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"model-check: FAIL {error}")
         status = 1
-    print_cpu()
+    print(f"cpu_s = {own_cpu_seconds():.2f}")
     sys.exit(status)

@@ -35,7 +35,7 @@ HARNESS = "record_tb.vvp"
 GRID_PS = 1
 STOP_EDGES_AFTER = 4
 
-WARM_UP = 8
+LEAD_IN = 8                 # the record's last codes ahead of its first, so it starts as it ends
 RECORD = 256
 
 
@@ -167,9 +167,10 @@ def model_sfdr(params, codes, first, count, signal_bin, folder, name="record"):
 
 
 def sine_record(signal_bin, phase=0.1):
-    """The sfdr bench's record: WARM_UP codes ahead of RECORD codes of a coherent sine."""
+    """A coherent sine record: its last LEAD_IN codes, then its RECORD codes (the sfdr bench
+    puts its warm-up steps ahead of this)."""
     codes = sine_codes(RECORD, signal_bin, phase)
-    return [codes[(k - WARM_UP) % RECORD] for k in range(WARM_UP + RECORD)]
+    return [codes[(k - LEAD_IN) % RECORD] for k in range(LEAD_IN + RECORD)]
 
 
 def main():
@@ -178,7 +179,7 @@ def main():
     parser.add_argument("--bin", type=int, default=3)
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "model", "run"))
     arguments = parser.parse_args()
-    sfdr, _ = model_sfdr(arguments.params, sine_record(arguments.bin), WARM_UP, RECORD, arguments.bin,
+    sfdr, _ = model_sfdr(arguments.params, sine_record(arguments.bin), LEAD_IN, RECORD, arguments.bin,
                          arguments.out)
     print(f"model_sfdr_dbc = {sfdr:.3f}")
 

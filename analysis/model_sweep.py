@@ -11,13 +11,13 @@ own SFDR is that of the ideal quantised record, for reference. Two records run a
 import argparse
 import concurrent.futures
 import os
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from analysis import model_run  # noqa: E402
+from analysis.bench_times import own_cpu_seconds  # noqa: E402
 from analysis.linearity import MeasurementError  # noqa: E402
 from analysis.spectrum import sfdr_dbc, sine_codes  # noqa: E402
 
@@ -30,7 +30,7 @@ MARKED = (3, 115)
 def sweep_bin(params, signal_bin, folder):
     name = f"bin{signal_bin}"
     try:
-        sfdr, _ = model_run.model_sfdr(params, model_run.sine_record(signal_bin), model_run.WARM_UP,
+        sfdr, _ = model_run.model_sfdr(params, model_run.sine_record(signal_bin), model_run.LEAD_IN,
                                        model_run.RECORD, signal_bin, folder, name)
     finally:
         # 16 MB a record: keep only the figures
@@ -64,12 +64,6 @@ def plot(rows, path, title):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -107,7 +101,7 @@ def main():
         print(f"model_sfdr{signal_bin}_dbc = {rows[signal_bin - 1][2]:.3f}")
     print(f"model_sfdr_worst_dbc = {worst[2]:.3f}")
     print(f"model_sfdr_worst_bin = {worst[0]}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {own_cpu_seconds():.1f}")
     print(f"wrote {os.path.relpath(csv, ROOT)} and {os.path.relpath(arguments.plot, ROOT)}")
 
 

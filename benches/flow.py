@@ -10,12 +10,12 @@ sign-off). A missing report or an unread line exits non-zero.
 """
 import os
 import re
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from analysis.bench_times import own_cpu_seconds  # noqa: E402
 from analysis.flow_report import figures  # noqa: E402
 from analysis.linearity import MeasurementError  # noqa: E402
 
@@ -49,9 +49,8 @@ def main():
         print(f"{name} = {values[name]:.4f}")
     print(f"route_violations = {values['route_violations']}")
     print(f"power_mw = {values['power_mw']:.4f}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"flow_cpu_s = {flow_cpu:.2f}")
-    print(f"cpu_s = {flow_cpu + own.ru_utime + own.ru_stime:.2f}")
+    print(f"cpu_s = {flow_cpu + own_cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,11 @@ reads the waveform and finds, per kind, the least setup (d before ck) with every
 right and on time, and the least hold (d after ck) with every capture kept.
 """
 import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from benches.linearity_deck import CPU_LINE  # noqa: E402
 
 DRIVERS = 15
 EDGES = 6                       # judged rising edges of clk a driver, at 2 .. 7 ns
@@ -24,8 +29,6 @@ OFFSET_LAST_PS = 150.0          # MSB setup reaches 200 ps at ss_cold; hold is b
 EDGE_PS = 50.0
 UNIT_UA = {1: 15.625, 16: 250.0}
 
-CPU_LINE = ("shell python3 -c \"import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); "
-            "print(chr(10) + 'cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))\"")
 
 
 def offsets_ps():

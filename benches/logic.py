@@ -9,13 +9,13 @@ model/ideal.params (or --params FILE). Prints failures (failed checks), checks, 
 The helpers serve benches/reset.py too.
 """
 import os
-import resource
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from analysis.bench_times import own_cpu_seconds  # noqa: E402
 from analysis.figures import LINE  # noqa: E402
 from analysis.linearity import MeasurementError  # noqa: E402
 
@@ -69,12 +69,6 @@ def need(values, names, where):
     return [values[name] for name in names]
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     params = PARAMS
     if len(sys.argv) > 1:
@@ -96,7 +90,7 @@ def main():
     print(f"checks = {checks}")
     print(f"codes = {codes}")
     print(f"carry_pairs = {pairs}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
+    print(f"cpu_s = {own_cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":

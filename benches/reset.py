@@ -15,7 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from analysis.linearity import MeasurementError  # noqa: E402
-from benches.logic import build, cpu_seconds, folder, need, simulate  # noqa: E402
+from analysis.bench_times import own_cpu_seconds  # noqa: E402
+from benches.logic import build, folder, need, simulate  # noqa: E402
 
 NETLISTS = {
     "synth": os.path.join(ROOT, "build", "rtl", "dac_logic_syn.v"),
@@ -42,7 +43,7 @@ def main():
         print(f"unknown_outputs_{name} = {unknown}")
         total += unknown
     print(f"unknown_outputs = {total}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
+    print(f"cpu_s = {own_cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,6 @@ the fitted parameter file. A heartbeat line every minute goes to stderr (command
 """
 import os
 import re
-import resource
 import select
 import subprocess
 import sys
@@ -34,20 +33,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from analysis import model_fit  # noqa: E402
+from analysis.bench_times import own_cpu_seconds  # noqa: E402
 from analysis.figures import read_figures  # noqa: E402
 from analysis.linearity import MeasurementError, dnl_inl_from_currents  # noqa: E402
-from analysis.model_run import model_sfdr  # noqa: E402
-from analysis.spectrum import sfdr_dbc, sine_codes  # noqa: E402
+from analysis.model_run import RECORD, model_sfdr, period_means, sine_record  # noqa: E402
+from analysis.spectrum import sfdr_dbc  # noqa: E402
 from analysis.waveform import read_wrdata, window_mean  # noqa: E402
 from benches import chain, model_blocks  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
-RECORD = 256
 SIGNAL_BIN = 3
 NYQUIST_BIN = 115           # the stretch row's tone, on the model only
-PHASE = 0.1
-LEAD_IN = 8                 # the record's last codes before its first, so it starts as it ends
 # warm-up steps, each held model_fit.HOLD_PERIODS periods; events name the fitted steps
 WARM_UP = [128, 0, 255, 0, 15, 16, 15, 127, 128, 127, 239, 240, 239]
 EVENTS = {2: "up", 3: "down", 5: "up_1", 6: "down_1", 8: "up_8", 9: "down_8", 11: "up_15", 12: "down_15"}
@@ -63,8 +60,7 @@ def warm_up_codes():
 
 def record_codes(signal_bin=SIGNAL_BIN):
     """Warm-up steps, lead-in, then the 256-code sine; returns (codes, index of the first record code)."""
-    sine = sine_codes(RECORD, signal_bin, PHASE)
-    codes = warm_up_codes() + sine[-LEAD_IN:] + sine
+    codes = warm_up_codes() + sine_record(signal_bin)
     return codes, len(codes) - RECORD
 
 
@@ -72,21 +68,6 @@ def event_edges():
     """Latching edge (s, at the clk port) of each fitted step of the warm-up."""
     return {name: chain.rise_ns(index * model_fit.HOLD_PERIODS + chain.LATENCY) * NS
             for index, name in EVENTS.items()}
-
-
-def period_means(wave, first, count):
-    means = []
-    for index in range(first, first + count):
-        edge = index + chain.LATENCY
-        means.append(window_mean(wave["time"], wave["vout"], chain.rise_ns(edge) * NS, chain.rise_ns(edge + 1) * NS))
-    return means
-
-
-def cpu_seconds():
-    """CPU time of this script and of every child it waited for (ngspice)."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_ngspice(deck, folder, log_path, stop_ns):
@@ -226,7 +207,7 @@ def main():
         print(f"fit_tau_{way}_ps = {params[f'tau_{way}_s'] / PS:.2f}")
         for c in model_fit.CARRIES:
             print(f"fit_glitch_{way}_{c}_lsbps = {params[f'glitch_{way}_{c}_vs'] / lsb_v / PS:.2f}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
+    print(f"cpu_s = {own_cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ def ideal_vout(code):
 # ---- ideal converter ----
 
 def test_ideal_sine_gives_the_sfdr_of_its_codes(folder, ideal):
-    sfdr, means = model_run.model_sfdr(model_run.IDEAL_PARAMS, model_run.sine_record(3), model_run.WARM_UP,
+    sfdr, means = model_run.model_sfdr(model_run.IDEAL_PARAMS, model_run.sine_record(3), model_run.LEAD_IN,
                                        model_run.RECORD, 3, folder, "ideal_sine")
     codes = numpy.array(sine_codes(256, 3, 0.1), dtype=float)
     weight = settled_weight(ideal["delay_up_s"], ideal["tau_up_s"])
@@ -50,10 +50,10 @@ def test_ideal_sine_gives_the_sfdr_of_its_codes(folder, ideal):
 
 
 def test_doubled_segment_drops_the_sfdr(folder, ideal):
-    clean, _ = model_run.model_sfdr(ideal, model_run.sine_record(3), model_run.WARM_UP, model_run.RECORD, 3,
+    clean, _ = model_run.model_sfdr(ideal, model_run.sine_record(3), model_run.LEAD_IN, model_run.RECORD, 3,
                                     folder, "clean_sine")
     ideal["i_seg_5"] *= 2
-    heavy, _ = model_run.model_sfdr(ideal, model_run.sine_record(3), model_run.WARM_UP, model_run.RECORD, 3,
+    heavy, _ = model_run.model_sfdr(ideal, model_run.sine_record(3), model_run.LEAD_IN, model_run.RECORD, 3,
                                     folder, "heavy_sine")
     assert heavy < clean - 20
 
