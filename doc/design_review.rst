@@ -167,4 +167,5 @@ more. No limit was eased for any of them.
        b9605b4 (sfdr 102.7, steps 31.2, ramp 20.0, driver 12.1, linearity 7.7); with the model,
        the latch bench and the flow, 209.6 CPU-minutes and 2441 s in the CI run of 2a255dd
        (sfdr 119.7 with its block run, warm-up and model; latch 7.8; the flow 2.5, counted
-       by the flow bench). The wall time is over the 30-minute budget; the CPU budget holds.
+       by the flow bench); 192.8 CPU-minutes and 2280 s in that of cd943e8. The wall time is
+       over the 30-minute budget; the CPU budget holds.

@@ -43,7 +43,9 @@ the extracted dac_array (Magic, capacitance only); the model's from the real-num
 fitted by the sfdr bench at each corner; the logic's from Icarus and the stock OpenROAD flow.
 All come from one run: `bash .ci/run` (`signoff run` of signoff/dac.toml and
 signoff/dac_array.toml) on a clean clone of commit 2a255dd, empty HOME, which ended SIGNOFF
-PASS for both configurations. Linearity rows hold 16 fixed-seed mismatch samples a corner.
+PASS for both configurations; the same run on commit cd943e8 (the code tidied, no circuit or
+bench changed) gave every figure below again, to the last digit printed. Linearity rows hold
+16 fixed-seed mismatch samples a corner.
 
 | row | limit | worst figure | corner | state | run |
 |---|---|---|---|---|---|
@@ -92,11 +94,12 @@ to segment 7 in schematic and layout alike (LVS-clean) by `make model-check` (a 
 LSB in the fitted currents). signoff/pending is empty. doc/failures.md holds each failure met on
 the way and what was tried.
 
-CI took 209.6 CPU-minutes, within the 240 budget (sfdr 119.7, steps 31.5, ramp 21.3, driver
-13.0, linearity 7.9, latch 7.8, the planted faults' own runs 3.4, flow 2.5, startup 1.8, loop
-0.4, logic 0.3), and 2441 s of wall time on 8 cores, over the architecture's 30-minute budget:
-the sfdr record, now 34 cycles of warm-up ahead of its 256, takes 23 to 25 CPU-minutes a
-corner, and the planted faults run for 339 s after it.
+CI took 192.8 CPU-minutes, within the 240 budget, in the run of cd943e8 (sfdr 110.3, steps
+27.6, ramp 19.9, driver 11.7, latch 7.8, linearity 7.5, the planted faults' own runs 3.6, flow
+2.1, startup 1.7, loop 0.4, logic 0.3), and 2280 s of wall time on 8 cores (209.6 and 2441 s in
+the run of 2a255dd), over the architecture's 30-minute budget: the sfdr record, now 34 cycles
+of warm-up ahead of its 256, takes 21 to 25 CPU-minutes a corner, and the planted faults run
+for about 350 s after it.
 
 ## 3. Use
 

@@ -24,7 +24,7 @@ The figures of this datasheet come from three kinds of run, named in each table.
 | run | what it is |
 |---|---|
 | CI b9605b4 | `bash .ci/run` (`signoff run` of signoff/dac.toml and signoff/dac_array.toml) on a clean clone of commit b9605b4, 16 fixed-seed mismatch samples a corner for the linearity rows |
-| CI 2a255dd | the same on a clean clone of commit 2a255dd: the model, latch, logic, reset and flow figures, and the sfdr record with its new warm-up |
+| CI 2a255dd | the same on a clean clone of commit 2a255dd: the model, latch, logic, reset and flow figures, and the sfdr record with its new warm-up; CI of commit cd943e8 (code tidied, no circuit or bench changed) gave every one of its figures again |
 | datasheet runs | `signoff sim signoff/dac.toml BENCH --corner ...` on the tree of commit b37fc8d and the model's and flow's make targets on that of 2a255dd, one ngspice thread a run, listed in section 13 |
 | model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI 2a255dd, or at tt by `make model-check` (section 10) |
 
@@ -387,7 +387,7 @@ The following are missed, open or not run in the state that this datasheet descr
 - The latch bench finds setup and hold on a 7.5 ps grid of offsets, so each figure may be up to
   one step above the true limit; it ran without mismatch.
 - The logic's setup slack at the slow corner is 0.0289 ns, on the q outputs.
-- CI took about 41 minutes of wall time on 8 cores, over the architecture's 30-minute budget;
+- CI took 38 to 41 minutes of wall time on 8 cores, over the architecture's 30-minute budget;
   its CPU minutes are within the 240 budget (README, section 2).
 - Only dac_array is drawn. The drivers, switches, clock buffer, bias and loads are simulated
   from their schematics with estimated wire loads.
