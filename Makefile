@@ -10,10 +10,19 @@ BENCHES  ?=
 
 MODEL_PARAMS ?= build/model/tt/model.params
 
-.PHONY: all rtl layout flow flow-ports decks sfdr-tt model-check model-sweep model-static test signoff times check crossings clean
+.PHONY: all requirements rtl layout flow flow-ports decks sfdr-tt model-check model-sweep model-static test signoff times check crossings clean
 
 # main job: the SFDR record at tt and its spectrum
 all: sfdr-tt
+
+# The Python packages of requirements.txt are checked before anything is built, so that a
+# missing one stops make at once rather than after the long record.
+requirements:
+	@$(PYTHON) -c 'import importlib.util, re, sys; \
+	names = [re.split(r"[<>=!~;\[ ]", line.split("#")[0].strip())[0] for line in open("requirements.txt")]; \
+	missing = [name for name in names if name and importlib.util.find_spec(name) is None]; \
+	sys.exit("missing Python packages for $(PYTHON): " + " ".join(missing) + \
+	         "\ninstall them with: $(PYTHON) -m pip install -r requirements.txt" if missing else 0)'
 
 rtl:
 	$(MAKE) -C rtl all
@@ -36,13 +45,13 @@ decks:
 	$(PYTHON) benches/latch_deck.py
 	git diff --exit-code -- benches/steps.sp benches/ramp.sp benches/linearity.sp benches/latch.sp
 
-# The record's rows that print nothing yet (the model's) are listed as not judged; a
-# missing sfdr_dbc or any other missed row fails, after the spectrum is drawn.
-sfdr-tt: rtl layout
+# exits with signoff's own status; the spectrum is drawn whenever the record was written
+sfdr-tt: requirements rtl layout
 	@status=0; \
-	$(PYTHON) analysis/signoff_sim.py signoff/dac.toml sfdr tt $(SFDR_OUT) --need sfdr_dbc || status=$$?; \
+	$(PYTHON) analysis/signoff_sim.py signoff/dac.toml sfdr tt $(SFDR_OUT) || status=$$?; \
 	if [ -f $(SFDR_TT)/period_means.csv ]; then \
-	  $(PYTHON) analysis/plot_spectrum.py $(SFDR_TT)/period_means.csv doc/sfdr_tt.png "schematic, tt" || status=1; \
+	  $(PYTHON) analysis/plot_spectrum.py $(SFDR_TT)/period_means.csv doc/sfdr_tt.png "schematic, tt" \
+	    || { echo "sfdr-tt: the spectrum was not drawn" >&2; [ $$status -ne 0 ] || status=1; }; \
 	fi; \
 	exit $$status
 

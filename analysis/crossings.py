@@ -1,15 +1,12 @@
 # ==============================================================================
-# crossings.py: shortest bench of each block at the crossings, into doc/crossings.md
+# crossings.py: shortest bench of each block at the crossings
 # ==============================================================================
-"""Runs each block's shortest bench once at every corner of benches/crossings.toml (the
-supply, temperature and passive crossings that the five corners leave out) and writes the
-figures, each bench with the command that made it, to doc/crossings.md.
+"""Runs each block's shortest bench once at every corner of benches/crossings.toml and writes
+its figures and signoff's row lines, with the command that made them, to doc/crossings.md.
 
     python3 analysis/crossings.py [--out DIR] [--jobs N] [BENCH ...]
 
-With benches named, only their sections of doc/crossings.md are run again; the others are
-kept as they stand. Linearity runs without mismatch (--samples 0): its DNL and INL are the
-systematic part only. Not part of CI.
+With benches named, only their sections are run again; the others are kept as they stand.
 """
 import os
 import subprocess
@@ -20,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from analysis.linearity import MeasurementError  # noqa: E402
-from analysis.signoff_sim import command, configuration, run, run_figures  # noqa: E402
+from analysis.signoff_sim import command, configuration, row_lines, run, run_figures  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
 DOC = "doc/crossings.md"
@@ -46,8 +43,10 @@ signoff/dac.toml whole and only adds these corners (dvdd follows vdd); it is not
 
 Made by `make crossings` (all benches) or `make crossings BENCHES="loop startup"` (some), which
 run analysis/crossings.py: one `signoff sim` a bench over every crossing, two ngspice runs at
-once. A figure outside a row's limit is marked **missed**. Linearity runs without mismatch
-(`--samples 0`), so its DNL and INL are the systematic part only.
+once. The tables give the figures as printed. The row states (met, missed, not measured) are
+signoff's own, quoted below each table as that bench's `signoff sim` run printed them. Linearity
+runs without mismatch (`--samples 0`), so its DNL and INL are the systematic part only, and
+signoff leaves out the rows that hold mismatch samples (dnl, inl, fullscale).
 """
 
 
@@ -56,38 +55,8 @@ def crossings(config):
     return [corner for corner in config["corner"] if corner["name"] not in FIVE]
 
 
-def limits(config):
-    """{figure: (min, max)} of the rows that gate (stretch rows left out)."""
-    bounds = {}
-    for spec in config.get("spec", []):
-        if spec.get("stretch"):
-            continue
-        low, high = bounds.get(spec["figure"], (None, None))
-        if "min" in spec:
-            low = spec["min"] if low is None else max(low, spec["min"])
-        if "max" in spec:
-            high = spec["max"] if high is None else min(high, spec["max"])
-        bounds[spec["figure"]] = (low, high)
-    return bounds
-
-
-def limit_text(bound):
-    low, high = bound
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f">= {low:g}"
-    return f"<= {high:g}" if high is not None else ""
-
-
-def cell(value, bound):
-    if value is None:
-        return "no value"
-    text = f"{value:.4g}"
-    low, high = bound
-    if (low is not None and value < low) or (high is not None and value > high):
-        return f"**{text} missed**"
-    return text
+def cell(value):
+    return "no value" if value is None else f"{value:.4g}"
 
 
 def tree_state():
@@ -111,13 +80,29 @@ def corner_table(corners):
     return lines
 
 
-def run_bench(bench, corners, bounds, out, jobs):
+def section(bench, names, results, rows, heading, line, problems):
+    """Lines of one bench's section: how it was run, its figures, and signoff's row lines."""
+    shown = BENCHES[bench]
+    if shown is None:
+        shown = sorted({figure for figures in results.values() for figure in figures if figure != "cpu_s"})
+        shown.append("cpu_s")
+    lines = [f"## {bench}", "", heading, "", "    " + line, "",
+             "| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for figure in shown:
+        lines.append(f"| {figure} | " + " | ".join(cell(results[name].get(figure)) for name in names) + " |")
+    lines += ["", "Rows as signoff printed them:", ""] + [f"    {row}" for row in rows]
+    if problems:
+        lines += [""] + [f"- {problem}" for problem in problems]
+    return lines
+
+
+def run_bench(bench, corners, out, jobs):
     """Runs one bench over the crossings; returns its section of the document."""
     names = [corner["name"] for corner in corners]
     folder = os.path.join(out, bench)
     line = command(CONFIG, [bench], names, folder, samples=0, cores=jobs)
     started = time.monotonic()
-    status, _ = run(line)
+    status, printed = run(line)
     wall = time.monotonic() - started
     results, problems = {}, []
     for name in names:
@@ -125,30 +110,15 @@ def run_bench(bench, corners, bounds, out, jobs):
             results[name] = run_figures(os.path.join(folder, "spec", bench, name))
         except MeasurementError as error:
             results[name] = {}
-            problems.append(f"{name}: {error}")
-    shown = BENCHES[bench]
-    if shown is None:
-        shown = sorted({figure for figures in results.values() for figure in figures if figure != "cpu_s"})
-        shown.append("cpu_s")
-    section = [
-        f"## {bench}",
-        "",
-        f"Run on {time.strftime('%Y-%m-%d')}, tree {tree_state()}, signoff exit {status}, "
-        f"{wall / 60:.1f} minutes wall:",
-        "",
-        "    " + " ".join(os.path.relpath(part, ROOT) if part == folder and part.startswith(ROOT) else part
-                         for part in line),
-        "",
-        "| figure | limit | " + " | ".join(names) + " |",
-        "|---|---|" + "---|" * len(names),
-    ]
-    for figure in shown:
-        bound = bounds.get(f"{bench}.{figure}", (None, None))
-        values = [cell(results[name].get(figure), bound) for name in names]
-        section.append(f"| {figure} | {limit_text(bound)} | " + " | ".join(values) + " |")
-    if problems:
-        section += [""] + [f"- no run: {problem}" for problem in problems]
-    return section, problems
+            problems.append(f"no run at {name}: {error}")
+    rows = row_lines(printed)
+    if not rows:
+        problems.append("signoff printed no row line")
+    heading = (f"Run on {time.strftime('%Y-%m-%d')}, tree {tree_state()}, signoff exit {status}, "
+               f"{wall / 60:.1f} minutes wall:")
+    shown_line = " ".join(os.path.relpath(part, ROOT) if part == folder and part.startswith(ROOT) else part
+                          for part in line)
+    return section(bench, names, results, rows, heading, shown_line, problems), problems
 
 
 def read_sections(path):
@@ -184,16 +154,14 @@ def main(arguments):
             print(f"crossings: unknown argument {argument}; benches are {', '.join(BENCHES)}", file=sys.stderr)
             return 2
     chosen = chosen or list(BENCHES)
-    config = configuration(CONFIG)
-    corners = crossings(config)
-    bounds = limits(config)
+    corners = crossings(configuration(CONFIG))
     doc = os.path.join(ROOT, DOC)
     sections = read_sections(doc)
     failed = []
     for bench in chosen:
         print(f"== crossings: {bench}", flush=True)
-        sections[bench], problems = run_bench(bench, corners, bounds, out, jobs)
-        failed += [f"{bench} {problem}" for problem in problems]
+        sections[bench], problems = run_bench(bench, corners, out, jobs)
+        failed += [f"{bench}: {problem}" for problem in problems]
     text = [INTRO] + corner_table(corners) + [""]
     for bench in BENCHES:
         text += sections.get(bench, [f"## {bench}", "", "Not run yet."]) + [""]
@@ -201,7 +169,7 @@ def main(arguments):
         handle.write("\n".join(text))
     print(f"crossings: wrote {DOC}")
     for problem in failed:
-        print(f"crossings: no run: {problem}", file=sys.stderr)
+        print(f"crossings: {problem}", file=sys.stderr)
     return 1 if failed else 0
 
 

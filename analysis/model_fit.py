@@ -10,18 +10,29 @@ resistance.
     i_k  = current at v_ref (avdd)
     g_k  = (I_k(v_ref) - I_k(v_ref - step)) / step        output conductance, S
 
-Dynamic parameters come from the whole-chain record's warm-up, where the code steps from 0 to
-255 and back and crosses the carries 15/16, 127/128 and 239/240 both ways, each code held two
-periods. For a step latched at edge te, with settled levels before (last 0.3 ns before te)
-and after (last 0.3 ns of the two periods):
+Dynamic parameters come from the whole-chain record's warm-up, each code held two periods.
+For a step latched at edge te, with settled levels before (last 0.3 ns before te) and after
+(last 0.3 ns of the two periods), and its output s(t) normalised from 0 to 1:
 
-    area delay  D   = ideal step time with the output's area over [te, te + 2 T]
-    tau             = (t90 - t10) / ln 9, from the 10 % and 90 % crossings after te
-    delay           = D - tau        so the model's first-order step has the same area
+    A     = area delay: ideal step time with the output's area over [te, te + 2 T]
+    tau   = (t90 - t10) / ln 9, from the 10 % and 90 % crossings after te
+    P     = -min s(t) before the 50 % crossing, the wrong-way excursion per unit of step
 
-and a carry's glitch is its net area against an ideal step at the area delay of the
-full-scale step of the same direction (analysis/glitch.py): the area that the model's
-first-order step does not already hold. Everything is in volts of vout = outn - outp.
+The model's step of toggled weight u (16 a segment and 1 an LSB unit that change, |d| when
+every switch moves one way) starts at te + delay + delay_slope u and settles first order with
+tau. With it starts a wrong-way pulse of area kick x the step, decaying with the same tau, so
+its excursion is kick / tau and its area delay is delay + delay_slope u + tau + kick. The
+ladder steps (u from 16 to 240, both directions) give, for each direction on its own,
+
+    tau                    = mean of the steps' tau
+    kick                   = mean of P tau
+    delay + delay_slope u  = line through A - tau - kick
+
+Means and line are weighted by u squared: a time error x on a step of u codes makes a
+period-mean error of u x / T, and that error sets the spurs. A carry's glitch is its net area
+against an ideal step at the model's own area delay of a one-code step of the same direction
+(analysis/glitch.py), the area that the model's step does not already hold. Everything is in
+volts of vout = outn - outp.
 """
 import math
 
@@ -33,9 +44,13 @@ from analysis.linearity import MeasurementError
 from analysis.waveform import window_mean
 
 SEGMENTS = 15
+UNITS_PER_SEGMENT = 16
 SETTLED_S = 0.3e-9          # a level is the mean of the last 0.3 ns before its next change
 HOLD_PERIODS = 2            # each warm-up code is held two periods
 CARRIES = (1, 8, 15)        # carry c: 16c - 1 <-> 16c
+FULL_SCALE = 255
+HEIGHT_TOLERANCE = 0.05     # a step's settled height against its codes, besides one LSB
+LADDER_SIZES = 2            # sizes a direction needs for its slope
 PS = 1e-12
 
 
@@ -83,21 +98,75 @@ def crossing(times, fraction, level, start):
     return times[k - 1] + share * (times[k] - times[k - 1])
 
 
-def step_fit(times, values, edge, period, min_height):
-    """(delay, tau, area delay) of a step latched at edge; its height must reach min_height."""
-    before, after = settled_levels(times, values, edge, period)
-    if abs(after - before) < min_height:
-        raise MeasurementError(f"step at {edge:.4g} s: height {after - before:.4g} V, expected at least {min_height:.4g}")
+def step_shape(times, values, edge, period, before, after):
+    """(area delay A, tau, excursion P) of a step latched at edge between settled levels."""
     window = HOLD_PERIODS * period
     area_delay = step_delay(times, values, edge, window, before, after)
     fraction = (numpy.asarray(values, dtype=float) - before) / (after - before)
     t10 = crossing(times, fraction, 0.1, edge)
+    t50 = crossing(times, fraction, 0.5, edge)
     t90 = crossing(times, fraction, 0.9, t10)
     tau = (t90 - t10) / math.log(9)
-    delay = area_delay - tau
-    if not tau > 0 or delay < 0:
-        raise MeasurementError(f"step at {edge:.4g} s: tau {tau:.4g} s and delay {delay:.4g} s do not fit a delayed first order")
-    return delay, tau, area_delay
+    if not tau > 0:
+        raise MeasurementError(f"step at {edge:.4g} s: no rise between its 10 % and 90 % crossings")
+    times = numpy.asarray(times, dtype=float)
+    leading = (times >= edge) & (times < t50)
+    excursion = max(0.0, -float(fraction[leading].min())) if leading.any() else 0.0
+    return area_delay, tau, excursion
+
+
+def checked_levels(times, values, step, period, lsb_v):
+    """Settled (before, after) of step = (edge, code before, code after); the height must be
+    the codes' own within 5 % and one LSB."""
+    edge, old, new = step
+    if new == old:
+        raise MeasurementError(f"step at {edge:.4g} s: codes {old} to {new} make no step")
+    before, after = settled_levels(times, values, edge, period)
+    expected = (new - old) * lsb_v
+    if abs((after - before) - expected) > HEIGHT_TOLERANCE * abs(expected) + lsb_v:
+        raise MeasurementError(f"step {old} to {new} at {edge:.4g} s: height {(after - before) / lsb_v:.2f} LSB, "
+                               f"expected {new - old}")
+    return before, after
+
+
+def toggled_weight(old, new):
+    """Weight of the switches that change between two codes: 16 a segment, 1 an LSB unit."""
+    return UNITS_PER_SEGMENT * abs(new // UNITS_PER_SEGMENT - old // UNITS_PER_SEGMENT) \
+        + abs(new % UNITS_PER_SEGMENT - old % UNITS_PER_SEGMENT)
+
+
+def settling_parameters(times, values, steps, period, lsb_v):
+    """Delay, delay slope, tau and kick of each direction from steps =
+    [(latching edge s, code before, code after)]."""
+    found = {"up": [], "down": []}
+    for step in steps:
+        before, after = checked_levels(times, values, step, period, lsb_v)
+        edge, old, new = step
+        found["up" if new > old else "down"].append((toggled_weight(old, new),)
+                                                    + step_shape(times, values, edge, period, before, after))
+    params = {}
+    for way, rows in found.items():
+        sizes = len({row[0] for row in rows})
+        if sizes < LADDER_SIZES:
+            raise MeasurementError(f"ladder: {len(rows)} {way} steps of {sizes} sizes, need {LADDER_SIZES} sizes")
+        weights, area_delay, tau, excursion = numpy.array(rows, dtype=float).T
+        spur_weight = weights ** 2
+        mean_tau = float(numpy.average(tau, weights=spur_weight))
+        kick = float(numpy.average(excursion * tau, weights=spur_weight))
+        slope, delay = numpy.polyfit(weights, area_delay - mean_tau - kick, 1, w=weights)
+        for size in (1, FULL_SCALE):
+            if not delay + slope * size > 0:
+                raise MeasurementError(f"ladder: the {way} fit gives a delay of {(delay + slope * size) / PS:.1f} ps "
+                                       f"at a {size}-code step")
+        params.update({f"delay_{way}_s": float(delay), f"delay_slope_{way}_s": float(slope),
+                       f"tau_{way}_s": mean_tau, f"kick_{way}_s": kick})
+    return params
+
+
+def model_area_delay(params, way, size):
+    """Area delay of the model's step of toggled weight size."""
+    return (params[f"delay_{way}_s"] + params[f"delay_slope_{way}_s"] * size + params[f"tau_{way}_s"]
+            + params[f"kick_{way}_s"])
 
 
 def carry_glitch(times, values, edge, period, area_delay):
@@ -107,28 +176,20 @@ def carry_glitch(times, values, edge, period, area_delay):
     return area * PS
 
 
-def dynamic_parameters(times, values, edges, period, lsb_v):
-    """Delay, tau and carry glitches from a record.
+def dynamic_parameters(times, values, edges, period, lsb_v, steps):
+    """Settling and carry glitches from a record.
 
-    edges: latching edge time of 'up' (0 to 255), 'down' (255 to 0), 'up_C' and 'down_C'
-    (16C - 1 to 16C and back) for C in CARRIES.
+    edges: latching edge time of 'up_C' and 'down_C' (16C - 1 to 16C and back) for C in
+    CARRIES; steps: the ladder, [(latching edge s, code before, code after)].
     """
-    for name in ["up", "down"] + [f"{way}_{c}" for c in CARRIES for way in ("up", "down")]:
+    for name in [f"{way}_{c}" for c in CARRIES for way in ("up", "down")]:
         if name not in edges:
             raise MeasurementError(f"record: no latching edge for {name}")
-    params = {}
-    area_delays = {}
-    for way, sign in (("up", 1), ("down", -1)):
-        before, after = settled_levels(times, values, edges[way], period)
-        if sign * (after - before) <= 0:
-            raise MeasurementError(f"record: the {way} step moves the wrong way")
-        delay, tau, area_delay = step_fit(times, values, edges[way], period, 200 * lsb_v)
-        params[f"delay_{way}_s"] = delay
-        params[f"tau_{way}_s"] = tau
-        area_delays[way] = area_delay
+    params = settling_parameters(times, values, steps, period, lsb_v)
     for c in CARRIES:
         for way in ("up", "down"):
-            params[f"glitch_{way}_{c}_vs"] = carry_glitch(times, values, edges[f"{way}_{c}"], period, area_delays[way])
+            area_delay = model_area_delay(params, way, 1)
+            params[f"glitch_{way}_{c}_vs"] = carry_glitch(times, values, edges[f"{way}_{c}"], period, area_delay)
     return params
 
 
@@ -137,7 +198,8 @@ def dynamic_parameters(times, values, edges, period, lsb_v):
 ORDER = (["avdd_v", "r_load_ohm", "v_ref_v"]
          + [f"i_{kind}_{k}" for kind in ("lsb", "seg") for k in range(1, SEGMENTS + 1)]
          + [f"g_{kind}_{k}" for kind in ("lsb", "seg") for k in range(1, SEGMENTS + 1)]
-         + ["delay_up_s", "tau_up_s", "delay_down_s", "tau_down_s"]
+         + [f"{name}_{way}_s" for way in ("up", "down")
+            for name in ("delay", "delay_slope", "tau", "kick")]
          + [f"glitch_{way}_{c}_vs" for way in ("up", "down") for c in CARRIES])
 
 

@@ -1,18 +1,13 @@
 # ==============================================================================
-# signoff_sim.py: runs `signoff sim`, follows a long bench, sorts its rows
+# signoff_sim.py: runs `signoff sim` and follows a long bench
 # ==============================================================================
-"""Runs one `signoff sim` and reads what it printed and what its runs wrote.
+"""Runs one `signoff sim` and reads what its runs wrote.
 
-As a command it runs the main record (the Makefile's default job):
+    python3 analysis/signoff_sim.py CONFIG BENCH CORNER OUT
 
-    python3 analysis/signoff_sim.py CONFIG BENCH CORNER OUT --need FIGURE
-
-It echoes signoff's lines, and the bench's heartbeat lines while it runs; it fails when
-FIGURE is missing from the bench's run, or when a row is missed or not measured without a
-reason (a row of the pending list, or a stretch row, that printed no figure is listed as not
-judged). The imported functions serve analysis/crossings.py.
+As a command it echoes signoff's lines, and the bench's heartbeat lines from command.log
+while it runs, and exits with signoff's own status.
 """
-import fnmatch
 import os
 import re
 import subprocess
@@ -27,8 +22,7 @@ sys.path.insert(0, ROOT)
 from analysis.figures import read_figures  # noqa: E402
 from analysis.linearity import MeasurementError  # noqa: E402
 
-ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
-NOT_PRINTED = re.compile(r"no line '(\S+) = number' was printed")
+ROW = re.compile(r"^row \S+, [^:]+: ")
 LOGS = ("run.log", "post.log", "command.log")
 FOLLOW_SECONDS = 5
 
@@ -93,14 +87,9 @@ def run_figures(folder):
     return figures
 
 
-def rows(lines):
-    """(row, state, text) of every row line that signoff printed."""
-    found = []
-    for line in lines:
-        match = ROW.match(line)
-        if match:
-            found.append(match.groups())
-    return found
+def row_lines(lines):
+    """The `row NAME, STATE: TEXT` lines that signoff printed, word for word and in order."""
+    return [line for line in lines if ROW.match(line)]
 
 
 def configuration(path):
@@ -118,74 +107,23 @@ def configuration(path):
     return merged
 
 
-def pending(path):
-    """{key: reason} of the pending list."""
-    entries = {}
-    try:
-        text = open(os.path.join(ROOT, path), encoding="utf-8").read()
-    except OSError:
-        return entries
-    for line in text.splitlines():
-        if line.strip():
-            key, _, reason = line.strip().partition(" ")
-            entries[key] = reason.strip()
-    return entries
-
-
-def pending_reason(entries, name, row):
-    for key, reason in entries.items():
-        if fnmatch.fnmatchcase(f"{name}:spec:{row}", key):
-            return reason
-    return None
-
-
-def judge(lines, config, name, pending_path):
-    """(not judged, failures): rows that printed nothing and stand pending or are stretch
-    rows, and rows missed or not measured for any other reason."""
-    stretch = {spec["name"] for spec in config.get("spec", []) if spec.get("stretch")}
-    entries = pending(pending_path)
-    not_judged, failures = [], []
-    for row, state, text in rows(lines):
-        if state.startswith(("met", "measured")):
-            continue
-        reason = pending_reason(entries, name, row)
-        unprinted = state.startswith("not measured") and NOT_PRINTED.search(text)
-        if reason is not None and unprinted:
-            not_judged.append(f"{row} (pending: {reason})")
-        elif row in stretch and unprinted:
-            not_judged.append(f"{row} (stretch row; {unprinted.group(1)} not printed)")
-        elif reason is not None:
-            failures.append(f"{row}, {state}, pending: {reason}")
-        else:
-            failures.append(f"{row}, {state}: {text}")
-    return not_judged, failures
+def exit_status(status):
+    """A shell's exit status for a child's return code (a signal gives 128 + its number)."""
+    return 128 - status if status < 0 else status
 
 
 def main(arguments):
-    if len(arguments) != 6 or arguments[4] != "--need":
-        print("usage: signoff_sim.py CONFIG BENCH CORNER OUT --need FIGURE", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: signoff_sim.py CONFIG BENCH CORNER OUT", file=sys.stderr)
         return 2
-    config_path, bench, corner, out, _, needed = arguments
-    config = configuration(config_path)
-    name = config.get("name", os.path.splitext(os.path.basename(config_path))[0])
-    folder = os.path.join(out, "spec", bench, corner)
-    status, lines = run(command(config_path, [bench], [corner], out),
-                        follow=(os.path.join(ROOT, folder, "command.log"), f"{bench}: "))
+    config, bench, corner, out = arguments
+    log = os.path.join(ROOT, out, "spec", bench, corner, "command.log")
     try:
-        figures = run_figures(os.path.join(ROOT, folder))
-    except MeasurementError as error:
-        figures = {}
-        print(f"main record: {error}", file=sys.stderr)
-    if needed not in figures:
-        print(f"main record: FAILED, no {needed} (signoff exit {status}); see {folder}", file=sys.stderr)
-        return 1
-    not_judged, failures = judge(lines, config, name, os.path.join(os.path.dirname(config_path), "pending"))
-    print(f"main record: {needed} = {figures[needed]:g} at {corner}")
-    for row in not_judged:
-        print(f"main record: not judged: {row}")
-    for row in failures:
-        print(f"main record: FAILED row {row}", file=sys.stderr)
-    return 1 if failures else 0
+        status, _ = run(command(config, [bench], [corner], out), follow=(log, f"{bench}: "))
+    except OSError as error:
+        print(f"signoff_sim: signoff did not start: {error}", file=sys.stderr)
+        return 127
+    return exit_status(status)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
+array bench: segment current spread of dac_array alone
+* ==============================================================================
 * array.sp: segment current spread of dac_array alone
-* The replica is fed 250 uA, vcas is held by a bench source, and every drain is held at
-* 0.5 V (the switch tail). Prints seg_spread_pct = 100 (max - min)/mean of the 15
-* segment currents, lsb_spread_pct the same for the 15 LSB units, and the mean unit current.
+* ==============================================================================
+* replica fed Iref
 iref 0 vcs 250u
 * vcas: fixed; the spread does not depend on it while the cascodes are saturated
 vcas vcas 0 0.85
@@ -50,6 +51,7 @@ while k <= 15
   let lsb[k-1] = -i(vl{$&k})
   let k = k + 1
 end
+* spread: 100 (max - min) / mean over the 15 segments and over the 15 LSB units
 let seg_spread = 100*(vecmax(seg) - vecmin(seg))/mean(seg)
 let lsb_spread = 100*(vecmax(lsb) - vecmin(lsb))/mean(lsb)
 let iunit = 1e6*mean(seg)/16

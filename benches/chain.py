@@ -22,6 +22,8 @@ CMIM_FF_PER_UM2 = 1.5
 LEVELS = ["dac_core.spice", "dac_top.spice", "dac_logic_cosim.spice"]
 STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEGMENTS = 15
+PROGRESS_NS = 20
+TMAX_PS = 10
 
 # CPU seconds of the run, read from /proc ($$ is ngspice's process id; its rusage gives wall time)
 CPU_LINE = ("shell python3 -c \"import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); "
@@ -68,9 +70,30 @@ def trtol_lines(fine):
             "set xtrtol=7"]
 
 
+def tran_lines(stop_ns, progress, tmax_ps=TMAX_PS):
+    """The transient; with progress it pauses every PROGRESS_NS to print the simulated time,
+    which a batch run does not print. Each pause clears its stop condition, since a kept one
+    stops the run again at the next time step."""
+    tran = f"tran 5p {stop_ns:.3f}n 0 {tmax_ps}p"
+    if not progress:
+        return [tran]
+    lines = []
+    pause = PROGRESS_NS
+    while pause < stop_ns:
+        lines += [f"stop when time > {pause}n",
+                  tran if pause == PROGRESS_NS else "resume",
+                  "let simulated = time[length(time) - 1]",
+                  "echo \"simulated $&simulated s\"",
+                  "delete all"]
+        pause += PROGRESS_NS
+    lines.append("resume" if len(lines) else tran)
+    return lines
+
+
 def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", header=None, levels=True,
-         monitors=False, fine=False):
-    """Deck text; codes[k] is taken at rising edge k. fine keeps XSPICE's trtol of 1."""
+         monitors=False, fine=False, progress=False, tmax_ps=TMAX_PS):
+    """Deck text; codes[k] is taken at rising edge k. fine keeps XSPICE's trtol of 1;
+    progress prints the simulated time as the run goes."""
     stop_ns = rise_ns(len(codes) - 1 + stop_edges_after)
     side = math.sqrt(LOAD_PF * 1000 / CMIM_FF_PER_UM2)
     lines = [title]
@@ -133,7 +156,9 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
         "option klu",
         "* reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU",
         "option reltol=1e-3",
-        f"tran 5p {stop_ns:.3f}n 0 10p",
+    ]
+    lines += tran_lines(stop_ns, progress, tmax_ps)
+    lines += [
         "let vout = v(outn) - v(outp)",
     ]
     lines += monitor_measures() if monitors else []

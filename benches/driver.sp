@@ -1,32 +1,27 @@
-* driver.sp: dac_clkbuf into 30 dac_driver (15 n=1, 15 n=16); one LSB and one MSB driver load a
-* real dac_switch pair on a real unit source (dac_unit, dac_seg) into the output nodes
-* clk port through 50 ohm, 50 ps edges, 1 GHz. d of every driver comes from a kit sg13g2_buf_2
-* on dvdd whose input changes 106 ps (fast-Liberty clk-to-Q, see dac_logic_cosim.spice) after
-* the clk-port edge: the DR-4 hold race. d toggles every cycle, so both directions are measured
-* (edge at 5 ns: gp falls, gn rises; edge at 6 ns: gp rises, gn falls). A code taken at the
-* wrong edge shows in latch_errors (gp must be low after the 5 ns edge and high after the 6 ns
-* one); d_after_ck_ps is the time from ck's rise to the change of d at the driver input.
-* Loads: the measured LSB and MSB pairs drive outp/outn (dac_load to avdd, 0.5 pF cap_cmim and
-* 10 fF of wire each, as in the chain). The other 28 drivers load ck and ckb only: their gates
-* carry no switch (their own NAND outputs still switch every cycle).
-* Bias: vcs from a replica dac_unit fed 15.625 uA, vcas from dac_bias fed 250 uA (the design's
-* i1), so both follow the corner as in the converter (tt: vcs 0.37 V, vcas 0.55 V).
+driver bench: dac_clkbuf into 30 dac_driver, one LSB and one MSB pair switching
+* ==============================================================================
+* driver.sp: clock buffer and drivers, delay, crossing and skew
+* ==============================================================================
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vav avdd 0 {vdd}
 vdv dvdd 0 {dvdd}
+* clk port through 50 ohm, 50 ps edges, 1 GHz
 vclk clks 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)
 rclk clks clk 50
 xcb clk ck ckb avdd 0 dac_clkbuf
-* data: changes 106 ps after each clk-port edge start + 25 ps (edge midpoint), period 2 ns
+* data: changes 106 ps after each clk-port edge start + 25 ps (edge midpoint), period 2 ns.
+* 106 ps is the fast-Liberty clk-to-Q of the logic's output flop, the DR-4 hold race. d toggles
+* every cycle, so both directions are measured (5 ns: gp falls; 6 ns: gp rises).
 vdat dsrc 0 pulse(0 {dvdd} 1.131n 50p 50p 950p 2n)
 
-* bias
+* bias: vcs from a replica unit at 15.625 uA, vcas from dac_bias at 250 uA (dac_vi's i1), so
+* both follow the corner as in the converter
 irep avdd vcs 15.625u
 xrep vcs vcas vcs 0 dac_unit
-ib1 avdd i1 250u
-xbias i1 vcas vcs avdd 0 dac_bias
+ib1 avdd vcas 250u
+xbias vcas vcs avdd 0 dac_bias
 
-* output nodes: rsil loads, 0.5 pF cap_cmim, 100 um of wire
+* output nodes: rsil loads, 0.5 pF cap_cmim, 100 um of wire, as in the chain
 xlp outp avdd 0 dac_load
 xln outn avdd 0 dac_load
 xcp outp 0 cap_cmim w=18.26u l=18.26u
@@ -50,7 +45,7 @@ vqnm gnm0 sgnm 0
 xsm0 tm sgpm sgnm outp outn 0 dac_switch n=16
 xum tm vcas vcs 0 dac_seg
 
-* the other 14 LSB and 14 MSB drivers, ck and ckb load
+* the other 14 LSB and 14 MSB drivers load ck and ckb only: no switch on their gates
 xbl1 dl1 dsrc dvdd 0 sg13g2_buf_2
 xdl1 dl1 ck ckb gpl1 gnl1 avdd 0 dac_driver n=1
 xbm1 dm1 dsrc dvdd 0 sg13g2_buf_2
@@ -204,7 +199,8 @@ let casm = v(tm) - v(xum.xu1.mid) - @n.xum.xu1.xm2.nsg13_lv_nmos[vdss]
 meas tran casl_min min casl from=4.9n to=7.5n
 meas tran casm_min min casm from=4.9n to=7.5n
 let cas_margin_lsb_mv = 1e3*casl_min
-* code taken at the right edge: gp levels 0.4 ns after each edge
+* code taken at the right edge: gp levels 0.4 ns after each edge, low after 5 ns and high
+* after 6 ns
 meas tran gl55 find v(gpl0) at=5.5n
 meas tran gl65 find v(gpl0) at=6.5n
 meas tran gm55 find v(gpm0) at=5.5n

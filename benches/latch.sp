@@ -1,4 +1,7 @@
-* latch.sp: setup and hold of the driver latch at its d input, 15 n=1 and 15 n=16 drivers
+latch bench: setup and hold of the driver latch, 15 n=1 and 15 n=16 drivers
+* ==============================================================================
+* latch.sp: setup and hold of the driver latch at d
+* ==============================================================================
 * Written by benches/latch_deck.py; edit that file and run it again, not this deck.
 * d toggles once a cycle at a different offset from the clk-port edge for every driver and
 * cycle; analysis/post_latch.py judges each capture from the waveform.

@@ -30,7 +30,6 @@ EDGE_PS = 50.0
 UNIT_UA = {1: 15.625, 16: 250.0}
 
 
-
 def offsets_ps():
     """Offset of driver p (0..14) at edge k (1..EDGES): one grid a kind, p * EDGES + k - 1."""
     count = DRIVERS * EDGES
@@ -50,8 +49,12 @@ def data_source(name, node, offsets):
 
 def deck():
     offsets = offsets_ps()
+    rule = "* " + "=" * 78
     lines = [
-        "* latch.sp: setup and hold of the driver latch at its d input, 15 n=1 and 15 n=16 drivers",
+        "latch bench: setup and hold of the driver latch, 15 n=1 and 15 n=16 drivers",
+        rule,
+        "* latch.sp: setup and hold of the driver latch at d",
+        rule,
         "* Written by benches/latch_deck.py; edit that file and run it again, not this deck.",
         "* d toggles once a cycle at a different offset from the clk-port edge for every driver and",
         "* cycle; analysis/post_latch.py judges each capture from the waveform.",

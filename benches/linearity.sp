@@ -1,12 +1,9 @@
-* linearity.sp: static linearity and full scale of the DAC, 3 states of one circuit
+linearity bench: static linearity and full scale, 3 states of one circuit
+* ==============================================================================
+* linearity.sp: static linearity and full scale of the DAC
+* ==============================================================================
 * Written by benches/linearity_deck.py; edit that file and run it again, not this deck.
 * DNL and INL are computed from the printed currents by analysis/post_linearity.py.
-* dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench
-* sources at the driver's static levels (gate_low, gate_high), chosen by the state number
-* v(sel), which `alter` sets with an `op` after each: no re-parse, one mismatch draw (DR-3).
-* Order: all off (0); all on (1: full scale, Irppd, saturation margins, and the current of
-* every LSB unit and segment as the drain current of its on switch); all off again (DR-3
-* repeat). Saturation margins use each device's own PSP vdss.
 
 * driver's static gate levels
 .param gate_low=0 gate_high={vdd}
@@ -20,8 +17,8 @@ rref vrs vref 1k
 cref vref 0 20p
 * rppd return through a 0 V source: i(vrtn) = Irppd
 vrtn rtn 0 0
-xvi vref x x rtn i1 vcs avdd 0 dac_vi
-xbias i1 vcas vcs avdd 0 dac_bias
+xvi vref x x rtn vcas vcs avdd 0 dac_vi
+xbias vcas vcs avdd 0 dac_bias
 xarr tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tm15 vcas vcs 0 dac_array
 xsl1 tl1 gpl1 gnl1 outp outn 0 dac_switch n=1
 xsl2 tl2 gpl2 gnl2 outp outn 0 dac_switch n=1
@@ -62,7 +59,8 @@ cop outp 0 0.5p
 con outn 0 0.5p
 * temperature in C as a node
 btk tk 0 v=temper
-* state number: 0 all off, 1 all on
+* state number: 0 all off, 1 all on. `alter` sets it with an `op` after each, so there is
+* no re-parse and every state shares one mismatch draw (DR-3).
 vsel sel 0 0
 * switch gates at the driver's levels: gp high and gn low while the pairs are on
 bgpl1 gpl1 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
@@ -127,7 +125,7 @@ bgpm15 gpm15 0 v = v(gatelow) + (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
 bgnm15 gnm15 0 v = v(gatehigh) - (v(gatehigh) - v(gatelow))*u(v(sel) - 0.5)
 
 * start of the first operating point: typical bias levels (a guide only)
-.nodeset v(x)=0.4 v(vcas)=0.55 v(vcs)=0.37 v(i1)=0.55 v(xvi.gp)=0.67 v(xvi.s4)=0.78 v(xvi.s8)=0.78 v(xvi.vbc)=0.2
+.nodeset v(x)=0.4 v(vcas)=0.55 v(vcs)=0.37 v(xvi.gp)=0.67 v(xvi.s4)=0.78 v(xvi.s8)=0.78 v(xvi.vbc)=0.2
 .control
 set num_threads=1
 * state 0: all off

@@ -64,16 +64,14 @@ def switches():
 
 # ---- deck sections ----
 def header():
+    rule = "* " + "=" * 78
     return [
-        "* linearity.sp: static linearity and full scale of the DAC, 3 states of one circuit",
+        "linearity bench: static linearity and full scale, 3 states of one circuit",
+        rule,
+        "* linearity.sp: static linearity and full scale of the DAC",
+        rule,
         "* Written by benches/linearity_deck.py; edit that file and run it again, not this deck.",
         "* DNL and INL are computed from the printed currents by analysis/post_linearity.py.",
-        "* dac_vi, dac_bias, dac_array, 30 dac_switch, 2 dac_load. Switch gates are held by bench",
-        "* sources at the driver's static levels (gate_low, gate_high), chosen by the state number",
-        "* v(sel), which `alter` sets with an `op` after each: no re-parse, one mismatch draw (DR-3).",
-        "* Order: all off (0); all on (1: full scale, Irppd, saturation margins, and the current of",
-        "* every LSB unit and segment as the drain current of its on switch); all off again (DR-3",
-        "* repeat). Saturation margins use each device's own PSP vdss.",
         "",
     ]
 
@@ -95,8 +93,8 @@ def circuit(outputs=None):
         "cref vref 0 20p",
         "* rppd return through a 0 V source: i(vrtn) = Irppd",
         "vrtn rtn 0 0",
-        "xvi vref x x rtn i1 vcs avdd 0 dac_vi",
-        "xbias i1 vcas vcs avdd 0 dac_bias",
+        "xvi vref x x rtn vcas vcs avdd 0 dac_vi",
+        "xbias vcas vcs avdd 0 dac_bias",
         f"xarr {tails} vcas vcs 0 dac_array",
     ]
     lines += [f"xsl{k} tl{k} gpl{k} gnl{k} outp outn 0 dac_switch n=1" for k in UNITS]
@@ -113,7 +111,8 @@ def circuit(outputs=None):
     lines += [
         "* temperature in C as a node",
         "btk tk 0 v=temper",
-        "* state number: 0 all off, 1 all on",
+        "* state number: 0 all off, 1 all on. `alter` sets it with an `op` after each, so there is",
+        "* no re-parse and every state shares one mismatch draw (DR-3).",
         "vsel sel 0 0",
         "* switch gates at the driver's levels: gp high and gn low while the pairs are on",
     ]
@@ -130,7 +129,7 @@ def state_off():
     # one tt sample with the default solver and failed on one ff_hot sample with KLU.
     return [
         "* start of the first operating point: typical bias levels (a guide only)",
-        ".nodeset v(x)=0.4 v(vcas)=0.55 v(vcs)=0.37 v(i1)=0.55 v(xvi.gp)=0.67 v(xvi.s4)=0.78 "
+        ".nodeset v(x)=0.4 v(vcas)=0.55 v(vcs)=0.37 v(xvi.gp)=0.67 v(xvi.s4)=0.78 "
         "v(xvi.s8)=0.78 v(xvi.vbc)=0.2",
         ".control",
         "set num_threads=1",

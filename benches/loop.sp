@@ -1,8 +1,7 @@
-* loop.sp: loop gain of dac_vi's Iref loop (op-amp, M4 with cascode, node x), loaded by
-* dac_bias and dac_array (replica on vcs, all tails held at 0.5 V); loop broken between x and
-* fb by Middlebrook's double injection (voltage run, then current run):
-*   Tv = -v(x)/v(fb), Ti = i_driver/i_load, T = (Tv Ti - 1)/(Tv + Ti + 2)
-* Prints pm_deg, ugf_mhz, the saturation margins of M7 and the cascodes, and the currents.
+loop bench: loop gain of the V-to-I loop, Middlebrook double injection
+* ==============================================================================
+* loop.sp: loop gain and phase margin of dac_vi's Iref loop
+* ==============================================================================
 vavdd avdd 0 {vdd}
 * vref network of every bench: 0.40 V through 1 kohm, 20 pF
 vsrc vs 0 0.4
@@ -12,17 +11,18 @@ cvs vref 0 20p
 vrtn rtn 0 0
 * i1 and i2 through 0 V sources to read them
 xdut vref fb x rtn i1d i2d avdd 0 dac_vi
-vi1 i1d i1 0
+vi1 i1d vcas 0
 vi2 i2d vcs 0
 * loop break: probe source from x to fb, current injection into x
 vp fb x dc 0 ac 1
 ip 0 x dc 0 ac 0
-xbias i1 vcas vcs avdd 0 dac_bias
+* dac_bias and dac_array load the loop, every tail held at 0.5 V
+xbias vcas vcs avdd 0 dac_bias
 xarr t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t vcas vcs 0 dac_array
 vt t 0 0.5
 .control
 set num_threads=1
-save v(xarr.xr1_mid) v(x) v(fb) i(vp) v(i1) v(vcs) v(vcas) v(xdut.gp) v(xdut.s4) v(xdut.s8) v(xdut.vbc) i(vrtn) i(vi1) i(vi2) v(i1d) v(i2d) v(avdd)
+save v(xarr.xr1_mid) v(x) v(fb) i(vp) v(vcs) v(vcas) v(xdut.gp) v(xdut.s4) v(xdut.s8) v(xdut.vbc) i(vrtn) i(vi1) i(vi2) v(i1d) v(i2d) v(avdd)
 op
 let vdd_ = v(avdd)
 let irppd = i(vrtn)*1e6
@@ -45,7 +45,9 @@ echo "m8_cascode_margin_mv = $&m8cm"
 echo "m4_vds_margin_mv = $&m4m"
 echo "m8_vds_margin_mv = $&m8m"
 echo "replica_cs_margin_mv = $&csm"
-print v(x) v(vcas) v(vcs) v(xdut.gp) v(xdut.s4) v(xdut.s8) v(xdut.vbc) v(i1)
+print v(x) v(vcas) v(vcs) v(xdut.gp) v(xdut.s4) v(xdut.s8) v(xdut.vbc)
+* Middlebrook's double injection at the break from x to fb, voltage run then current run:
+* Tv = -v(x)/v(fb), Ti = i_driver/i_load, T = (Tv Ti - 1)/(Tv + Ti + 2)
 ac dec 40 1k 10g
 alter @vp[acmag] = 0
 alter @ip[acmag] = 1

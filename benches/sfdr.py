@@ -1,27 +1,12 @@
 # ==============================================================================
-# sfdr.py: whole-chain coherent sine record, SFDR and analog power
+# sfdr.py: whole-chain sine records, SFDR, power and the model
 # ==============================================================================
-"""Command bench: the whole chain on a full-scale coherent sine at this corner, and the
-real-number model fitted to it.
+"""Command bench: the whole converter on coherent sine records at this corner, and the
+real-number model fitted from the same runs.
 
-    python3 benches/sfdr.py [--record full|short]
-
-full (the sign-off run): the block run of the model's static parameters
-(benches/model_blocks.py), then one whole-chain record: a warm-up of steps (0 to 255 and back,
-the carries 15/16, 127/128 and 239/240 both ways, each code held two periods) and 8 lead-in
-cycles, then 256 record cycles of round(127.5 + 127.5 sin(2 pi 3 k / 256 + 0.1)). The warm-up
-gives the model its delay, time constant and carry glitches (analysis/model_fit.py), so no
-second chain run is needed. The model (model/dac_model.sv) then runs in Icarus on the same
-codes, and on a sine at 115/256.
-short (`make model-check`): the block run and the warm-up only; the model's figures, and no
-transistor SFDR.
-
-Prints sfdr_dbc from the 256 period means, avdd_mw over the record, model_sfdr_dbc,
-model_error_db = |model_sfdr_dbc - sfdr_dbc|, model_sfdr115_dbc, the fitted parameters
-(fit_*), the static DNL and INL of the fitted currents (model_dnl_lsb, model_inl_lsb), and
-cpu_s, the CPU seconds of this bench and its child runs. model.params in the run folder is
-the fitted parameter file. A heartbeat line every minute goes to stderr (command.log).
+    python3 benches/sfdr.py [--record full|short|tone] [--tone BIN] [--replay]
 """
+import argparse
 import os
 import re
 import select
@@ -36,38 +21,90 @@ from analysis import model_fit  # noqa: E402
 from analysis.bench_times import own_cpu_seconds  # noqa: E402
 from analysis.figures import read_figures  # noqa: E402
 from analysis.linearity import MeasurementError, dnl_inl_from_currents  # noqa: E402
-from analysis.model_run import RECORD, model_sfdr, period_means, sine_record  # noqa: E402
-from analysis.spectrum import sfdr_dbc  # noqa: E402
+from analysis import nyquist  # noqa: E402
+from analysis.model_run import RECORD, model_sfdr, period_means, run_record  # noqa: E402
+from analysis.spectrum import sfdr_dbc, sine_codes  # noqa: E402
 from analysis.waveform import read_wrdata, window_mean  # noqa: E402
 from benches import chain, model_blocks  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
+PERIOD_S = chain.PERIOD_NS * NS
 SIGNAL_BIN = 3
 NYQUIST_BIN = 115           # the stretch row's tone, on the model only
-# warm-up steps, each held model_fit.HOLD_PERIODS periods; events name the fitted steps
-WARM_UP = [128, 0, 255, 0, 15, 16, 15, 127, 128, 127, 239, 240, 239]
-EVENTS = {2: "up", 3: "down", 5: "up_1", 6: "down_1", 8: "up_8", 9: "down_8", 11: "up_15", 12: "down_15"}
+
+# warm-up, each code held model_fit.HOLD_PERIODS periods: the carries 15/16, 127/128 and
+# 239/240 both ways; a ladder of steps that leave the low nibble at 8, sizes 16 to 240 in
+# both directions, whose 240-code steps also give the model its delay and tau; then steps
+# that move only LSB units (128 to 143) or only one segment (128 to 144), for the skew
+WARM_UP = [128, 15, 16, 15, 127, 128, 127, 239, 240, 239,
+           120, 136, 104, 152, 72, 184, 40, 216, 8, 248, 8,
+           128, 143, 128, 144, 128]
+EVENTS = {19: "up", 20: "down", 2: "up_1", 3: "down_1", 5: "up_8", 6: "down_8", 8: "up_15", 9: "down_15"}
+LADDER = range(11, 21)
+SKEW = {22: "lsb_up", 23: "lsb_down", 24: "msb_up", 25: "msb_down"}
+
+# near-Nyquist record: 64 codes at 29/64 of the clock, after a lead-in of its own last codes
+TONE_BIN = 29
+TONE_COUNT = 64
+TONE_PHASE = 0.3
+TONE_LEAD_IN = 20
+
+# 3/256 record, in a run of its own after a lead-in of its own last codes. Its slow codes take
+# a 20 ps step limit: 17% less CPU than 10 ps and the same SFDR within 0.03 dB at tt, where the
+# near-Nyquist record moved by 0.57 dB and the skew by 1.2 ps, so those keep chain.TMAX_PS.
+RECORD_PHASE = 0.1
+RECORD_LEAD_IN = 16
+RECORD_TMAX_PS = 20
+
 SCHEMATIC_CELLS = ["dac_vi", "dac_bias", "dac_switch", "dac_driver", "dac_clkbuf", "dac_load"]
 HEARTBEAT_S = 60
-# ngspice's batch progress line, ended by a carriage return
-REFERENCE = re.compile(r"Reference value\s*:\s*(\S+)")
+# the chain deck's progress line
+REFERENCE = re.compile(r"simulated\s+(\S+)\s+s")
 
 
 def warm_up_codes():
     return [code for code in WARM_UP for _ in range(model_fit.HOLD_PERIODS)]
 
 
+def tone_codes(tone_bin=TONE_BIN):
+    """The near-Nyquist record with its lead-in: its last TONE_LEAD_IN codes, then its
+    TONE_COUNT codes."""
+    codes = sine_codes(TONE_COUNT, tone_bin, TONE_PHASE)
+    return codes[-TONE_LEAD_IN:] + codes
+
+
+def chain_codes(record="full", tone_bin=TONE_BIN):
+    """Codes of the warm-up run, and the index of its near-Nyquist record's first code (None
+    without one)."""
+    codes = warm_up_codes()
+    if record == "short":
+        return codes, None
+    codes += tone_codes(tone_bin)
+    return codes, len(codes) - TONE_COUNT
+
+
 def record_codes(signal_bin=SIGNAL_BIN):
-    """Warm-up steps, lead-in, then the 256-code sine; returns (codes, index of the first record code)."""
-    codes = warm_up_codes() + sine_record(signal_bin)
-    return codes, len(codes) - RECORD
+    """Codes of the 3/256 run: the record's last RECORD_LEAD_IN codes, then its RECORD codes;
+    and the index of its first record code."""
+    codes = sine_codes(RECORD, signal_bin, RECORD_PHASE)
+    return codes[-RECORD_LEAD_IN:] + codes, RECORD_LEAD_IN
+
+
+def latch_edge_s(index):
+    """Latching edge at the clk port (s) of the code at index of the chain run."""
+    return chain.rise_ns(index + chain.LATENCY) * NS
 
 
 def event_edges():
     """Latching edge (s, at the clk port) of each fitted step of the warm-up."""
-    return {name: chain.rise_ns(index * model_fit.HOLD_PERIODS + chain.LATENCY) * NS
-            for index, name in EVENTS.items()}
+    return {name: latch_edge_s(index * model_fit.HOLD_PERIODS) for index, name in EVENTS.items()}
+
+
+def warm_up_steps(indices):
+    """(latching edge s, code before, code after) of the warm-up steps at indices."""
+    return [(latch_edge_s(index * model_fit.HOLD_PERIODS), WARM_UP[index - 1], WARM_UP[index])
+            for index in indices]
 
 
 def run_ngspice(deck, folder, log_path, stop_ns):
@@ -78,7 +115,7 @@ def run_ngspice(deck, folder, log_path, stop_ns):
     last_beat = started
     simulated = None
     with open(log_path, "wb") as log:
-        child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+        child = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
                                  stderr=subprocess.STDOUT)
         pending = b""
         while True:
@@ -136,65 +173,95 @@ def run_deck(text, name, folder, stop_ns, done):
     output = open(log_path, errors="replace").read()
     if status != 0 or f"{done} = 1" not in output:
         raise MeasurementError(f"ngspice failed (exit {status}); see {name}.log")
+    # ngspice folds a netlist line to lower case, the cosim's path too; a logic that did not
+    # load leaves the converter at one code and the run carries on
+    if "co-simulator input counts" in output or "Unable to open input file" in output:
+        raise MeasurementError(f"the logic did not load in d_cosim (a path with capitals?); see {name}.log")
     return log_path
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="whole-chain records, SFDR and the model at this corner")
+    parser.add_argument("--record", choices=("full", "short", "tone"), default="full",
+                        help="full: both records; short: the warm-up alone; tone: the near-Nyquist record alone")
+    parser.add_argument("--tone", type=int, default=TONE_BIN, help="bin of the near-Nyquist tone in 64")
+    parser.add_argument("--replay", action="store_true",
+                        help="measure the run folder's own waveforms again, no simulation")
+    return parser.parse_args()
+
+
+def simulate(folder, record, tone_bin):
+    """The block run, then the whole chain: the warm-up run (with the near-Nyquist record unless
+    short) and, for full, the 3/256 run."""
+    blocks, header = header_files(folder)
+    run_deck(model_blocks.deck(blocks), "model_blocks", folder, 0, "blocks_done")
+    codes, _ = chain_codes(record, tone_bin)
+    runs = [("sfdr_chain", "sfdr.dat", codes, chain.TMAX_PS, "warm-up steps and the near-Nyquist record")]
+    if record == "full":
+        runs.append(("sfdr_record", "record.dat", record_codes()[0], RECORD_TMAX_PS,
+                     "a coherent sine at 3/256 of 1 GS/s"))
+    for name, waveform, codes, tmax_ps, what in runs:
+        text = chain.deck(codes, f"sfdr: whole converter, {what}", waveform=waveform, header=header,
+                          levels=False, progress=True, tmax_ps=tmax_ps)
+        run_deck(text, name, folder, chain.rise_ns(len(codes) - 1 + chain.LATENCY + 2), "chain_done")
+
+
 def main():
-    record = "full"
-    if len(sys.argv) > 1:
-        if len(sys.argv) != 3 or sys.argv[1] != "--record" or sys.argv[2] not in ("full", "short"):
-            raise MeasurementError("usage: sfdr.py [--record full|short]")
-        record = sys.argv[2]
+    options = arguments()
     folder = os.environ["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    blocks, header = header_files(folder)
+    if not options.replay:
+        simulate(folder, options.record, options.tone)
+    report(folder, corner, vdd, options.record, options.tone)
 
-    # static parameters: one operating-point run of the array, switches and bias
-    log = run_deck(model_blocks.deck(blocks), "model_blocks", folder, 0, "blocks_done")
-    params = model_fit.static_parameters(read_figures(log), "model_blocks.log")
 
-    # the whole chain: warm-up steps, then (full) the record
-    codes, first = record_codes()
-    chain_codes = codes if record == "full" else warm_up_codes()
-    text = chain.deck(chain_codes, "sfdr: whole converter, warm-up steps and a coherent sine at 3/256 of 1 GS/s",
-                      waveform="sfdr.dat", header=header, levels=False)
-    stop_ns = chain.rise_ns(len(chain_codes) - 1 + chain.LATENCY + 2)
-    run_deck(text, "sfdr_chain", folder, stop_ns, "chain_done")
+def report(folder, corner, vdd, record, tone_bin):
+    params = model_fit.static_parameters(read_figures(os.path.join(folder, "model_blocks.log")),
+                                         "model_blocks.log")
     wave = read_wrdata(os.path.join(folder, "sfdr.dat"), ["vout", "iavdd"])
 
-    # dynamic parameters from the warm-up of the same record; the LSB of vout from the block
-    # run serves the fit's check that a step is there
+    # dynamic parameters from the warm-up; the LSB of vout from the block run serves the
+    # fit's check that a step is there
     lsb = [params[f"i_lsb_{k}"] for k in range(1, 16)]
     seg = [params[f"i_seg_{k}"] for k in range(1, 16)]
     lsb_v = 2 * params["r_load_ohm"] * (sum(lsb) + sum(seg)) / 255
-    params.update(model_fit.dynamic_parameters(wave["time"], wave["vout"], event_edges(), chain.PERIOD_NS * NS, lsb_v))
+    params.update(model_fit.dynamic_parameters(wave["time"], wave["vout"], event_edges(), PERIOD_S, lsb_v,
+                                                warm_up_steps(LADDER)))
     params_path = os.path.join(folder, "model.params")
     model_fit.write_params(params_path, params, [
         f"dac_model parameters, corner {corner}: written by benches/sfdr.py (analysis/model_fit.py)",
         "from this run's block run (model_blocks.log) and whole-chain warm-up (sfdr.dat)"])
 
-    # the model on the same codes, and at 115/256
+    # step figures of the warm-up
+    print_step_figures(wave, lsb_v)
+
+    # the model on the 3/256 record and on the stretch row's tone at 115/256
+    codes, first = record_codes()
     model, _ = model_sfdr(params_path, codes, first, RECORD, SIGNAL_BIN, os.path.join(folder, "model_3"))
     codes_115, first_115 = record_codes(NYQUIST_BIN)
     model_115, _ = model_sfdr(params_path, codes_115, first_115, RECORD, NYQUIST_BIN,
                               os.path.join(folder, "model_115"))
-
     model_dnl, model_inl = dnl_inl_from_currents(lsb, seg)
 
     if record == "full":
-        means = period_means(wave, first, RECORD)
+        sine = read_wrdata(os.path.join(folder, "record.dat"), ["vout", "iavdd"])
+        means = period_means(sine, first, RECORD)
         sfdr = sfdr_dbc(means, SIGNAL_BIN)
-        start = chain.rise_ns(first + chain.LATENCY) * NS
-        stop = chain.rise_ns(first + RECORD + chain.LATENCY) * NS
-        power = window_mean(wave["time"], wave["iavdd"], start, stop) * vdd * 1e3
+        start = latch_edge_s(first)
+        power = window_mean(sine["time"], sine["iavdd"], start, latch_edge_s(first + RECORD)) * vdd * 1e3
         with open(os.path.join(folder, "period_means.csv"), "w") as handle:
             handle.write("period,vout_v\n")
             for index, value in enumerate(means):
                 handle.write(f"{index},{value:.9e}\n")
+        continuous = nyquist.continuous_sfdr(sine["time"], sine["vout"], start, PERIOD_S, RECORD, SIGNAL_BIN)
         print(f"sfdr_dbc = {sfdr:.3f}")
+        print(f"sfdr_continuous_dbc = {continuous:.3f}")
         print(f"avdd_mw = {power:.4f}")
         print(f"model_error_db = {abs(model - sfdr):.3f}")
+    chain_run, tone_first = chain_codes(record, tone_bin)
+    if tone_first is not None:
+        print_tone(folder, wave, chain_run, tone_first, tone_bin, lsb_v, vdd, params_path)
     print(f"model_sfdr_dbc = {model:.3f}")
     print(f"model_sfdr115_dbc = {model_115:.3f}")
     print(f"model_dnl_lsb = {model_dnl:.5f}")
@@ -204,10 +271,57 @@ def main():
     print(f"fit_rout_seg_kohm = {1e-3 / max(params[f'g_seg_{k}'] for k in range(1, 16)):.2f}")
     for way in ("up", "down"):
         print(f"fit_delay_{way}_ps = {params[f'delay_{way}_s'] / PS:.2f}")
+        print(f"fit_delay_slope_{way}_ps = {params[f'delay_slope_{way}_s'] / PS:.4f}")
         print(f"fit_tau_{way}_ps = {params[f'tau_{way}_s'] / PS:.2f}")
+        print(f"fit_kick_{way}_ps = {params[f'kick_{way}_s'] / PS:.2f}")
         for c in model_fit.CARRIES:
             print(f"fit_glitch_{way}_{c}_lsbps = {params[f'glitch_{way}_{c}_vs'] / lsb_v / PS:.2f}")
     print(f"cpu_s = {own_cpu_seconds():.2f}")
+
+
+def print_step_figures(wave, lsb_v):
+    """Nonlinear part of the period-mean error, mid-point spread and skew of the warm-up steps."""
+    ladder = nyquist.step_responses(wave["time"], wave["vout"], warm_up_steps(LADDER), PERIOD_S, lsb_v)
+    _, b = nyquist.nonlinear_fit(ladder)
+    print(f"step_nonlinear_lsb = {b * 255 ** 2:.3f}")
+    print(f"step_midpoint_spread_ps = {nyquist.midpoint_spread(ladder) / PS:.2f}")
+    full = nyquist.step_responses(wave["time"], wave["vout"], warm_up_steps([19, 20]), PERIOD_S, lsb_v)
+    print(f"step_excursion_lsb = {max(step.excursion for step in full):.2f}")
+    skew = nyquist.step_responses(wave["time"], wave["vout"], warm_up_steps(SKEW), PERIOD_S, lsb_v)
+    print(f"skew_ps = {nyquist.skew(skew[:2], skew[2:]) / PS:.3f}")
+
+
+def print_tone(folder, wave, codes, tone_first, tone_bin, lsb_v, vdd, params_path):
+    """Figures of the near-Nyquist record. Unless its lead-in made it periodic, the two row
+    figures are withheld (so their rows fail) and the spectrum is printed under another name."""
+    start = latch_edge_s(tone_first)
+    stop = latch_edge_s(tone_first + TONE_COUNT)
+    mismatch = nyquist.periodicity_mismatch(wave["time"], wave["vout"], start - PERIOD_S, stop - PERIOD_S,
+                                            PERIOD_S, lsb_v)
+    try:
+        nyquist.require_periodic(mismatch)
+        periodic = True
+    except MeasurementError as error:
+        print(f"sfdr: {error}", file=sys.stderr)
+        periodic = False
+    print(f"nyquist_periodic_lsb = {mismatch:.3f}")
+
+    record = codes[tone_first:tone_first + TONE_COUNT]
+    means = period_means(wave, tone_first, TONE_COUNT)
+    power = window_mean(wave["time"], wave["iavdd"], start, stop) * vdd * 1e3
+    sfdr = nyquist.continuous_sfdr(wave["time"], wave["vout"], start, PERIOD_S, TONE_COUNT, tone_bin)
+    model_wave = run_record(params_path, codes, os.path.join(folder, "model_tone"))
+    model_cont = nyquist.continuous_sfdr(model_wave["time"], model_wave["vout"], start, PERIOD_S, TONE_COUNT, tone_bin)
+    model_means = sfdr_dbc(period_means(model_wave, tone_first, TONE_COUNT), tone_bin)
+    name = "sfdr_nyquist" if periodic else "sfdr_nyquist_withheld"
+    print(f"{name}_dbc = {sfdr:.3f}")
+    print(f"{name}_means_dbc = {sfdr_dbc(means, tone_bin):.3f}")
+    print(f"sfdr_nyquist_ideal_dbc = {nyquist.staircase_sfdr(record, tone_bin):.3f}")
+    print(f"avdd_nyquist_mw = {power:.4f}")
+    print(f"model_sfdr_nyquist_dbc = {model_cont:.3f}")
+    print(f"model_sfdr_nyquist_means_dbc = {model_means:.3f}")
+    if periodic:
+        print(f"model_error_nyquist_db = {abs(model_cont - sfdr):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,17 +1,19 @@
-* startup.sp: power-up of dac_vi, dac_bias and dac_array at full scale, no clock.
-* avdd ramps from 0 in tr (1 us, then 100 us by alterparam and reset); vref's source follows
-* avdd to 0.40 V, through 1 kohm and 20 pF. All 30 tails summed through 0 V source vfs into
-* a node fed from avdd by 75 ohm (about 0.9 V at 4 mA): the load of the held-on switches.
-* settle_us: worst of the two ramps, time after the ramp's end until the full-scale current
-* stays within 1% of its final value; vref_settle_ns: vref within 1% after its ramp.
+startup bench: power-up of the bias and the array at full scale
+* ==============================================================================
+* startup.sp: power-up of bias and array at full scale
+* ==============================================================================
+* avdd ramps from 0 in tr (1 us, then 100 us by alterparam and reset)
 .param tr=1u
 vavdd avdd 0 pwl(0 0 {tr} {vdd})
+* vref's source follows avdd to 0.40 V, through 1 kohm and 20 pF
 vsrc vs 0 pwl(0 0 {tr} 0.4)
 rvs vs vref 1k
 cvs vref 0 20p
-xdut vref x x 0 i1 vcs avdd 0 dac_vi
-xbias i1 vcas vcs avdd 0 dac_bias
+xdut vref x x 0 vcas vcs avdd 0 dac_vi
+xbias vcas vcs avdd 0 dac_bias
 xarr t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t vcas vcs 0 dac_array
+* all 30 tails summed through vfs into 75 ohm from avdd (about 0.9 V at 4 mA), the load of
+* the held-on switches
 vfs tn t 0
 rfs avdd tn 75
 .control
@@ -47,6 +49,7 @@ let ifm = abs(ifin)*1e3
 echo "ramp 100 us: full scale $&ifm mA, settles $&st us after the ramp, vref $&sv ns"
 let st1 = $st1
 let sv1 = $sv1
+* settling: time after the ramp's end until within 1% of the final value, worst of the two
 let worst = st
 if st1 > st
   let worst = st1

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed by reading three times: before design work (DR-1 to DR-11), once more
 on the plan alone (R2-1), and at the first landing with its measured figures at hand (DR-12 to
-DR-16). No circuit was simulated for the review itself. Each case below is a way the converter
+DR-16). A fourth reading covered the work beyond the specification, near-Nyquist linearity
+and the drawn steering row, with the third landing's figures at hand (DR-17 to DR-21). No
+circuit was simulated for the review itself. Each case below is a way the converter
 or its checks could fail, how bad that would be, what was changed (or why nothing was), and the
 test or run in this project that answers it. Figures are from the schematic unless a row says
 more. No limit was eased for any of them.
@@ -169,3 +171,46 @@ more. No limit was eased for any of them.
        (sfdr 119.7 with its block run, warm-up and model; latch 7.8; the flow 2.5, counted
        by the flow bench); 192.8 CPU-minutes and 2280 s in that of cd943e8. The wall time is
        over the 30-minute budget; the CPU budget holds.
+   * - DR-17. An MSB slice drawn as 16 LSB slices cannot abut the array: 30 drain straps at
+       about 6.3 um pitch along a 190 um edge against about 101 um for 16 LSB slices, and 16
+       drivers in a slice would mismatch the schematic's one n = 16 driver in LVS or make
+       3,570 driver devices.
+     - high
+     - Every slice is one column at the strap pitch; an MSB column holds one n = 16 driver and
+       one n = 16 pair as parallel fingers folded into the pitch.
+     - not built yet: dac_steer and its LVS stand in signoff/pending.
+   * - DR-18. A near-Nyquist record started straight after other codes is not periodic, and
+       its first period puts an artefact spur at -37 to -48 dBc; the right reference is the
+       ideal codes' continuous spectrum, not their point samples.
+     - high
+     - A lead-in of the record's own last 20 codes; the row figures are withheld unless the
+       lead-in's last period matches the record's last period within 0.5 LSB; phase 0.3,
+       whose ideal codes give 55.8 dBc on the continuous spectrum, printed beside the result.
+     - sfdr ``nyquist_periodic_lsb`` and ``sfdr_nyquist_ideal_dbc`` at every corner;
+       tests/test_nyquist.py (ideal staircase 55.80 dBc, planted spur, a lead-in 1 LSB off
+       fails, truncated and garbled waveforms fail). The transistors miss the 0.5 LSB at tt
+       (0.88 LSB), so the two near-Nyquist rows are withheld there and stand pending.
+   * - DR-19. A separate near-Nyquist bench costs its own start, block run, warm-up and fit
+       at five corners, about 55 CPU-minutes against 25 estimated.
+     - medium
+     - The near-Nyquist record follows the warm-up in the sfdr bench's first chain run, with
+       one block run and one fit. The 3/256 record moved to a second chain run of its own with
+       a 20 ps step limit, which saved more than its own start costs.
+     - .ci/run prints the CPU minutes of each bench and the total.
+   * - DR-20. A 10 LSB budget on the wrong-way excursion is out of reach and aims at the wrong
+       error: the excursion is linear in the step, so it makes no harmonic.
+     - medium
+     - The excursion is budgeted through the settling row only; the spur budget is on the
+       nonlinear part of a step's period-mean error, at most 1 LSB at full scale.
+     - sfdr ``step_nonlinear_lsb`` (fit e = a d + b d|d| over the ladder steps of the warm-up,
+       b x 255^2) and ``step_excursion_lsb`` (the 240-code steps) at every corner. At tt the
+       nonlinear part is 5.8 LSB, over its budget; the cause runs and attempts are in
+       doc/failures.md.
+   * - DR-21. A 1 ps mid-point budget over every step conflicts with the 10 ps LSB-to-MSB skew
+       budget, since a step's mid-point moves with its share of LSB units.
+     - low
+     - The 2 ps mid-point budget is taken over steps that leave the low nibble unchanged (16
+       to 240 codes, both directions); the skew is printed on its own.
+     - sfdr ``step_midpoint_spread_ps`` and ``skew_ps`` (128 to 143 and back against 128 to 144
+       and back) at every corner. At tt the spread is 9.2 ps, over its budget, and the skew
+       -1.4 ps.

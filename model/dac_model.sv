@@ -16,7 +16,8 @@ module dac_model (
   localparam real STEP_S     = STEP_PS * 1.0e-12;
   localparam int  SWITCHES   = 30;
   localparam int  UNITS      = 15;
-  localparam int  PARAMETERS = 3 + 4 * UNITS + 4 + 6;
+  localparam int  PARAMETERS = 3 + 4 * UNITS + 8 + 6;
+  localparam int  FULL_SCALE = 255;
   localparam int  QUEUE      = 16;
 
   // ---------------------------------------------------------------------------
@@ -27,7 +28,8 @@ module dac_model (
   bit    parameter_seen  [0:PARAMETERS-1];
 
   real avdd, r_load, v_ref;
-  real delay_up, tau_up, delay_down, tau_down;
+  real delay_up, delay_slope_up, tau_up, kick_up;
+  real delay_down, delay_slope_down, tau_down, kick_down;
   real glitch_up [0:2];
   real glitch_down [0:2];
 
@@ -59,9 +61,13 @@ module dac_model (
     for (int k = 1; k <= UNITS; k++) parameter_name[index++] = $sformatf("g_lsb_%0d", k);
     for (int k = 1; k <= UNITS; k++) parameter_name[index++] = $sformatf("g_seg_%0d", k);
     parameter_name[index++] = "delay_up_s";
+    parameter_name[index++] = "delay_slope_up_s";
     parameter_name[index++] = "tau_up_s";
+    parameter_name[index++] = "kick_up_s";
     parameter_name[index++] = "delay_down_s";
+    parameter_name[index++] = "delay_slope_down_s";
     parameter_name[index++] = "tau_down_s";
+    parameter_name[index++] = "kick_down_s";
     parameter_name[index++] = "glitch_up_1_vs";
     parameter_name[index++] = "glitch_up_8_vs";
     parameter_name[index++] = "glitch_up_15_vs";
@@ -69,6 +75,23 @@ module dac_model (
     parameter_name[index++] = "glitch_down_8_vs";
     parameter_name[index++] = "glitch_down_15_vs";
     if (index != PARAMETERS) $fatal(1, "dac_model: %0d parameter names for %0d slots", index, PARAMETERS);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // delay against the step's size
+  // ---------------------------------------------------------------------------
+  // size: the weight of the switches that toggle, 16 a segment and 1 an LSB unit
+  function automatic real step_delay(input bit up, input int size);
+    return up ? delay_up + delay_slope_up * size : delay_down + delay_slope_down * size;
+  endfunction
+
+  // linear, so a one-code and a full-scale step bound it; an event due within the latching
+  // step would land one step late
+  task automatic check_delay(input string path, input int size);
+    if (!(step_delay(1, size) >= STEP_S))
+      $fatal(1, "dac_model: %s: delay_up_s below the %0d ps step (%0d-code step)", path, STEP_PS, size);
+    if (!(step_delay(0, size) >= STEP_S))
+      $fatal(1, "dac_model: %s: delay_down_s below the %0d ps step (%0d-code step)", path, STEP_PS, size);
   endtask
 
   // "name value" a line, '#' starts a comment
@@ -105,19 +128,23 @@ module dac_model (
     foreach (parameter_name[k])
       if (!parameter_seen[k]) $fatal(1, "dac_model: %s: missing parameter %s", path, parameter_name[k]);
 
-    avdd       = value_of("avdd_v");
-    r_load     = value_of("r_load_ohm");
-    v_ref      = value_of("v_ref_v");
-    delay_up   = value_of("delay_up_s");
-    tau_up     = value_of("tau_up_s");
-    delay_down = value_of("delay_down_s");
-    tau_down   = value_of("tau_down_s");
-    glitch_up[0]   = value_of("glitch_up_1_vs");
-    glitch_up[1]   = value_of("glitch_up_8_vs");
-    glitch_up[2]   = value_of("glitch_up_15_vs");
-    glitch_down[0] = value_of("glitch_down_1_vs");
-    glitch_down[1] = value_of("glitch_down_8_vs");
-    glitch_down[2] = value_of("glitch_down_15_vs");
+    avdd             = value_of("avdd_v");
+    r_load           = value_of("r_load_ohm");
+    v_ref            = value_of("v_ref_v");
+    delay_up         = value_of("delay_up_s");
+    delay_slope_up   = value_of("delay_slope_up_s");
+    tau_up           = value_of("tau_up_s");
+    kick_up          = value_of("kick_up_s");
+    delay_down       = value_of("delay_down_s");
+    delay_slope_down = value_of("delay_slope_down_s");
+    tau_down         = value_of("tau_down_s");
+    kick_down        = value_of("kick_down_s");
+    glitch_up[0]     = value_of("glitch_up_1_vs");
+    glitch_up[1]     = value_of("glitch_up_8_vs");
+    glitch_up[2]     = value_of("glitch_up_15_vs");
+    glitch_down[0]   = value_of("glitch_down_1_vs");
+    glitch_down[1]   = value_of("glitch_down_8_vs");
+    glitch_down[2]   = value_of("glitch_down_15_vs");
     for (int k = 1; k <= UNITS; k++) begin
       current[k - 1]             = value_of($sformatf("i_lsb_%0d", k));
       current[UNITS + k - 1]     = value_of($sformatf("i_seg_%0d", k));
@@ -128,9 +155,8 @@ module dac_model (
     if (!(r_load > 0.0)) $fatal(1, "dac_model: %s: r_load_ohm must be positive", path);
     if (!(tau_up > 0.0)) $fatal(1, "dac_model: %s: tau_up_s must be positive", path);
     if (!(tau_down > 0.0)) $fatal(1, "dac_model: %s: tau_down_s must be positive", path);
-    // an event due within the latching step would land one step late
-    if (!(delay_up >= STEP_S)) $fatal(1, "dac_model: %s: delay_up_s below the %0d ps step", path, STEP_PS);
-    if (!(delay_down >= STEP_S)) $fatal(1, "dac_model: %s: delay_down_s below the %0d ps step", path, STEP_PS);
+    check_delay(path, 1);
+    check_delay(path, FULL_SCALE);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -147,6 +173,10 @@ module dac_model (
         slope  += conductance[k];
       end
     return (avdd - r_load * offset) / (1.0 + r_load * slope);
+  endfunction
+
+  function automatic real settled_vout(input logic [29:0] steered);
+    return node_level(~steered) - node_level(steered);
   endfunction
 
   function automatic int code_of(input logic [29:0] switches);
@@ -190,20 +220,26 @@ module dac_model (
   logic [29:0] latched = '0;
 
   always @(posedge clk) if (ready && q !== latched) begin
-    int  old_code, new_code, slot;
-    real delay, tau, rate, area;
+    int  old_code, new_code, size, slot;
+    bit  up;
+    real delay, tau, rate, area, rise;
     time due;
 
     if ($isunknown(q)) $fatal(1, "dac_model: unknown switch state %b at %0t", q, $time);
     old_code = code_of(latched);
     new_code = code_of(q);
-    latched = q;
+    size     = code_of(q ^ latched);
+    rise     = settled_vout(q) - settled_vout(latched);
+    latched  = q;
 
     // up set unless the code fell
-    delay = (new_code < old_code) ? delay_down : delay_up;
-    tau   = (new_code < old_code) ? tau_down : tau_up;
+    up    = new_code >= old_code;
+    delay = step_delay(up, size);
+    tau   = up ? tau_up : tau_down;
     rate  = 1.0 - $exp(-STEP_S / tau);
-    area  = glitch_area(old_code, new_code);
+
+    // the switches' overlap charge moves vout against its step, in proportion to it
+    area  = glitch_area(old_code, new_code) - (up ? kick_up : kick_down) * rise;
 
     // a later transition never overtakes an earlier one
     due = $time + $rtoi(delay * 1.0e12 + 0.5);
@@ -216,7 +252,7 @@ module dac_model (
     event_target_p[slot] = node_level(q);
     event_target_n[slot] = node_level(~q);
     event_alpha[slot]    = rate;
-    // pulse decaying by (1 - rate) a step: its sampled area, height x STEP_S / rate, is the carry's
+    // pulse decaying by (1 - rate) a step: its sampled area, height x STEP_S / rate, is area
     event_kick[slot]     = area * rate / STEP_S;
     pending++;
   end

@@ -1,10 +1,6 @@
+* ==============================================================================
 * dac_array.spice: unit-source array of the 4+4 segmented DAC
-* 15 LSB units (drains tl1..tl15), 15 segments of 16 units (tm1..tm15), and 16 replica units
-* whose drains sit on vcs: with their cascodes also on vcas, the replica is the diode that
-* i2 = Iref = 250 uA (from dac_vi) flows into, so each unit copies Iunit = 250u/16 = 15.625 uA
-* with the same cascode bias (replica Vds,cs equals the array's). The replica is here only
-* (DR-1: dac_bias holds no replica). Drawn by layout/dac_array.tcl, whose dummy ring has every
-* terminal on vss; the wiring capacitance comes from its extraction.
+* ==============================================================================
 .subckt dac_array tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tm15 vcas vcs vss
 * LSB units
 xl1 tl1 vcas vcs vss dac_unit
@@ -38,7 +34,8 @@ xm12 tm12 vcas vcs vss dac_seg
 xm13 tm13 vcas vcs vss dac_seg
 xm14 tm14 vcas vcs vss dac_seg
 xm15 tm15 vcas vcs vss dac_seg
-* replica: 16 units in diode connection (drain and source gate on vcs)
+* replica: 16 units in diode connection (drain and source gate on vcs), cascodes on vcas as
+* in the array, so that their Vds,cs equals the array's
 xr1 vcs vcas vcs vss dac_unit
 xr2 vcs vcas vcs vss dac_unit
 xr3 vcs vcas vcs vss dac_unit

@@ -1,13 +1,12 @@
-* ============================================================================
+* ==============================================================================
 * dac_core.spice: every analog block of the converter
-* ============================================================================
-* t1..t15 drive the LSB units, t16..t30 the MSB segments (thermometer order)
+* ==============================================================================
 .subckt dac_core t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + clk vref outp outn avdd vss
 
-* reference and bias
-xvi vref x x vss i1 vcs avdd vss dac_vi
-xbias i1 vcas vcs avdd vss dac_bias
+* reference and bias, dac_vi's i1 output on the vcas diode
+xvi vref x x vss vcas vcs avdd vss dac_vi
+xbias vcas vcs avdd vss dac_bias
 
 * unit array, replica on vcs
 xarray tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15

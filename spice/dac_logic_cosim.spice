@@ -1,31 +1,16 @@
-* dac_logic_cosim.spice: the synthesised dac_logic in ngspice through d_cosim (Icarus)
-*
-* Ports, in order:
-*   clk rst_n        clock and asynchronous reset (active low), analog, dvdd levels
-*   d0 .. d7         input code, d0 = LSB, analog, dvdd levels
-*   q0 .. q29        driver inputs, each from a kit sg13g2_buf_2 at transistor level on dvdd;
-*                    q0..q14 = LSB thermometer, q15..q29 = MSB thermometer
-*   dvdd vss         logic supply
-*
-* Needs, in the deck (signoff supplies neither to a subcircuit):
-*   .param dvdd        the logic supply value (sets the bridge levels)
-*   .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-*                      (sg13g2_buf_2; models sg13_lv_nmos and sg13_lv_pmos from cornerMOSlv)
-*   build/rtl/dac_logic_cosim.vvp built by `make -C rtl cosim`; the path below is set
-*                      from the project's root ($ROOT in a sign-off run, see sim_args)
-*
-* Timing: the kit's Verilog cell models have zero delay. The d_cosim outputs are delayed by the
-* output flop's clk-to-Q from the fast Liberty (sg13g2_stdcell_fast_1p32V_m40C.lib,
-* sg13g2_dfrbpq_1 CLK->Q, cell_rise 105.8 ps and cell_fall 106.0 ps at 18.6 ps slew and 1 fF):
-* 106 ps, the hold-critical (earliest) arrival, at every corner (design review DR-4).
-* Then dac_bridge with 50 ps edges, then sg13g2_buf_2 (its own transistor delay adds on top).
-
+* ==============================================================================
+* dac_logic_cosim.spice: synthesised dac_logic through d_cosim in Icarus
+* ==============================================================================
 .subckt dac_logic_cosim clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 dvdd vss
-* analog to digital: threshold at half the logic supply, 1 ps so the clock edge is not moved
+* analog to digital: threshold at half the logic supply, 1 ps so the clock edge is not moved.
+* dvdd here is a .param that the deck must set: signoff passes no parameter to a subcircuit.
 aadc [clk rst_n d0 d1 d2 d3 d4 d5 d6 d7] [dclk drst dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7] dlc_adc
 .model dlc_adc adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1e-12 fall_delay=1e-12)
 
-* the logic: inputs in port order (clk, rst_n, d[7:0] msb first), outputs q[29:0] msb first
+* the logic: inputs in port order (clk, rst_n, d[7:0] msb first), outputs q[29:0] msb first.
+* The kit's Verilog cells have no delay, so the outputs carry the output flop's clk-to-Q from
+* the fast Liberty (sg13g2_dfrbpq_1, 105.8 and 106.0 ps), the earliest arrival, at every
+* corner. The vvp is built by `make -C rtl cosim`, found from $ROOT.
 acore [dclk drst dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [qd29 qd28 qd27 qd26 qd25 qd24 qd23 qd22 qd21 qd20 qd19 qd18 qd17 qd16 qd15 qd14 qd13 qd12 qd11 qd10 qd9 qd8 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0] dlc_core
 .model dlc_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dac_logic_cosim.vvp"] delay=106e-12
 
@@ -33,7 +18,7 @@ acore [dclk drst dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [qd29 qd28 qd27 qd26 qd25 qd24
 adac [qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 qd20 qd21 qd22 qd23 qd24 qd25 qd26 qd27 qd28 qd29] [qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10 qa11 qa12 qa13 qa14 qa15 qa16 qa17 qa18 qa19 qa20 qa21 qa22 qa23 qa24 qa25 qa26 qa27 qa28 qa29] dlc_dac
 .model dlc_dac dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=50e-12 t_fall=50e-12)
 
-* kit output buffers, transistor level on dvdd
+* kit output buffers, transistor level on dvdd; the deck includes sg13g2_stdcell.spice
 xb0 q0 qa0 dvdd vss sg13g2_buf_2
 xb1 q1 qa1 dvdd vss sg13g2_buf_2
 xb2 q2 qa2 dvdd vss sg13g2_buf_2

@@ -1,7 +1,8 @@
-* dac_seg.spice: one MSB segment, 16 unit sources with drains joined (16 x 15.625 uA = 250 uA)
-* each unit is its own instance (m= would share one mismatch draw); in layout the 16 are
-* spread over the array in common-centroid order (dac_array).
+* ==============================================================================
+* dac_seg.spice: one MSB segment of 16 unit sources
+* ==============================================================================
 .subckt dac_seg d vcas vcs vss
+* each unit its own instance: copies made with m share one mismatch draw
 xu1 d vcas vcs vss dac_unit
 xu2 d vcas vcs vss dac_unit
 xu3 d vcas vcs vss dac_unit

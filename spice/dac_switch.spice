@@ -1,11 +1,11 @@
-* dac_switch.spice: NMOS differential steering pair for one LSB unit (n=1) or one segment (n=16)
-* gp drives the device to outp, gn the one to outn; bulk = vss.
+* ==============================================================================
+* dac_switch.spice: NMOS differential steering pair, LSB or segment
+* ==============================================================================
+.subckt dac_switch tail gp gn outp outn vss n=1
 * The MSB pair is 16 copies (m=n) of the LSB pair, as drawn (unit cells), so its gate load and
 * its share of the output node are exactly 16 LSB pairs (the kit's overlap fringe and
 * junction terms are per finger). The copies share one mismatch draw: a switch offset moves
 * only the tail, which the cascode divides by its gain.
-* Gate levels from dac_driver: high avdd, low 0 V (vss).
-.subckt dac_switch tail gp gn outp outn vss n=1
 * W/L = 1.5/0.2 a unit, 2 fingers of 0.75 um (even count: one shared drain strip, ad = 0.19 um x W).
 *   Output node: cgdol + cjd = 1.07 fF a unit device, 255 units a side = 0.27 pF, so with
 *   0.55 pF cmim (cap wcs), rsil and 10 fF of wire the node stays under 0.9 pF.

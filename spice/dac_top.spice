@@ -1,6 +1,6 @@
-* ============================================================================
+* ==============================================================================
 * dac_top.spice: logic, analog core and output loads
-* ============================================================================
+* ==============================================================================
 .subckt dac_top d0 d1 d2 d3 d4 d5 d6 d7 rst_n clk vref outp outn avdd dvdd vss
 
 * input register, decoders and output register on dvdd

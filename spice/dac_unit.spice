@@ -1,8 +1,9 @@
-* dac_unit.spice: one unit current source of the 8-bit current-steering DAC
-* Iunit = 15.625 uA (Iref/16, set by the 16 replica units in dac_array).
-* Source M1 (gate vcs) under cascode M2 (gate vcas); bulk of both = vss.
-*   ss_cold: tail ~0.45-0.5 V; Vdsat,cs <= 0.15 V and Vdsat,cas <= 0.10 V, 40 mV margin each.
+* ==============================================================================
+* dac_unit.spice: one cascoded unit current source, 15.625 uA
+* ==============================================================================
 .subckt dac_unit d vcas vcs vss
+* targets at ss_cold: tail ~0.45-0.5 V, Vdsat,cs <= 0.15 V and Vdsat,cas <= 0.10 V, 40 mV
+* margin each
 * M1 source: W/L = 10/3 (2 fingers of 5 um). WL = 30 um2 for matching: gm/Id about 12-13 /V,
 *   sigma(I)/I = sqrt((13 x 3.9 mV)^2 + 0.5%^2)/sqrt(30) = 0.94% (<= 1.2%).
 *   W/L 3.3: PSP vdss measured 0.183 V at tt, 0.147 V at ss -40 C and up to 0.21 V at 85 C

@@ -1,14 +1,6 @@
-* dac_vi.spice: reference current generator of the DAC.
-* Constant-gm bias (with start-up) feeds a two-stage Miller op-amp with a PMOS input pair;
-* the op-amp drives PMOS pass device M4 so that x follows vref across an rppd resistor
-* R = 1.6 kohm: Iref = vref / R = 250 uA. PMOS copies M7 (i1, to the vcas diode in
-* dac_bias) and M8 (i2, to the replica units on vcs) share M4's gate. M4 and M8 carry PMOS
-* cascodes with one gate bias vbc, so M8's drain (vcs) cannot pull its copy off M4's.
-* Sense: the op-amp output drives a PMOS gate (an inverting stage), so fb goes to the pair
-* device on the mirror's output side (fb up -> gp up -> less M4 current): vref to x is then
-* non-inverting, which is the sense the interface's + (vref) and - (fb) give the loop.
-* Ports: vref fb x rtn i1 i2 avdd vss (fb is joined to x one level up; rtn to vss).
-* Current: bias 2 x 10 uA, cascode bias 10 uA, op-amp 10 + 60 uA; 90 uA, 0.11 mW at 1.2 V.
+* ==============================================================================
+* dac_vi.spice: reference current generator, Iref = vref / 1.6 kohm
+* ==============================================================================
 .subckt dac_vi vref fb x rtn i1 i2 avdd vss
 
 * ---------------- constant-gm (beta-multiplier) bias, 10 uA a branch ----------------
@@ -39,6 +31,8 @@ XMCS vbc nb vss vss sg13_lv_nmos w=2u l=1u ng=1
 * ---------------- op-amp, first stage: PMOS pair at 0.40 V common mode ----------------
 * tail: copy of MB3, 10 uA
 XM3 tail np avdd avdd sg13_lv_pmos w=4u l=2u ng=1
+* fb on the pair device of the mirror's output side (fb up, gp up, less M4 current): the
+* PMOS pass device inverts, so this is the sense that makes the loop negative
 * pair 5 uA a side, bodies on the tail (no body effect at 0.4 V input); W/L 2 keeps gm/Id
 * about 12 /V so the compensation capacitor stays a few pF
 XM1A n1a vref tail tail sg13_lv_pmos w=4u l=2u ng=1
@@ -62,7 +56,8 @@ XRZ cz n1 vss rppd w=1u l=11.5u
 * 0.19 V at 250 uA, L = 0.75 um
 XM4 s4 gp avdd avdd sg13_lv_pmos w=144u l=0.75u ng=12
 XM8 s8 gp avdd avdd sg13_lv_pmos w=144u l=0.75u ng=12
-* cascodes, one gate vbc; shorter L (0.5 um) for less gate cap and lower Vdsat
+* cascodes, one gate vbc, so that vcs on M8's drain cannot pull its copy off M4's; shorter L
+* (0.5 um) for less gate cap and lower Vdsat
 XM4C x vbc s4 avdd sg13_lv_pmos w=144u l=0.5u ng=12
 XM8C i2 vbc s8 avdd sg13_lv_pmos w=144u l=0.5u ng=12
 * M7: no cascode (vcas leaves it little drop); W/L 208 (8% over M4: the shorter L has a higher Vth) for i1 = 250 uA,

@@ -23,7 +23,8 @@ def ideal_params(segment_scale=1.0):
     lines += [f"i_lsb_{k} {UNIT_A!r}" for k in range(1, 16)]
     lines += [f"i_seg_{k} {16 * UNIT_A * (segment_scale if k == 4 else 1.0)!r}" for k in range(1, 16)]
     lines += [f"g_{kind}_{k} 0" for kind in ("lsb", "seg") for k in range(1, 16)]
-    lines += ["delay_up_s 250e-12", "tau_up_s 60e-12", "delay_down_s 250e-12", "tau_down_s 60e-12"]
+    lines += [f"{name}_{way}_s {value}" for way in ("up", "down")
+              for name, value in (("delay", "250e-12"), ("delay_slope", "0"), ("tau", "60e-12"), ("kick", "0"))]
     lines += [f"glitch_{way}_{c}_vs 0" for way in ("up", "down") for c in (1, 8, 15)]
     return "\n".join(lines) + "\n"
 

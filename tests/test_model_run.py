@@ -77,6 +77,44 @@ def test_step_period_mean_follows_delay_and_tau(folder, ideal, up, down):
     assert means[8] == pytest.approx(low + (high - low) * fall, abs=2e-6)
 
 
+@pytest.mark.parametrize("up, down", [(-0.2e-12, 0.1e-12), (0.1e-12, -0.2e-12)])
+def test_delay_follows_the_toggled_weight(folder, ideal, up, down):
+    ideal["delay_slope_up_s"], ideal["delay_slope_down_s"] = up, down
+    ideal["tau_down_s"] = 45e-12
+    codes = held([0, 255, 0, 64, 0, 127, 128, 127], 4)
+    wave = model_run.run_record(ideal, codes, folder, "size")
+    means = model_run.period_means(wave, 0, len(codes))
+    # 127 to 128 toggles a segment and 15 LSB units
+    for index, old, new, size in ((4, 0, 255, 255), (8, 255, 0, 255), (12, 0, 64, 64), (16, 64, 0, 64),
+                                  (24, 127, 128, 31), (28, 128, 127, 31)):
+        way = "up" if new > old else "down"
+        # the model starts a step on its 1 ps grid
+        delay = math.floor((ideal[f"delay_{way}_s"] + ideal[f"delay_slope_{way}_s"] * size) / 1e-12 + 0.5) * 1e-12
+        weight = settled_weight(delay, ideal[f"tau_{way}_s"])
+        expected = ideal_vout(new) - (ideal_vout(new) - ideal_vout(old)) * weight
+        assert means[index] == pytest.approx(expected, abs=2e-6)
+
+
+@pytest.mark.parametrize("kick_up, kick_down", [(20e-12, 5e-12), (5e-12, 20e-12)])
+def test_kick_moves_vout_against_its_step(folder, ideal, kick_up, kick_down):
+    codes = held([0, 200, 72], 4)
+    plain = model_run.period_means(model_run.run_record(ideal, codes, folder, "kick_plain"), 0, len(codes))
+    ideal["kick_up_s"], ideal["kick_down_s"] = kick_up, kick_down
+    wave = model_run.run_record(ideal, codes, folder, "kick")
+    shift = numpy.array(model_run.period_means(wave, 0, len(codes))) - numpy.array(plain)
+    rise, fall = ideal_vout(200) - ideal_vout(0), ideal_vout(72) - ideal_vout(200)
+    assert shift[4] == pytest.approx(-kick_up * rise / PERIOD_S, rel=1e-3)
+    assert shift[8] == pytest.approx(-kick_down * fall / PERIOD_S, rel=1e-3)
+    # period 0 holds the step from the reset code
+    assert numpy.delete(shift, [0, 4, 8]) == pytest.approx(0, abs=1e-6)
+
+    # the pulse starts with the step, at kick / tau of it
+    edge = (5.5 + 4 + 2) * 1e-9
+    start = edge + ideal["delay_up_s"]
+    low = numpy.interp(start, wave["time"], wave["vout"])
+    assert low - ideal_vout(0) == pytest.approx(-kick_up / ideal["tau_up_s"] * rise, rel=0.03)
+
+
 def test_no_change_before_the_delay(folder, ideal):
     codes = held([0, 255], 4)
     wave = model_run.run_record(ideal, codes, folder, "delay")
@@ -153,6 +191,9 @@ def params_text(values, drop=None, extra=""):
     ("avdd_v", "avdd_v high\n", "unreadable value for avdd_v"),
     ("avdd_v", "avdd_v\n", "unreadable value for avdd_v"),
     ("tau_up_s", "tau_up_s 0\n", "tau_up_s must be positive"),
+    ("kick_up_s", "", "missing parameter kick_up_s"),
+    ("tau_down_s", "tau_down_s -1e-12\n", "tau_down_s must be positive"),
+    ("delay_slope_up_s", "delay_slope_up_s -1e-12\n", "delay_up_s below the 1 ps step .255-code step"),
 ])
 def test_bad_params_fail(folder, ideal, tmp_path, drop, extra, message):
     path = tmp_path / "bad.params"

@@ -32,6 +32,61 @@ Unless a table says otherwise, a figure comes from ngspice on the schematic bloc
 extracted dac_array (Magic, capacitance only). Only dac_array is drawn. The output node
 parasitics of the switches, the wire loads and the clock spine are estimates in the schematics.
 
+### 1.1 Blocks
+
+Each block is one hand-written subcircuit in spice/. The table gives the port order of each and
+what it holds. dac_top and dac_core are the levels above the leaf blocks.
+
+| block | ports, in order | contents |
+|---|---|---|
+| dac_top | d0..d7 rst_n clk vref outp outn avdd dvdd vss | dac_logic_cosim, dac_core and two dac_load to avdd |
+| dac_logic_cosim | clk rst_n d0..d7 q0..q29 dvdd vss | the synthesised dac_logic in Icarus through d_cosim, with threshold bridges at dvdd/2 in and 50 ps bridges out into 30 sg13g2_buf_2 at transistor level. q0..q14 are the LSB thermometer and q15..q29 the MSB thermometer. |
+| dac_core | t1..t30 clk vref outp outn avdd vss | dac_vi, dac_bias, dac_array, dac_clkbuf, 30 dac_driver and 30 dac_switch. t1..t15 drive the LSB units and t16..t30 the segments, in thermometer order. dac_vi's i1 output is the vcas node. |
+| dac_vi | vref fb x rtn i1 i2 avdd vss | constant-gm bias with start-up, a two-stage Miller op-amp with a PMOS input pair, PMOS pass device M4 with a cascode and the rppd resistor R from x to rtn. The PMOS copies M7 (i1) and M8 (i2, cascoded) share M4's gate. fb is joined to x and rtn to vss one level up. |
+| dac_bias | vcas vcs avdd vss | the diode M5 on vcas, fed by i1, and 5 pF of decoupling on vcas and on vcs |
+| dac_array | tl1..tl15 tm1..tm15 vcas vcs vss | 15 LSB units, 15 dac_seg and 16 replica units in diode connection on vcs, fed by i2 (the replica sits here only, DR-1) |
+| dac_seg | d vcas vcs vss | 16 dac_unit with drains joined, 250 uA |
+| dac_unit | d vcas vcs vss | source M1 (gate vcs) under cascode M2 (gate vcas), both bulks on vss, 15.625 uA |
+| dac_switch | tail gp gn outp outn vss, n | NMOS pair, gp steering to outp and gn to outn; n = 16 for a segment |
+| dac_driver | d ck ckb gp gn avdd vss, n | latched switch driver of 40 devices (section 1.2); n = 16 for a segment |
+| dac_clkbuf | clk ck ckb avdd vss | two inverters to ck, an always-on transmission gate and one inverter to ckb |
+| dac_load | out top vss | rsil, 4 x 27.42 um, 50 ohm at 27 C |
+
+The reference loop holds x at vref across R = 1.6 kohm, so Iref = 250 uA, and M7 and M8 copy it
+as i1 into the vcas diode and i2 into the replica. dac_vi takes 90 uA of its own (bias 2 x 10 uA,
+cascode bias 10 uA, op-amp 10 + 60 uA), 0.11 mW at 1.2 V. The 16 replica units set vcs, and each
+unit copies Iunit = Iref / 16 with the same cascode bias, so that the replica's Vds,cs equals the
+array's. dac_bias only decouples vcs. In the layout every segment's 16 units are spread over the
+array in common-centroid order, and the dummy ring has every terminal on vss.
+
+### 1.2 Switch driver and clock buffer
+
+dac_driver takes d at the rising edge of ck. Its d comes from a kit sg13g2_buf_2 on dvdd and
+changes about 150 ps after the clk port edge. The outputs gp and gn swing from 0 V to avdd, gp
+following d and gn its complement. The driver is built in four stages.
+
+- The master is a transmission gate, open while ck is low, into m (dynamic while ck is high).
+  Two inverters give the static mb and m2.
+- The enables ex = nor(mb, gpc) and ey = nor(m2, gnc) settle in the low phase and are high only
+  on the side whose output must change, so a held code evaluates nothing and the switch gates
+  stay still. gpc and gnc are buffered copies of the switch gates, so that no switch gate is
+  the input of a device whose drain or source swings while the code is held.
+- The slave is the precharged pair sx and sy on a shared ck foot, which is precharged with them.
+  A device on ckb at each s node cancels the precharge device's clock feedthrough.
+- The output is a cross-coupled NAND pair, gp = nand(sx, gn) and gn = nand(sy, gp). The side
+  whose s input falls rises at once through its PMOS, and the other side falls only once that
+  output is high, so gp and gn cross high and the pair is never off together. Both edges are
+  full CMOS edges.
+
+dac_clkbuf drives one ck net and one ckb net to all 30 drivers. ckb must switch with ck, because
+the drivers' master gate shuts at the ck rise, before the data change about 50 ps later, and
+opens only once the slave has shut at the ck fall. ck carries about 316 um of driver gate and
+ckb about 153 um, each with 60 fF of estimated spine (300 um of Metal3), driven from its middle.
+
+In dac_logic_cosim the kit's Verilog cells have no delay. The logic's outputs are delayed by the
+output flop's clk-to-Q in the fast Liberty, 106 ps (the earliest arrival, DR-4), at every corner,
+and then pass a 50 ps bridge and the sg13g2_buf_2, whose own delay adds on top.
+
 ## 2. Pins
 
 The pins are the ports of the top-level subcircuit dac_top and of the logic dac_logic. The

@@ -47,3 +47,14 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | model fault | the first planted segment fault (a unit drawn without its drain track) never reached the model | `make layout` extracts through LVS, which found the open drain, so the build stopped | the fault wires one unit of segment 8 to segment 7 in both schematic and layout: LVS-clean, segment 7 steers 17 units and segment 8 15, and model-check reads a DNL of 0.999 LSB |
 | logic bench | the model stopped on an unknown switch state at the first edge | a reset held low from time 0 gives Icarus no falling edge, so the flops stayed unknown | the benches lower rst_n at 1 ps |
 | sfdr bench | the first whole CI with the model stopped the sfdr bench at ff_cold: "step at 11.5 ns: height 0.3098 V, expected at least 0.3125" | the fit's check that the full-scale step is there took 200 LSB of a nominal 50 ohm LSB, and the loads are 34.4 ohm at ff_cold (rsil bcs, -40 C) | the check takes the LSB of vout from the same run's block run (fitted currents and load); replayed on that run's own waveform: sfdr 62.268 dBc, model error 0.216 dB |
+| dac_driver | the switch gate was kicked by 10 mV when the master opened with new data, 5 LSB at the output in the last window of the code before a change | the enables' nor took the switch gate itself as an input | the enables take buffered copies of the switch gates (gpc, gnc) |
+| dac_clkbuf | clk port to ck took 100.8 ps at ss_hot and 100.9 ps at ss_cold, against the 100 ps budget | the widths were set for the lighter load of an earlier driver, and the present driver puts about 316 um of gate on ck | attempt: a larger second stage and ckb inverter, 103.9 ps and ckb 10 ps early, not kept. The budget stays missed |
+| dac_bias | i1 and vcas were joined by a 1 mohm resistor, an element that a drawn block can't have | the diode's drain and gate were written as two nodes | dac_bias takes vcas alone (ports vcas vcs avdd vss) and dac_core joins dac_vi's i1 to vcas. At tt the loop, startup and linearity rows read as before (phase margin 84.93 deg, start-up 0.0958 us, DNL 0.10888 and INL 0.18204 LSB) |
+| main job | on a fresh clone with a Python that lacked matplotlib, `make` ran the 20-minute record and then failed on 'No module named matplotlib' | only .ci/run installed the Python packages, and nothing checked them before the record | requirements.txt lists them, .ci/run installs from it, and `make` checks them first and stops with the pip command to run |
+| main job, crossings | the project judged signoff's rows itself: the main job sorted them into failures and rows not judged, and the crossings page marked figures **missed** against limits that it read | a workaround for `signoff sim` exiting 1 while the model's rows printed nothing | `make` exits with `signoff sim`'s own status, and the crossings page quotes signoff's row lines |
+| sfdr bench | at 29/64 of the clock the continuous first-zone spectrum gave 40.5 dBc at tt (ideal codes 55.8), third-harmonic image at bin 23; the period-mean error of the warm-up's 16 to 240 code steps has a nonlinear part of 6.0 LSB at full scale, and large steps reach their mid-point 9.8 ps before small ones | cause runs at tt, each the near-Nyquist record with one path made ideal in a copy of the tree (nonlinear part, continuous SFDR): ck and ckb from ideal copies of a fixed-loaded clock, 5.96 LSB and 40.6 dBc, so the code-dependent clock load is not the cause; vcas and vcs held by 1 uF, 5.62 LSB and 41.1 dBc, a small share; both outputs held at avdd - 0.1 V by ideal sources, vout taken from their currents, 3.06 LSB and 45.2 dBc, about half; the array's tail-to-tail coupling capacitors (169 to 192 fF a segment) moved to vss with the same values, 3.77 LSB and 44.6 dBc, the other large share; rsil loads replaced by linear 50 ohm resistors, 5.98 LSB and 40.5 dBc, none. The dip of a switching tail reaches the held tails beside it, and the output's own move during the gate edges sets how much overlap charge each switching pair puts on it: both grow with the number of cells switching | not cured: attempts below; sfdr_nyquist and model_error_nyquist stay in signoff/pending |
+| dac_array | attempt 1 on the tail coupling: a vss strip on the other layer of every drain-track slot, down to a vss bus under the drain buses | tail-to-tail coupling fell to 32 to 65 fF a segment, but each segment tail gained about 300 fF to vss (total 420 to 565 fF): the near-Nyquist record gave 40.86 dBc at tt (nonlinear part 5.75 LSB, mid-point spread 6.5 ps), and the steps bench at ss_hot settled in 1.19 ns with 6 code errors (0.70 ns and none without) | not kept (DRC and LVS were clean) |
+| dac_bias | attempt 2: vcas and vcs decoupling four times larger (two 116 x 116 um cap_cmim) on top of attempt 1 | 40.94 dBc at tt, 0.08 dB over attempt 1: the bias lines carry little of the error, as the cause run with 1 uF showed | not kept |
+| sfdr bench | the first runs in copies of the tree under /work/exp/E1 to E3 kept code 0 for the whole record | ngspice folds a netlist line to lower case, so the cosim wrapper's absolute path to build/rtl/dac_logic_cosim.vvp named a folder that does not exist; the wrapper warned of 0 co-simulator ports and the run went on | the project must sit in a folder whose path is lower case (README); the sfdr bench now fails on that warning, the other chain benches do not check it |
+| sfdr bench | the heartbeat showed minutes only | this ngspice prints no progress in a batch run, whether or not norefvalue is set, and its output to a pipe is block-buffered | the sfdr decks pause every 20 ns (stop when, resume, with the condition deleted at each pause) to echo the simulated time, and ngspice runs under stdbuf -oL; the warm-up's step figures came out the same to every digit printed with and without the pauses |
+| sfdr bench | a 20 ps time-step limit on the whole sfdr run saved 17% of its CPU, but moved the near-Nyquist figure by 0.57 dB (39.96 against 40.52 dBc) and the skew by 1.2 ps at tt, while the 3/256 figure moved by 0.03 dB | the limit sets the edge timing of the near-Nyquist steps, not of the slow 3/256 codes | the 3/256 record runs on its own deck with 20 ps; the warm-up and the near-Nyquist record keep 10 ps |
