@@ -24,6 +24,9 @@ STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 SEGMENTS = 15
 PROGRESS_NS = 20
 TMAX_PS = 10
+# the ramp judges 0.3 ns window means of one code a period: 20 ps gave 0.0325 against 0.034
+# LSB with 10 ps at tt; the steps bench's settling band keeps 10 ps
+RAMP_TMAX_PS = 20
 
 # CPU seconds of the run, read from /proc ($$ is ngspice's process id; its rusage gives wall time)
 CPU_LINE = ("shell python3 -c \"import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); "
@@ -245,7 +248,8 @@ def write_committed():
     note = "* Written by benches/chain.py; edit that file and run it again, not this deck"
     for name, codes in (("steps", step_codes()), ("ramp", ramp_codes())):
         text = deck(codes, f"{name}: whole converter on a code sequence at 1 GS/s\n{note}",
-                    waveform=f"{name}.dat", monitors=name == "steps", fine=name == "steps")
+                    waveform=f"{name}.dat", monitors=name == "steps", fine=name == "steps",
+                    tmax_ps=TMAX_PS if name == "steps" else RAMP_TMAX_PS)
         with open(os.path.join(root, f"{name}.sp"), "w") as handle:
             handle.write(text)
 

@@ -62,7 +62,7 @@ set xtrtol=7
 option klu
 * reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU
 option reltol=1e-3
-tran 5p 268.500n 0 10p
+tran 5p 268.500n 0 20p
 let vout = v(outn) - v(outp)
 let iavdd = -i(vavdd)
 set wr_singlescale

@@ -50,11 +50,12 @@ TONE_COUNT = 64
 TONE_PHASE = 0.3
 TONE_LEAD_IN = 20
 
-# 3/256 record, in a run of its own after a lead-in of its own last codes. Its slow codes take
-# a 20 ps step limit: 17% less CPU than 10 ps and the same SFDR within 0.03 dB at tt, where the
-# near-Nyquist record moved by 0.57 dB and the skew by 1.2 ps, so those keep chain.TMAX_PS.
+# 3/256 record, in a run of its own after a lead-in of its own last codes (its periods match
+# the record's within 0.013 LSB from the second one on). Its slow codes take a 20 ps step
+# limit: the same SFDR within 0.03 dB at tt, where the near-Nyquist record moved by 0.57 dB
+# and the skew by 1.2 ps, so the warm-up and that record keep chain.TMAX_PS.
 RECORD_PHASE = 0.1
-RECORD_LEAD_IN = 16
+RECORD_LEAD_IN = 8
 RECORD_TMAX_PS = 20
 
 SCHEMATIC_CELLS = ["dac_vi", "dac_bias", "dac_switch", "dac_driver", "dac_clkbuf", "dac_load"]
