@@ -60,10 +60,22 @@ sfdr-tt: requirements rtl layout
 model-check: rtl layout
 	$(PYTHON) analysis/model_check.py build/model/check
 
-# long records on the model (outside CI), from the parameters of model-check at tt:
-# SFDR over fin = b/256, b = 1..127 (build/model/sweep/sfdr_fin.csv, doc/model_sfdr_fin.png)
+# long records on the model (outside CI): SFDR over fin = b/256, b = 1..127
+# (build/model/sweep/sfdr_fin.csv, doc/model_sfdr_fin.png), on the fit of the tt sfdr record
+# that make sfdr-tt leaves in SWEEP_RUN, with the transistor SFDR as points. The points are fixed
+# figures, those of the sfdr bench at tt in the .ci/run of commit a02a614 (the same figures and
+# parameters as a run of the bench by hand at tt just before, whose parameters drew the plot).
+# Its lead-in failed the periodicity check (0.87 LSB against 0.5), so the 29/64 point is the
+# figure that the bench printed as sfdr_nyquist_withheld_dbc.
+SWEEP_RUN ?= $(SFDR_TT)
+SWEEP_POINTS := \
+	--transistor "3/256:62.503:transistors, 3/256, 256-point period means" \
+	--transistor "29/64:40.523:transistors, 29/64, 64-point continuous spectrum, withheld (lead-in 0.87 LSB off, limit 0.5)"
+
 model-sweep:
-	$(PYTHON) analysis/model_sweep.py $(MODEL_PARAMS) --source "fit of make model-check"
+	$(PYTHON) analysis/model_sweep.py $(SWEEP_RUN)/model.params --corner tt \
+	  --source "parameters and points from the sfdr bench at tt, schematic blocks with the extracted array" \
+	  $(SWEEP_POINTS)
 
 # the 256-code static transfer on the model with the linearity bench's 16 draws at tt
 model-static: layout

@@ -4,14 +4,20 @@
 """SFDR of dac_model over fin = b/256 of the clock, b = 1..127, on the sfdr bench's record.
 
     python3 analysis/model_sweep.py [PARAMS] [--corner NAME] [--source TEXT] [--out DIR] [--plot PNG]
+                                    [--transistor FIN:DBC:LABEL ...]
 
 Writes DIR/sfdr_fin.csv (bin, fin_mhz, model_sfdr_dbc, codes_sfdr_dbc) and the plot. The codes'
 own SFDR is that of the ideal quantised record, for reference. Two records run at once.
+--transistor marks a measured SFDR on the plot: FIN a fraction of the clock (3/256 or 0.0117),
+strictly between 0 and 0.5, and LABEL its legend entry, one entry a label.
 """
 import argparse
 import concurrent.futures
+import fractions
+import math
 import os
 import sys
+import textwrap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -25,6 +31,27 @@ CLOCK_MHZ = 1000.0
 BINS = range(1, 128)
 WORKERS = 2
 MARKED = (3, 115)
+POINT_MARKERS = ("o", "s", "D", "^", "v")
+
+
+def transistor_point(text):
+    """(fin as a fraction of the clock, dBc, label) from 'FIN:DBC:LABEL'."""
+    fields = text.split(":", 2) if isinstance(text, str) else []
+    if len(fields) != 3:
+        raise MeasurementError(f"transistor point {text!r}: not FIN:DBC:LABEL")
+    fin_text, dbc_text, label = (field.strip() for field in fields)
+    try:
+        fin = float(fractions.Fraction(fin_text))
+        dbc = float(dbc_text)
+    except (ValueError, ZeroDivisionError) as error:
+        raise MeasurementError(f"transistor point {text!r}: unreadable number") from error
+    if not 0 < fin < 0.5:
+        raise MeasurementError(f"transistor point {text!r}: fin {fin:g} of the clock outside 0..0.5")
+    if not math.isfinite(dbc):
+        raise MeasurementError(f"transistor point {text!r}: SFDR not finite")
+    if not label:
+        raise MeasurementError(f"transistor point {text!r}: no label")
+    return fin, dbc, label
 
 
 def sweep_bin(params, signal_bin, folder):
@@ -41,13 +68,14 @@ def sweep_bin(params, signal_bin, folder):
     return sfdr
 
 
-def plot(rows, path, title):
+def plot(rows, path, title, points=()):
+    """Draws the sweep and the points; returns the legend's entries."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     fin = [row[1] for row in rows]
-    figure, axes = pyplot.subplots(figsize=(7, 4), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(7, 5 if points else 4), dpi=100)
     axes.plot(fin, [row[3] for row in rows], color="0.6", linewidth=1, label="ideal 8-bit codes")
     axes.plot(fin, [row[2] for row in rows], color="C0", linewidth=1.2, marker=".", markersize=3,
               label="dac_model")
@@ -55,15 +83,31 @@ def plot(rows, path, title):
         row = rows[signal_bin - 1]
         axes.annotate(f"{row[2]:.1f} dBc", (row[1], row[2]), textcoords="offset points", xytext=(4, -12),
                       fontsize=8)
+    labels = list(dict.fromkeys(point[2] for point in points))
+    for index, label in enumerate(labels):
+        group = [point for point in points if point[2] == label]
+        axes.plot([point[0] * CLOCK_MHZ for point in group], [point[1] for point in group], linestyle="none",
+                  marker=POINT_MARKERS[index % len(POINT_MARKERS)], markersize=6, markerfacecolor="none",
+                  markeredgewidth=1.2, color=f"C{index + 1}", label=label)
+        for fraction, dbc, _ in group:
+            left = fraction < 0.4
+            axes.annotate(f"{dbc:.1f} dBc", (fraction * CLOCK_MHZ, dbc), textcoords="offset points",
+                          xytext=(6 if left else -6, 6), ha="left" if left else "right", fontsize=8,
+                          color=f"C{index + 1}")
     axes.set_xlabel("fin (MHz), fclk 1 GHz, 256-point coherent record")
     axes.set_ylabel("SFDR (dBc)")
     axes.set_xlim(0, CLOCK_MHZ / 2)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower left")
-    axes.set_title(title, fontsize=9)
+    # the points' labels are long: below the axes, clear of both curves
+    if points:
+        legend = axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0, -0.14), frameon=False)
+    else:
+        legend = axes.legend(fontsize=8, loc="lower left")
+    axes.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
+    return [entry.get_text() for entry in legend.get_texts()]
 
 
 def main():
@@ -73,7 +117,10 @@ def main():
     parser.add_argument("--source", help="source named in the title (default: the params file)")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "model", "sweep"))
     parser.add_argument("--plot", default=os.path.join(ROOT, "doc", "model_sfdr_fin.png"))
+    parser.add_argument("--transistor", action="append", default=[], metavar="FIN:DBC:LABEL",
+                        help="a measured SFDR drawn as a point, repeatable")
     arguments = parser.parse_args()
+    points = [transistor_point(text) for text in arguments.transistor]
 
     params = os.path.abspath(arguments.params)
     model_run.read_params(params)
@@ -94,7 +141,7 @@ def main():
         handle.write("bin,fin_mhz,model_sfdr_dbc,codes_sfdr_dbc\n")
         for row in rows:
             handle.write(f"{row[0]},{row[1]:.4f},{row[2]:.3f},{row[3]:.3f}\n")
-    plot(rows, arguments.plot, f"dac_model SFDR over fin: {corner}, {source}")
+    plot(rows, arguments.plot, f"dac_model SFDR over fin: {corner}, {source}", points)
 
     worst = min(rows, key=lambda row: row[2])
     for signal_bin in MARKED:

@@ -42,10 +42,9 @@ at 85 C), with its corner. Every analog figure comes from ngspice on the schemat
 the extracted dac_array (Magic, capacitance only); the model's from the real-number model
 fitted by the sfdr bench at each corner; the logic's from Icarus and the stock OpenROAD flow.
 All come from one run: `bash .ci/run` (`signoff run` of signoff/dac.toml and
-signoff/dac_array.toml) on a clean clone of commit 2a255dd, empty HOME, which ended SIGNOFF
-PASS for both configurations; the same run on commit cd943e8 (the code tidied, no circuit or
-bench changed) gave every figure below again, to the last digit printed. Linearity rows hold
-16 fixed-seed mismatch samples a corner.
+signoff/dac_array.toml) on a clean clone of commit a02a614, empty HOME. Linearity rows hold
+16 fixed-seed mismatch samples a corner. The two near-Nyquist rows are missed and stand in
+signoff/pending, so signoff/dac.toml ends SIGNOFF OPEN.
 
 | row | limit | worst figure | corner | state | run |
 |---|---|---|---|---|---|
@@ -54,12 +53,12 @@ bench changed) gave every figure below again, to the last digit printed. Lineari
 | fullscale | -3 to +3 % | +1.54 % | ff_hot | met | CI, linearity, 80 samples |
 | settling | <= 0.9 ns | 0.703 ns (0.599 to 0.681 ns at the others) | ss_hot | met | CI, steps |
 | function | 0 codes | 0 codes at every corner | all | met | CI, steps |
-| function_typical | <= 0.5 LSB | 0.034 LSB | tt | met | CI, ramp |
-| sfdr | >= 45 dBc | 62.27 dBc (62.42 to 62.52 at the others) | ff_cold | met | CI, sfdr |
-| power | <= 14 mW | 8.45 mW | tt | met | CI, sfdr |
+| function_typical | <= 0.5 LSB | 0.0325 LSB | tt | met | CI, ramp |
+| sfdr | >= 45 dBc | 62.23 dBc (62.41 to 62.51 at the others) | ff_cold | met | CI, sfdr |
+| power | <= 14 mW | 8.44 mW | tt | met | CI, sfdr |
 | phase_margin | >= 55 deg | 82.95 deg | ff_hot | met | CI, loop |
 | startup | <= 2 us | 0.165 us | ss_hot | met | CI, startup |
-| model_agreement | <= 3 dB | 0.256 dB (0.054 to 0.237 at the others) | tt | met | CI, sfdr (model) |
+| model_agreement | <= 3 dB | 0.255 dB (0.040 to 0.190 at the others) | tt | met | CI, sfdr (model) |
 | logic_bench | 0 checks | 0 of 32,741 | none | met | CI, logic |
 | logic_reset | 0 outputs | 0 (synthesised and routed) | none | met | CI, reset |
 | logic_setup_slack | >= 0 ns | 0.0289 ns | slow Liberty | met | CI, flow |
@@ -71,16 +70,60 @@ bench changed) gave every figure below again, to the last digit printed. Lineari
 | latch_port_setup (project) | <= 130 ps | 117.9 ps | ss_cold | met | CI, latch |
 | latch_port_hold (project) | <= 60 ps | 46.65 ps | ss_cold | met | CI, latch |
 | segment_spread (dac_array, project) | <= 3 % | 3.4e-13 % (no mismatch) | tt | met | CI, array |
-| sfdr_nyquist_model (stretch) | >= 42 dBc | 48.67 dBc (up to 57.21) | ss_hot | met | CI, sfdr (model) |
+| sfdr_nyquist (project) | >= 50 dBc | 37.53 dBc; withheld at tt, ff_cold and ff_hot | ss_hot | missed, pending | CI, sfdr |
+| model_error_nyquist (project) | <= 3 dB | 4.30 dB; withheld at tt, ff_cold and ff_hot | ss_cold | missed, pending | CI, sfdr (model) |
+| sfdr_nyquist_model (stretch) | >= 42 dBc | 25.00 dBc (up to 41.26; transistors 37.53 at 29/64) | ss_hot | missed | CI, sfdr (model) |
 | settling_fast (stretch) | <= 0.6 ns | 0.703 ns (met only at ff_cold, 0.599 ns) | ss_hot | missed | CI, steps |
 | fullscale_current (reported) | | 3.593 to 4.508 mA | | | CI, linearity |
 | logic_power (reported) | | 4.32 mW, typical Liberty, activity 0.5 | | | CI, flow |
 
-The model's SFDR at 3/256 is 62.22, 62.37, 62.37, 62.05 and 62.23 dBc (tt, ss_hot, ss_cold,
-ff_cold, ff_hot) against the transistors' 62.47, 62.52, 62.42, 62.27 and 62.47. The model's
+The model's SFDR at 3/256 is 62.25, 62.36, 62.37, 62.08 and 62.24 dBc (tt, ss_hot, ss_cold,
+ff_cold, ff_hot) against the transistors' 62.50, 62.51, 62.41, 62.23 and 62.43. The model's
 fit, the long records on it and what it leaves out are in doc/datasheet.md, section 10. The
 latch rows hold the driver latch's setup and hold, referred to the clk port through dac_clkbuf
 at the same corner, to the output delays that flow/constraint.sdc gives the logic.
+
+The sfdr bench also runs a near-Nyquist record, 64 codes at 29/64 of the clock (453 MHz) after
+a lead-in of its own last 20 codes, and prints the SFDR of the continuous output spectrum in
+the first Nyquist zone. Its figures are withheld unless the lead-in's last period matches the
+record's last period within 0.5 LSB. The table below gives that record and the step figures of
+the warm-up at each corner, from the same CI run (schematic blocks with the extracted array; the
+model rows from the model fitted in the same run).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 40.523 (withheld) | 37.530 | 37.844 | 43.658 (withheld) | 39.093 (withheld) |
+| period means (dBc) | 35.966 (withheld) | 25.637 | 26.635 | 42.598 (withheld) | 33.906 (withheld) |
+| ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.870 | 0.243 | 0.343 | 4.479 | 0.667 |
+| model, continuous spectrum (dBc) | 38.499 | 34.041 | 33.543 | 42.521 | 44.697 |
+| model, period means (dBc) | 35.357 | 24.723 | 25.926 | 41.508 | 33.240 |
+| model error (dB), row model_error_nyquist <= 3 | - | 3.488 | 4.301 | - | - |
+| avdd power over the record (mW) | 12.4992 | 9.9028 | 9.9469 | 15.6026 | 10.3766 |
+| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 6.027 | 8.981 | 8.521 | 4.097 | 7.366 |
+| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 9.79 | 18.55 | 17.72 | 5.72 | 11.62 |
+| LSB-to-MSB skew at the output (ps) | -1.360 | -2.237 | -2.396 | -1.235 | -1.331 |
+| wrong-way excursion of the 240-code steps (LSB) | 95.99 | 74.88 | 107.58 | 132.69 | 77.83 |
+| 3/256, period means (dBc), row sfdr | 62.503 | 62.513 | 62.407 | 62.231 | 62.431 |
+| 3/256, continuous spectrum (dBc) | 61.745 | 61.679 | 61.485 | 61.641 | 61.435 |
+| 3/256, model error (dB), row model_agreement | 0.255 | 0.155 | 0.040 | 0.149 | 0.190 |
+| model at 115/256 (dBc), stretch row >= 42 | 35.135 | 24.997 | 26.166 | 41.264 | 33.120 |
+| avdd power, 3/256 record (mW) | 8.4380 | 6.7566 | 6.8149 | 10.4499 | 6.9458 |
+| CPU of the bench (s) | 1979.27 | 1817.61 | 1950.16 | 2143.61 | 1854.24 |
+
+The converter misses 50 dBc near Nyquist by 10 to 13 dB. The third harmonic (its image at bin
+23) is set by the nonlinear part of a step's period-mean error, 4 to 9 LSB at full scale against
+a 1 LSB budget. Cause runs at tt (doc/failures.md) put about half of it in the coupling between
+segment tails in the drawn array and the other half at the output node, and none in the clock
+load, the bias lines or the rsil's voltage coefficient. Three attempts (shields between the
+array's drain tracks, and larger bias decoupling with and without them) gained at most 0.4 dB,
+and the shields broke the settling row at ss_hot, so none was kept. The lead-in check fails at
+tt, ff_cold and ff_hot with the chain decks' settings (reltol 1e-3, trtol 7): at tt the same
+record with reltol 1e-4 and trtol 1, run by hand, passes it (0.24 LSB) and reads 0.31 dB lower
+(40.21 dBc), at 3.3 times the CPU. The analog supply takes 15.60 mW at ff_cold during the
+near-Nyquist record, the tone that costs most, against 12.50 mW at tt. At 27/64 of the clock
+(tt, warm-up and record alone) the continuous spectrum gives 41.37 dBc (withheld, 1.08 LSB),
+with 57.18 dBc for ideal codes, so the shortfall is not particular to one tone.
 
 Two timing budgets of the architecture (not rows) are missed at the slow corners in the driver
 bench: dac_clkbuf takes 100.8 ps at ss_hot and 100.9 ps at ss_cold against 100 ps, and latch
@@ -91,7 +134,9 @@ first level window after the 15 to 127 step sits 0.499 LSB below its code at ss_
 planted faults are caught: the wrong strap in the array by LVS, the Miller-capacitor typo by
 the phase-margin row, the off-by-one decoder by the logic bench, and a unit of segment 8 wired
 to segment 7 in schematic and layout alike (LVS-clean) by `make model-check` (a DNL of 0.999
-LSB in the fitted currents). signoff/pending is empty. doc/failures.md holds each failure met on
+LSB in the fitted currents). signoff/pending lists the two near-Nyquist rows and the parts of
+the architecture not built yet (the drawn steering row and its fault, the drawn reference and
+core, power-down). doc/failures.md holds each failure met on
 the way and what was tried.
 
 CI took 192.8 CPU-minutes, within the 240 budget, in the run of cd943e8 (sfdr 110.3, steps
@@ -107,7 +152,7 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic and the array layout, runs the SFDR record at tt and writes its spectrum to doc/sfdr_tt.png |
+| `make` | checks the Python packages of requirements.txt, builds the logic and the array layout, runs the sfdr bench at tt (both records) and writes the 3/256 spectrum to doc/sfdr_tt.png; it exits with `signoff sim`'s own status, which is 1 while the near-Nyquist rows stand in signoff/pending |
 | `make check` | builds from source, runs the tests, then `signoff run` on every configuration in signoff/ |
 
 Other targets, outside CI:
@@ -115,6 +160,7 @@ Other targets, outside CI:
 | command | what it does |
 |---|---|
 | `make model-check` | the model's fit and the model alone at tt on short runs (the sfdr bench's block run and whole-chain warm-up, no record), judged against the dnl, inl and sfdr rows; writes build/model/tt/model.params |
+| `signoff sim signoff/dac.toml sfdr --corner tt -D record=tone -D tone=27` | the warm-up and a near-Nyquist record alone at another tone (b/64 of the clock) |
 | `make model-sweep` | SFDR over fin = b/256 (b = 1 to 127) on the model fitted by model-check; writes doc/model_sfdr_fin.png |
 | `make model-static` | the 256-code static transfer on the model with the 16 mismatch draws of the linearity bench at tt |
 | `make flow` | dac_logic through the stock OpenROAD flow on ihp-sg13g2 in build/flow (also a step of `make check`) |
@@ -124,8 +170,12 @@ The project needs `signoff`, the sign-off command of this machine. Its last line
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which lists every row not yet met and every part not yet built.
 Other tools: ngspice 45, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
-($FLOW_HOME, default /opt/orfs/flow), Magic, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with
-numpy, pytest and matplotlib (matplotlib is installed from PyPI by .ci/run).
+($FLOW_HOME, default /opt/orfs/flow), Magic, the IHP SG13G2 kit under $PDK_ROOT, and Python 3
+with the packages of requirements.txt (numpy, matplotlib, pytest), installed by
+`python3 -m pip install -r requirements.txt`. `make` checks them first and stops with that
+command if one is missing, and .ci/run installs them. The clone must sit in a folder whose path
+is lower case: ngspice folds netlist lines to lower case, the path of the logic's d_cosim
+library too.
 
 ## 4. Files
 

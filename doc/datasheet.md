@@ -186,6 +186,43 @@ section 5. Their settling and glitch figures equal those of CI b9605b4 at tt.
 | glitch peak, worst carry (LSB) | 3.26 (239 to 240) | steps |
 | lowest switch tail and cascode margin while switching | 0.606 V and 255.6 mV | steps |
 
+### 4.1 Near Nyquist
+
+The sfdr bench runs a second record of 64 codes at 29/64 fclk (453 MHz, phase 0.3) after a
+lead-in of its own last 20 codes, and a warm-up of steps that leave the low nibble at 8 (16 to
+240 codes in both directions) ahead of it. The SFDR is taken from the continuous output spectrum
+in the first Nyquist zone (vout resampled at 32 points a period over the 64 periods, no window,
+bins 1 to 32), and is withheld unless the lead-in's last period matches the record's last
+period within 0.5 LSB. The table below gives these figures and the 3/256 record's at each
+corner, from the .ci/run of a02a614 (schematic blocks with the extracted array; model rows from
+the model fitted in the same run).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 40.523 (withheld) | 37.530 | 37.844 | 43.658 (withheld) | 39.093 (withheld) |
+| period means (dBc) | 35.966 (withheld) | 25.637 | 26.635 | 42.598 (withheld) | 33.906 (withheld) |
+| ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.870 | 0.243 | 0.343 | 4.479 | 0.667 |
+| model, continuous spectrum (dBc) | 38.499 | 34.041 | 33.543 | 42.521 | 44.697 |
+| model, period means (dBc) | 35.357 | 24.723 | 25.926 | 41.508 | 33.240 |
+| model error (dB), row model_error_nyquist <= 3 | - | 3.488 | 4.301 | - | - |
+| avdd power over the record (mW) | 12.4992 | 9.9028 | 9.9469 | 15.6026 | 10.3766 |
+| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 6.027 | 8.981 | 8.521 | 4.097 | 7.366 |
+| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 9.79 | 18.55 | 17.72 | 5.72 | 11.62 |
+| LSB-to-MSB skew at the output (ps) | -1.360 | -2.237 | -2.396 | -1.235 | -1.331 |
+| wrong-way excursion of the 240-code steps (LSB) | 95.99 | 74.88 | 107.58 | 132.69 | 77.83 |
+| 3/256, period means (dBc), row sfdr | 62.503 | 62.513 | 62.407 | 62.231 | 62.431 |
+| 3/256, continuous spectrum (dBc) | 61.745 | 61.679 | 61.485 | 61.641 | 61.435 |
+| 3/256, model error (dB), row model_agreement | 0.255 | 0.155 | 0.040 | 0.149 | 0.190 |
+| model at 115/256 (dBc), stretch row >= 42 | 35.135 | 24.997 | 26.166 | 41.264 | 33.120 |
+| avdd power, 3/256 record (mW) | 8.4380 | 6.7566 | 6.8149 | 10.4499 | 6.9458 |
+| CPU of the bench (s) | 1979.27 | 1817.61 | 1950.16 | 2143.61 | 1854.24 |
+
+The rows sfdr_nyquist (at least 50 dBc) and model_error_nyquist (at most 3 dB) are missed and
+stand in signoff/pending. Where the lead-in check fails, the bench prints the spectrum as
+sfdr_nyquist_withheld_dbc and no row figure. The budgets of the nonlinear part (1 LSB) and of the
+mid-point spread (2 ps) are missed at every corner.
+
 ## 5. Curves
 
 The spectrum of the SFDR record at tt is drawn by `make`, which runs the sfdr bench at tt
@@ -292,6 +329,12 @@ typical Liberty (1.2 V, 25 C) and 1 GHz with an input activity of 0.5, from the 
 routed netlist and extraction (flow bench, CI 2a255dd); it is reported and not bound, and it
 does not include the 30 buffers that the benches place between the logic and the drivers.
 
+A near-Nyquist tone costs more, since most switches toggle every cycle. During the 29/64 record
+the analog supply takes 12.50 mW at tt, 9.90 at ss_hot, 9.95 at ss_cold, 15.60 at ff_cold and
+10.38 at ff_hot (sfdr, .ci/run of a02a614). The 3/256 record in that run took 8.44, 6.76, 6.81,
+10.45 and 6.95 mW. The 14 mW row binds tt on the 3/256 record; the ff_cold figure at 29/64 is
+above that value, and no row binds it.
+
 ## 8. Layout
 
 The unit-source array is drawn as a 16 x 17 grid of units inside one ring of dummy units. Each
@@ -332,69 +375,113 @@ the switches and the output node rather than by the unit source. The price is ar
 
 model/dac_model.sv is a real-number SystemVerilog model of the analog core, for system
 simulation in Icarus (`iverilog -g2012`). It takes the 30 thermometer lines q and the clock, and
-gives outp, outn and vout = outn - outp. Its equations:
+gives outp, outn and vout = outn - outp. Its equations are as follows.
 
-- static level of each node, over the switches steered to it (on to outp, off to outn):
-  V = (avdd - R sum(i_k - g_k v_ref)) / (1 + R sum g_k), from I_k(V) = i_k + g_k (V - v_ref);
-- settling: a code latched at the clk edge te moves nothing until te + delay, then each node
-  relaxes to its new level first order with tau (the up set when the code rose, the down set
-  when it fell);
-- rollover glitch: at a major carry (16c - 1 to 16c and back, a step of one code), a
-  first-order pulse of area A_c on vout, linear in c between the carries c = 1, 8 and 15.
+- Each node settles to a static level set by the switches steered to it (on to outp, off to
+  outn). With I_k(V) = i_k + g_k (V - v_ref), the level is
+  V = (avdd - R sum(i_k - g_k v_ref)) / (1 + R sum g_k).
+- A step is characterised by its toggled weight u, the weight of the switches that change
+  (16 a segment and 1 an LSB unit). A code latched at the clk edge te moves nothing until
+  te + delay + delay_slope u, and then each node relaxes to its new level first order with tau.
+  The up set of parameters is used when the code rose and the down set when it fell.
+- The switches' overlap charge is modelled as a wrong-way pulse on vout that starts with the
+  step. Its area is kick times the step in volts, so it is linear in the step, and it decays
+  with the same tau. Its peak is kick / tau of the step, and the step's area delay is
+  delay + delay_slope u + tau + kick.
+- At a major carry (16c - 1 to 16c and back, a step of one code), a rollover glitch of area A_c
+  is added on vout, linear in c between the carries c = 1, 8 and 15.
 
 Its parameters are read from a file (+params=FILE). At each corner the sfdr bench fits them from
-its own runs: the 15 unit and 15 segment currents and their output conductances from an
-operating-point run of the array (extracted), switches and bias with outp at avdd and 0.25 V
-lower, the load from a run of dac_load; delay, tau and the six carry glitches from the warm-up
-steps of the same whole-chain record (0 to 255 and back, and the carries 15/16, 127/128 and
-239/240 both ways, each code held two periods). No parameter is typed in or carried between
-corners. The table gives the fitted figures of CI 2a255dd; without mismatch every unit is
-alike, so one unit and one segment are given.
+its own runs. The 15 unit and 15 segment currents and their output conductances come from an
+operating-point run of the array (extracted), switches and bias, with outp at avdd and 0.25 V
+lower, and the load from a run of dac_load. The step parameters come from the warm-up of the
+same whole-chain run, each code held two periods. Its ladder of steps keeps the low nibble at
+8 (120, 136, 104, 152, 72, 184, 40, 216, 8, 248, 8), so that u runs from 16 to 240 in both
+directions. For each direction, tau is the mean of the steps' 10 % to 90 % times over ln 9, kick
+is the mean of their wrong-way excursion times tau, and delay and delay_slope are the line
+through the area delay less tau and kick. Every mean and the line are weighted by u squared,
+because a time error on a step of u codes makes a period-mean error in proportion to u. The
+carry glitches are the net areas of the carries 15/16, 127/128 and 239/240 against the model's
+own one-code step. No parameter is typed in or carried between corners.
+
+The step parameters fitted at tt are given in the table below. They come from one tt run of the
+sfdr bench with the full record and the tone at 29/64, the run named at the model-sweep target
+of the Makefile.
+
+| parameter | up | down |
+|---|---|---|
+| delay (ps) | 274.59 | 275.50 |
+| delay_slope (ps per unit of u) | -0.0897 | -0.0939 |
+| tau (ps) | 36.84 | 36.19 |
+| kick (ps) | 15.12 | 15.10 |
+| glitch 15/16, 127/128, 239/240 (LSB.ps) | 320, 32, -267 | 262, -36, -304 |
+
+A one-segment step (u = 16) thus starts at about 273 ps and a 240-code step about 20 ps
+earlier, and the pulse's peak is 0.41 of the step. The static parameters at every corner, from
+the block run of CI 2a255dd, are given in the next table. Without mismatch every unit is alike,
+so one segment is given. The step and glitch parameters of the other corners have not yet been
+fitted in this form.
 
 | fitted figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | full scale, sum of the 30 currents (mA) | 4.020 | 3.594 | 3.670 | 4.508 | 3.629 |
 | load (ohm) | 50.00 | 66.93 | 44.98 | 34.37 | 66.93 |
 | segment output resistance (Mohm) | 4.04 | 3.32 | 4.60 | 5.19 | 3.38 |
-| delay up, down (ps) | 268.4, 267.5 | 376.3, 375.2 | 377.7, 376.7 | 203.6, 203.4 | 264.7, 263.8 |
-| tau up, down (ps) | 35.2, 35.2 | 59.9, 60.0 | 48.5, 48.5 | 20.4, 20.5 | 46.8, 46.7 |
-| glitch 15/16, 127/128, 239/240 up (LSB.ps) | 294, 9, -290 | 467, 17, -447 | 257, 37, -205 | 175, 11, -167 | 493, 0, -508 |
-| glitch the same carries down (LSB.ps) | 283, -12, -279 | 445, -18, -434 | 180, -38, -218 | 158, -15, -163 | 515, -4, -478 |
 
-The model then runs in Icarus, through the RTL of dac_logic, on the same 256-point record as the
-transistors, and its SFDR is compared with theirs (row model_agreement), and on a sine at
-115/256 fclk (stretch row). All are met, with the worst error 0.26 dB at tt.
+The model then runs in Icarus, through the RTL of dac_logic, on the same codes as the
+transistors, and on a sine at 115/256 fclk for the stretch row. The table gives the figures of
+the same tt run. The 3/256 record is judged on its 256 period means, and the 29/64 record, 64
+codes after a lead-in of 20, on its continuous output spectrum (bins 1 to 32).
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run |
-|---|---|---|---|---|---|---|---|
-| transistor SFDR at 3/256 fclk (dBc) | >= 45 | 62.472 | 62.515 | 62.422 | 62.268 | 62.468 | sfdr, CI 2a255dd |
-| model SFDR at 3/256 fclk (dBc) | | 62.216 | 62.374 | 62.368 | 62.053 | 62.231 | sfdr, CI 2a255dd |
-| model against transistors (dB) | <= 3 | 0.256 | 0.141 | 0.054 | 0.216 | 0.237 | sfdr, CI 2a255dd |
-| model SFDR at 115/256 fclk (dBc), stretch | >= 42 | 54.793 | 48.671 | 49.166 | 57.213 | 54.481 | sfdr, CI 2a255dd |
+| figure | limit | transistors | model | difference (dB) |
+|---|---|---|---|---|
+| SFDR at 3/256 fclk, period means (dBc) | >= 45, model within 3 dB | 62.503 | 62.248 | 0.255 |
+| SFDR at 29/64 fclk, continuous spectrum (dBc) | >= 50, model within 3 dB | 40.523, withheld | 38.499 | 2.024 |
+| SFDR at 29/64 fclk, period means (dBc) | | 35.966, withheld | 35.357 | 0.609 |
+| SFDR at 115/256 fclk, period means (dBc), stretch | model >= 42 | not run | 35.135 | |
 
-Long records on the model, outside CI, on the parameters that `make model-check` fitted at tt
-(its short run gives the same parameters as the tt sfdr record, from the same warm-up):
+The model meets model_agreement at tt. The near-Nyquist record's last lead-in period differs
+from its last record period by 0.87 LSB, against a limit of 0.5, so the bench withheld the
+transistor figure at 29/64 and model_error_nyquist, and both rows fail. The 2.02 dB between the
+withheld figure and the model's is given for reference only. The stretch row is now missed
+(35.135 dBc against 42). The earlier model, with one delay for every step and no pulse, gave
+54.793 dBc, but it did not carry the transistors' code-dependent settling. On the ladder, the
+period-mean error of a step of d codes fits a d + b d|d| (analysis/nyquist.py), and the
+nonlinear part b 255^2 is 6.027 LSB on the transistors and 6.054 LSB on the model's run of the
+same warm-up.
 
-- `make model-sweep`: SFDR over fin = b/256 fclk, b = 1 to 127 (section 5, model_sfdr_fin.png):
-  62.2 dBc at 3/256, 54.8 dBc at 115/256, the least 44.1 dBc at 112/256 (437.5 MHz). Above
-  about 280 MHz the model falls below the ideal 8-bit codes: the period mean of a code keeps
-  part of the previous one (delay and tau make 0.30 of the period at tt), which lowers the
-  tone near Nyquist more than the quantisation spurs that fold below it.
-- `make model-static`: the 256-code static transfer with the currents of the linearity
-  bench's 16 mismatch draws at tt (the rest of the parameters from the tt fit): worst DNL
-  0.10887 LSB (draw 14) and INL 0.18202 LSB (draw 7), against the linearity bench's 0.10888
-  and 0.18204 on the same draws; the output conductance moves them by at most 0.00002 LSB.
-- `make model-check`: at tt, the model's DNL and INL from the fitted currents (0.00001 LSB
-  each without mismatch) and its SFDR (62.216 dBc) against the dnl, inl and sfdr rows. A
-  planted fault wires one unit of segment 8 to segment 7 in schematic and layout alike, so LVS
-  matches: model-check reads a DNL of 0.999 LSB and fails, as the CI's fault run shows.
+Long records on the model are run outside CI:
 
-What the model leaves out: the glitch acts only on a one-code step across a carry (none of the
-sine records holds one, so it does not move their SFDR); other steps that cross a segment
-boundary get none. Settling is one pole after a delay, with no clock feedthrough, no code
-dependence of the delay, no noise and no supply or bias kick-back. The logic bench runs the
-model with model/ideal.params, an ideal converter (4 mA, 50 ohm, no output conductance, 250 ps
-and 60 ps, no glitch).
+- `make model-sweep` draws the SFDR over fin = b/256 fclk, b = 1 to 127, in section 5
+  (model_sfdr_fin.png). It was drawn on the parameters above, with the transistor figures at
+  3/256 and 29/64 of the same run as points. The model gives 62.2 dBc at 3/256, 35.1 dBc at
+  115/256 and the least, 34.3 dBc, at 126/256 (492.2 MHz). Above about 110 MHz it falls below
+  the ideal 8-bit codes, because the step's delay changes with its size. Note that the curve is
+  of 256 period means and the 29/64 point of a 64-point continuous spectrum. At 29/64 the period
+  means read 3 to 5 dB lower than the continuous spectrum (model 35.357 against 38.499 dBc,
+  transistors 35.966 against 40.523 dBc), and the curve gives 35.4 dBc at 116/256.
+- `make model-static` runs the 256-code static transfer with the currents of the linearity
+  bench's 16 mismatch draws at tt (the rest of the parameters from the tt fit). The worst DNL
+  is 0.10887 LSB (draw 14) and INL 0.18202 LSB (draw 7), against the linearity bench's 0.10888
+  and 0.18204 on the same draws. The output conductance moves them by at most 0.00002 LSB.
+- `make model-check` fits the model at tt on the block run and the warm-up alone, and judges
+  the model's DNL and INL from the fitted currents (0.00001 LSB each without mismatch) and its
+  SFDR at 3/256 against the dnl, inl and sfdr rows. A planted fault wires one unit of segment 8
+  to segment 7 in schematic and layout alike, so LVS matches. model-check then reads a DNL of
+  0.999 LSB and fails, as the CI's fault run shows.
+
+The model still leaves out the shape of the step near its mid-point. Over the ladder, the
+transistors' half-way crossing after the edge moves by 9.8 ps (289.7 ps on the first step,
+u = 16, and 280.0 ps on the last, u = 240), and the model's by 20.5 ps (311.1 ps and 290.6 ps),
+about twice as much. The model also crosses 10 to 21 ps later. A one-pole settle after a delay,
+fitted to the area delay, cannot also place the mid-point. The model's period means therefore
+agree with the transistors' more closely than its continuous spectrum does (0.6 dB against
+2.0 dB at 29/64). The mid-points are measured as the sfdr bench measures the transistors'
+(analysis/nyquist.py), on the model's run of the same warm-up. The rollover glitch acts only on
+a one-code step across a carry (none of the sine records holds one, so it does not move their
+SFDR), and other steps that cross a segment boundary get none. There is no clock feedthrough, no noise and no supply or bias
+kick-back. The logic bench runs the model with model/ideal.params, an ideal converter (4 mA,
+50 ohm, no output conductance, 250 ps and 60 ps for every step, no pulse and no glitch).
 
 ## 11. Logic timing
 
@@ -442,15 +529,20 @@ The following are missed, open or not run in the state that this datasheet descr
 - The latch bench finds setup and hold on a 7.5 ps grid of offsets, so each figure may be up to
   one step above the true limit; it ran without mismatch.
 - The logic's setup slack at the slow corner is 0.0289 ns, on the q outputs.
-- CI took 38 to 41 minutes of wall time on 8 cores, over the architecture's 30-minute budget;
-  its CPU minutes are within the 240 budget (README, section 2).
+- CI took more than the architecture's 30 minutes of wall time on 8 cores (README, section 2).
 - Only dac_array is drawn. The drivers, switches, clock buffer, bias and loads are simulated
   from their schematics with estimated wire loads.
 - The margin of the unit source above its saturation voltage at ss_cold is open against the
   40 mV target of the design review.
 - No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent
   in a transient.
-- Analog power was measured at tt only.
+- SFDR near Nyquist is missed: 37.5 to 37.8 dBc at ss_hot and ss_cold on the continuous
+  spectrum at 29/64 against the project's 50 dBc, and withheld at tt, ff_cold and ff_hot,
+  where the lead-in check fails with the chain decks' solver settings (section 4.1). The
+  model is 3.5 and 4.3 dB below the transistors there, against 3 dB, and the stretch row at
+  115/256 on the model is missed (25.0 to 41.3 dBc).
+- CI took more than its 240 CPU-minute budget once the near-Nyquist record was added
+  (README, section 2).
 
 ## 13. Datasheet runs
 

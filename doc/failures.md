@@ -58,3 +58,6 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | sfdr bench | the first runs in copies of the tree under /work/exp/E1 to E3 kept code 0 for the whole record | ngspice folds a netlist line to lower case, so the cosim wrapper's absolute path to build/rtl/dac_logic_cosim.vvp named a folder that does not exist; the wrapper warned of 0 co-simulator ports and the run went on | the project must sit in a folder whose path is lower case (README); the sfdr bench now fails on that warning, the other chain benches do not check it |
 | sfdr bench | the heartbeat showed minutes only | this ngspice prints no progress in a batch run, whether or not norefvalue is set, and its output to a pipe is block-buffered | the sfdr decks pause every 20 ns (stop when, resume, with the condition deleted at each pause) to echo the simulated time, and ngspice runs under stdbuf -oL; the warm-up's step figures came out the same to every digit printed with and without the pauses |
 | sfdr bench | a 20 ps time-step limit on the whole sfdr run saved 17% of its CPU, but moved the near-Nyquist figure by 0.57 dB (39.96 against 40.52 dBc) and the skew by 1.2 ps at tt, while the 3/256 figure moved by 0.03 dB | the limit sets the edge timing of the near-Nyquist steps, not of the slow 3/256 codes | the 3/256 record runs on its own deck with 20 ps; the warm-up and the near-Nyquist record keep 10 ps |
+| dac_bias | attempt 3: vcas and vcs decoupling four times larger, without attempt 1's shields | 40.86 dBc at tt against 40.52 (nonlinear part 5.83 LSB against 6.03, mid-point spread 9.2 ps against 9.8): a third of a dB for 20,000 um2 of cap_cmim | not kept; sfdr_nyquist stays pending with these three attempts |
+| sfdr bench | the near-Nyquist figures are withheld at tt: the lead-in's last period differs from the record's by 0.87 LSB against 0.5 | the chain decks' settings (reltol 1e-3, XSPICE trtol 7): the same warm-up and record at reltol 1e-4 and trtol 1, run by hand outside CI, differ by 0.24 LSB, and give 40.21 dBc on the continuous spectrum and 35.59 from period means against 40.52 and 35.97, 0.31 and 0.38 dB apart, with 2,179 s of CPU against 667 | not mended: those settings cost about 25 CPU-minutes more a corner, which the 240-minute CI budget does not hold; both near-Nyquist rows stay pending, withheld |
+| steps bench | XSPICE trtol 7 in the steps deck, tried to win back CPU for the near-Nyquist record (about 30% less a corner) | at ss_hot one code settled off its line (code_errors 1 against 0 with trtol 1) and ss_cold settled in 0.633 ns against 0.681: the settling band still sees what trtol 7 steps over | not kept; CI stays over its 240 CPU-minute budget (README) |
