@@ -139,12 +139,14 @@ the architecture not built yet (the drawn steering row and its fault, the drawn 
 core, power-down). doc/failures.md holds each failure met on
 the way and what was tried.
 
-CI took 192.8 CPU-minutes, within the 240 budget, in the run of cd943e8 (sfdr 110.3, steps
-27.6, ramp 19.9, driver 11.7, latch 7.8, linearity 7.5, the planted faults' own runs 3.6, flow
-2.1, startup 1.7, loop 0.4, logic 0.3), and 2280 s of wall time on 8 cores (209.6 and 2441 s in
-the run of 2a255dd), over the architecture's 30-minute budget: the sfdr record, now 34 cycles
-of warm-up ahead of its 256, takes 21 to 25 CPU-minutes a corner, and the planted faults run
-for about 350 s after it.
+CI took 261.4 CPU-minutes in the run of a02a614, over the 240 budget, and 3827 s of wall time
+on 8 cores, over the architecture's 30-minute budget (sfdr 162.4, steps 34.8, ramp 18.9, driver
+14.1, linearity 9.2, latch 9.1, the planted faults' own runs 7.2, flow 2.5, startup 2.2, loop
+0.5, logic 0.4). The sfdr bench takes 30 to 36 CPU-minutes a corner: a warm-up of 26 codes and
+the near-Nyquist record (145.5 ns of chain at a 10 ps step limit), then the 3/256 record in a
+run of its own (272.5 ns at 20 ps). A 2-core machine would need about 131 minutes against CI's
+120. Tried and not kept: a 20 ps step limit on the near-Nyquist record (0.57 dB off) and trtol 7
+in the steps bench (a code error at ss_hot); see doc/failures.md.
 
 ## 3. Use
 
