@@ -19,14 +19,15 @@ together. The reference current is 250 uA, set by the vref input across an rppd 
 holds every unit source and cascode in saturation. The unit-source array is drawn in Magic
 and every whole-chain figure below is simulated with its extracted netlist.
 
-The figures of this datasheet come from three kinds of run, named in each table.
+The figures of this datasheet come from these runs, named in each table.
 
 | run | what it is |
 |---|---|
 | CI b9605b4 | `bash .ci/run` (`signoff run` of signoff/dac.toml and signoff/dac_array.toml) on a clean clone of commit b9605b4, 16 fixed-seed mismatch samples a corner for the linearity rows |
 | CI 2a255dd | the same on a clean clone of commit 2a255dd: the model, latch, logic, reset and flow figures, and the sfdr record with its new warm-up; CI of commit cd943e8 (code tidied, no circuit or bench changed) gave every one of its figures again |
+| CI a02a614 | the same on a clean clone of commit a02a614: the sfdr bench with its near-Nyquist record and step figures, the model with its size-dependent step (sections 4.1, 7 and 10); no circuit changed since 2a255dd |
 | datasheet runs | `signoff sim signoff/dac.toml BENCH --corner ...` on the tree of commit b37fc8d and the model's and flow's make targets on that of 2a255dd, one ngspice thread a run, listed in section 13 |
-| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI 2a255dd, or at tt by `make model-check` (section 10) |
+| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI a02a614 (CI 2a255dd for the earlier model's static figures), or at tt by `make model-check` (section 10) |
 
 Unless a table says otherwise, a figure comes from ngspice on the schematic blocks with the
 extracted dac_array (Magic, capacitance only). Only dac_array is drawn. The output node
@@ -560,6 +561,6 @@ ngspice thread a run; the model's long records and the data port's slack on the 
 | `signoff sim signoff/dac.toml driver --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --out /tmp/ds_driver` | 953.2 s (170 to 208 s a corner) | section 6 |
 | `$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/layout/dac_array.gds'); b = l.top_cell().dbbox(); print(b.width(), b.height())"` | | section 8 |
 | `make model-check` | 188 s (its sfdr run) | section 10: the tt parameters (build/model/tt/model.params) |
-| `make model-sweep` | 360 s | section 10, model_sfdr_fin.png |
+| `make model-sweep SWEEP_RUN=...` on the tt sfdr run's parameters (section 10) | 290 s | section 10, model_sfdr_fin.png |
 | `make model-static` | not counted | section 10 |
 | `make flow-ports` (after `make flow`) | | section 6: slack of the input and output groups |
