@@ -188,29 +188,31 @@ more. No limit was eased for any of them.
        whose ideal codes give 55.8 dBc on the continuous spectrum, printed beside the result.
      - sfdr ``nyquist_periodic_lsb`` and ``sfdr_nyquist_ideal_dbc`` at every corner;
        tests/test_nyquist.py (ideal staircase 55.80 dBc, planted spur, a lead-in 1 LSB off
-       fails, truncated and garbled waveforms fail). The transistors miss the 0.5 LSB at tt
-       (0.88 LSB), so the two near-Nyquist rows are withheld there and stand pending.
+       fails). In the CI run of a02a614 the lead-in check fails at tt, ff_cold and ff_hot
+       (0.87, 4.48 and 0.67 LSB) with the chain decks' solver settings; at tt it passes with
+       reltol 1e-4 and trtol 1 (0.24 LSB). Both near-Nyquist rows stand pending.
    * - DR-19. A separate near-Nyquist bench costs its own start, block run, warm-up and fit
        at five corners, about 55 CPU-minutes against 25 estimated.
      - medium
      - The near-Nyquist record follows the warm-up in the sfdr bench's first chain run, with
        one block run and one fit. The 3/256 record moved to a second chain run of its own with
        a 20 ps step limit, which saved more than its own start costs.
-     - .ci/run prints the CPU minutes of each bench and the total.
+     - .ci/run prints the CPU minutes of each bench and the total: 261.4 CPU-minutes in the CI
+       run of a02a614 (sfdr 162.4), over the 240 budget.
    * - DR-20. A 10 LSB budget on the wrong-way excursion is out of reach and aims at the wrong
        error: the excursion is linear in the step, so it makes no harmonic.
      - medium
      - The excursion is budgeted through the settling row only; the spur budget is on the
        nonlinear part of a step's period-mean error, at most 1 LSB at full scale.
      - sfdr ``step_nonlinear_lsb`` (fit e = a d + b d|d| over the ladder steps of the warm-up,
-       b x 255^2) and ``step_excursion_lsb`` (the 240-code steps) at every corner. At tt the
-       nonlinear part is 5.8 LSB, over its budget; the cause runs and attempts are in
-       doc/failures.md.
+       b x 255^2) and ``step_excursion_lsb`` (the 240-code steps) at every corner. In the CI run
+       of a02a614 the nonlinear part is 4.1 (ff_cold) to 9.0 LSB (ss_hot), over its budget;
+       the cause runs and attempts are in doc/failures.md.
    * - DR-21. A 1 ps mid-point budget over every step conflicts with the 10 ps LSB-to-MSB skew
        budget, since a step's mid-point moves with its share of LSB units.
      - low
      - The 2 ps mid-point budget is taken over steps that leave the low nibble unchanged (16
        to 240 codes, both directions); the skew is printed on its own.
      - sfdr ``step_midpoint_spread_ps`` and ``skew_ps`` (128 to 143 and back against 128 to 144
-       and back) at every corner. At tt the spread is 9.2 ps, over its budget, and the skew
-       -1.4 ps.
+       and back) at every corner. In the CI run of a02a614 the spread is 5.7 (ff_cold) to
+       18.6 ps (ss_hot), over its budget, and the skew -1.2 to -2.4 ps.
