@@ -111,7 +111,7 @@ model rows from the model fitted in the same run).
 | avdd power, 3/256 record (mW) | 8.4380 | 6.7566 | 6.8149 | 10.4499 | 6.9458 |
 | CPU of the bench (s) | 1979.27 | 1817.61 | 1950.16 | 2143.61 | 1854.24 |
 
-The converter misses 50 dBc near Nyquist by 10 to 13 dB. The third harmonic (its image at bin
+The converter misses 50 dBc near Nyquist by 6 (ff_cold) to 12.5 dB (ss_hot). The third harmonic (its image at bin
 23) is set by the nonlinear part of a step's period-mean error, 4 to 9 LSB at full scale against
 a 1 LSB budget. Cause runs at tt (doc/failures.md) put about half of it in the coupling between
 segment tails in the drawn array and the other half at the output node, and none in the clock
