@@ -247,7 +247,8 @@ def write_committed():
     root = os.path.dirname(os.path.abspath(__file__))
     note = "* Written by benches/chain.py; edit that file and run it again, not this deck"
     for name, codes in (("steps", step_codes()), ("ramp", ramp_codes())):
-        text = deck(codes, f"{name}: whole converter on a code sequence at 1 GS/s\n{note}",
+        banner = f"* {'=' * 78}\n* {name}.sp: whole converter on a code sequence at 1 GS/s\n* {'=' * 78}"
+        text = deck(codes, f"{name}: whole converter on a code sequence at 1 GS/s\n{banner}\n{note}",
                     waveform=f"{name}.dat", monitors=name == "steps", fine=name == "steps",
                     tmax_ps=TMAX_PS if name == "steps" else RAMP_TMAX_PS)
         with open(os.path.join(root, f"{name}.sp"), "w") as handle:

@@ -1,4 +1,7 @@
 ramp: whole converter on a code sequence at 1 GS/s
+* ==============================================================================
+* ramp.sp: whole converter on a code sequence at 1 GS/s
+* ==============================================================================
 * Written by benches/chain.py; edit that file and run it again, not this deck
 .include spice/dac_core.spice
 .include spice/dac_top.spice

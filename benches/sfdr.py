@@ -286,7 +286,8 @@ def print_step_figures(wave, lsb_v):
     _, b = nyquist.nonlinear_fit(ladder)
     print(f"step_nonlinear_lsb = {b * 255 ** 2:.3f}")
     print(f"step_midpoint_spread_ps = {nyquist.midpoint_spread(ladder) / PS:.2f}")
-    full = nyquist.step_responses(wave["time"], wave["vout"], warm_up_steps([19, 20]), PERIOD_S, lsb_v)
+    full_scale = [index for index, name in EVENTS.items() if name in ("up", "down")]
+    full = nyquist.step_responses(wave["time"], wave["vout"], warm_up_steps(full_scale), PERIOD_S, lsb_v)
     print(f"step_excursion_lsb = {max(step.excursion for step in full):.2f}")
     skew = nyquist.step_responses(wave["time"], wave["vout"], warm_up_steps(SKEW), PERIOD_S, lsb_v)
     print(f"skew_ps = {nyquist.skew(skew[:2], skew[2:]) / PS:.3f}")

@@ -1,4 +1,6 @@
-// dac_logic: input register, two 4-to-15 thermometer decoders, output register.
+// =============================================================================
+// dac_logic.sv: input register, thermometer decoders, output register
+// =============================================================================
 // Latency: code on d taken at clock edge n appears on q after edge n+1.
 // rst_n (active low, asynchronous) forces code 128 (8'h80) in both registers:
 // MSB thermometer 8 (q[22:15] high), LSB thermometer 0.

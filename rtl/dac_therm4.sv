@@ -1,4 +1,6 @@
-// dac_therm4: 4-bit binary to 15-bit thermometer decoder.
+// =============================================================================
+// dac_therm4.sv: 4-bit binary to 15-bit thermometer decoder
+// =============================================================================
 // Bit i of th is 1 when the value is greater than i, so value k sets th[k-1:0].
 `timescale 1ps/1ps
 module dac_therm4 (
