@@ -24,9 +24,13 @@ STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 SEGMENTS = 15
 PROGRESS_NS = 20
 TMAX_PS = 10
-# the ramp judges 0.3 ns window means of one code a period: 20 ps gave 0.0325 against 0.034
-# LSB with 10 ps at tt; the steps bench's settling band keeps 10 ps
-RAMP_TMAX_PS = 20
+# the ramp judges 0.3 ns window means of one code a period: 40 ps gave 0.0326 LSB, 20 ps
+# 0.0325 and 10 ps 0.034 at tt; the steps bench's settling band keeps 10 ps
+RAMP_TMAX_PS = 40
+# the chain decks' Newton and truncation tolerance, and why a deck takes its value
+RELTOL = 1e-3
+RELTOL_REASON = {1e-3: "the same figures to four digits at half the CPU",
+                 5e-3: "period means within 0.16 LSB of 1e-3 at two thirds of the CPU"}
 
 # CPU seconds of the run, read from /proc ($$ is ngspice's process id; its rusage gives wall time)
 CPU_LINE = ("shell python3 -c \"import os; f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); "
@@ -94,7 +98,7 @@ def tran_lines(stop_ns, progress, tmax_ps=TMAX_PS):
 
 
 def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", header=None, levels=True,
-         monitors=False, fine=False, progress=False, tmax_ps=TMAX_PS):
+         monitors=False, fine=False, progress=False, tmax_ps=TMAX_PS, reltol=RELTOL):
     """Deck text; codes[k] is taken at rising edge k. fine keeps XSPICE's trtol of 1;
     progress prints the simulated time as the run goes."""
     stop_ns = rise_ns(len(codes) - 1 + stop_edges_after)
@@ -157,8 +161,8 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
     lines += [
         "* KLU: faster on the whole chain; this deck has no noise analysis",
         "option klu",
-        "* reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU",
-        "option reltol=1e-3",
+        f"* reltol {reltol:g} here (1e-4 for the other benches): {RELTOL_REASON.get(reltol, '')}",
+        f"option reltol={reltol:g}",
     ]
     lines += tran_lines(stop_ns, progress, tmax_ps)
     lines += [

@@ -35,6 +35,8 @@ xdl0 dl0 ck ckb gpl0 gnl0 avdd 0 dac_driver n=1
 vqpl gpl0 sgpl 0
 vqnl gnl0 sgnl 0
 xsl0 tl sgpl sgnl outp outn 0 dac_switch n=1
+* its neutralisation devices on the driver side of the current probes
+xnl0 gpl0 gnl0 outp outn 0 dac_neut_lsb
 xul tl vcas vcs 0 dac_unit
 
 * measured MSB driver
@@ -43,6 +45,8 @@ xdm0 dm0 ck ckb gpm0 gnm0 avdd 0 dac_driver n=16
 vqpm gpm0 sgpm 0
 vqnm gnm0 sgnm 0
 xsm0 tm sgpm sgnm outp outn 0 dac_switch n=16
+* its neutralisation capacitors on the driver side of the current probes
+xnm0 gpm0 gnm0 outp outn dac_neut_msb
 xum tm vcas vcs 0 dac_seg
 
 * the other 14 LSB and 14 MSB drivers load ck and ckb only: no switch on their gates
@@ -116,8 +120,9 @@ set num_threads=1
 option klu
 * output node capacitance from the operating point (gp low, gn high: outp devices off, outn on):
 * each side is 15 LSB and 15 MSB switch devices (overlap cgdol, junction cjd, intrinsic cdd of
-* PSP), the cap_cmim, the rsil end (kit rsil model: 0.09 fF/um2 of a1 plus 0.025 fF/um of p1)
-* and the 10 fF wire; out_node_ff is the larger side
+* PSP), the neutralisation capacitors and devices (dac_neut_msb, dac_neut_lsb), the cap_cmim,
+* the rsil end (kit rsil model: 0.09 fF/um2 of a1 plus 0.025 fF/um of p1) and the 10 fF wire;
+* out_node_ff is the larger side
 op
 let cdl_off = @n.xsl0.xmp.nsg13_lv_nmos[cgdol] + @n.xsl0.xmp.nsg13_lv_nmos[cjd] + @n.xsl0.xmp.nsg13_lv_nmos[cdd]
 let cdl_on = @n.xsl0.xmn.nsg13_lv_nmos[cgdol] + @n.xsl0.xmn.nsg13_lv_nmos[cjd] + @n.xsl0.xmn.nsg13_lv_nmos[cdd]
@@ -125,19 +130,27 @@ let cdm_off = @n.xsm0.xmp.nsg13_lv_nmos[cgdol] + @n.xsm0.xmp.nsg13_lv_nmos[cjd] 
 let cdm_on = @n.xsm0.xmn.nsg13_lv_nmos[cgdol] + @n.xsm0.xmn.nsg13_lv_nmos[cjd] + @n.xsm0.xmn.nsg13_lv_nmos[cdd]
 let crsil = 90e-18*@n.xlp.xr1.nr1[a1]*1e12 + 25e-18*@n.xlp.xr1.nr1[p1]*1e6
 let cfix = @c.xcp.c1[capacitance] + crsil + 10e-15
-let cside_off = cfix + 15*cdl_off + 15*cdm_off
-let cside_on = cfix + 15*cdl_on + 15*cdm_on
+* each side also holds one neutralisation capacitor of each MSB pair (dac_neut_msb) and one
+* device of each LSB pair (dac_neut_lsb: two overlaps and two junctions)
+let cnl = @n.xnl0.xdp.nsg13_lv_nmos[cgdol] + @n.xnl0.xdp.nsg13_lv_nmos[cgsol] + @n.xnl0.xdp.nsg13_lv_nmos[cjd] + @n.xnl0.xdp.nsg13_lv_nmos[cjs]
+let cneut = 15*@c.xnm0.xcp.c1[capacitance] + 15*cnl
+let cside_off = cfix + cneut + 15*cdl_off + 15*cdm_off
+let cside_on = cfix + cneut + 15*cdl_on + 15*cdm_on
 let out_node_ff = 1e15*(cside_off + cside_on + abs(cside_off - cside_on))/2
 let cmim_ff = 1e15*@c.xcp.c1[capacitance]
 let switch_dev_ff = 1e15*(15*cdl_on + 15*cdm_on)
 echo "out_node_ff = $&out_node_ff"
 echo "out_cmim_ff = $&cmim_ff"
 echo "out_switch_ff = $&switch_dev_ff"
+let neut_ff = 1e15*cneut
+echo "out_neut_ff = $&neut_ff"
 let vcs_op = v(vcs)
 let vcas_op = v(vcas)
 echo "vcs_v = $&vcs_op"
 echo "vcas_v = $&vcas_op"
-tran 1p 7.5n
+* output every 1 ps, steps up to 5 ps: every figure within 0.2 ps of a 1 ps step limit at tt,
+* at a third of the CPU
+tran 1p 7.5n 0 5p
 * clk port and ck at half supply, rising edges at 5 ns and 6 ns
 let vh = v(avdd)[0]/2
 meas tran tc5 when v(clk)=$&vh rise=5

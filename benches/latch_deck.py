@@ -67,7 +67,8 @@ def deck():
         "xcb clk ck ckb avdd 0 dac_clkbuf",
     ]
     for kind, n in (("l", 1), ("m", 16)):
-        lines.append(f"* n={n} drivers, each on a real switch pair at the {UNIT_UA[n]} uA of its source")
+        lines.append(f"* n={n} drivers, each on a real switch pair at the {UNIT_UA[n]} uA of its source"
+                     + " and its neutralisation")
         for p in range(DRIVERS):
             mine = {k: offsets[(p, k)] for k in range(1, EDGES + 1)}
             lines += [
@@ -77,6 +78,9 @@ def deck():
                 f"xs{kind}{p} t{kind}{p} gp{kind}{p} gn{kind}{p} avdd avdd 0 dac_switch n={n}",
                 f"it{kind}{p} t{kind}{p} 0 {UNIT_UA[n]}u",
             ]
+            # the pair's neutralisation devices load its gates
+            neut = "dac_neut_msb" if n > 1 else "0 dac_neut_lsb"
+            lines.append(f"xn{kind}{p} gp{kind}{p} gn{kind}{p} avdd avdd {neut}")
     lines.append("* defined start: every output latch at gp low, as in the chain decks")
     for kind in "lm":
         lines.append(".ic " + " ".join(f"v(gp{kind}{p})=0" for p in range(DRIVERS)))
@@ -88,7 +92,9 @@ def deck():
         ".control",
         "set num_threads=1",
         "option klu",
-        f"tran 2p {stop_ns:.2f}n",
+        # output every 2 ps, steps up to 5 ps: within 0.25 ps of a 2 ps step limit at tt, at
+        # four fifths of the CPU (the offsets' grid is 7.5 ps)
+        f"tran 2p {stop_ns:.2f}n 0 5p",
         "let vdd_v = v(avdd)[0]",
         "echo \"vdd_v = $&vdd_v\"",
     ]

@@ -51,14 +51,20 @@ TONE_PHASE = 0.3
 TONE_LEAD_IN = 20
 
 # 3/256 record, in a run of its own after a lead-in of its own last codes (its periods match
-# the record's within 0.013 LSB from the second one on). Its slow codes take a 20 ps step
-# limit: the same SFDR within 0.03 dB at tt, where the near-Nyquist record moved by 0.57 dB
-# and the skew by 1.2 ps, so the warm-up and that record keep chain.TMAX_PS.
+# the record's within 0.013 LSB from the second one on). Its slow codes take a 50 ps step
+# limit: at tt 62.545 dBc against 62.503 with 20 ps and the model error 0.296 dB against
+# 0.255, at 0.88 of the time points. A 20 ps limit moved the near-Nyquist record by 0.57 dB
+# and the skew by 1.2 ps, and 50 ps the skew by 8.8 ps, so the warm-up and that record keep
+# chain.TMAX_PS. Its reltol is 5e-3 (1e-3 in the other chain runs): at tt its period means
+# stay within 0.16 LSB (0.06 rms) of those at 1e-3, 62.455 against 62.545 dBc, model error
+# 0.207 against 0.296 dB, at 0.64 of the CPU.
 RECORD_PHASE = 0.1
-RECORD_LEAD_IN = 8
-RECORD_TMAX_PS = 20
+RECORD_LEAD_IN = 4
+RECORD_TMAX_PS = 50
+RECORD_RELTOL = 5e-3
 
-SCHEMATIC_CELLS = ["dac_vi", "dac_bias", "dac_switch", "dac_driver", "dac_clkbuf", "dac_load"]
+SCHEMATIC_CELLS = ["dac_vi", "dac_bias", "dac_switch", "dac_neut_lsb", "dac_neut_msb",
+                   "dac_driver", "dac_clkbuf", "dac_load"]
 HEARTBEAT_S = 60
 # the chain deck's progress line
 REFERENCE = re.compile(r"simulated\s+(\S+)\s+s")
@@ -197,13 +203,14 @@ def simulate(folder, record, tone_bin):
     blocks, header = header_files(folder)
     run_deck(model_blocks.deck(blocks), "model_blocks", folder, 0, "blocks_done")
     codes, _ = chain_codes(record, tone_bin)
-    runs = [("sfdr_chain", "sfdr.dat", codes, chain.TMAX_PS, "warm-up steps and the near-Nyquist record")]
+    runs = [("sfdr_chain", "sfdr.dat", codes, chain.TMAX_PS, chain.RELTOL,
+             "warm-up steps and the near-Nyquist record")]
     if record == "full":
-        runs.append(("sfdr_record", "record.dat", record_codes()[0], RECORD_TMAX_PS,
+        runs.append(("sfdr_record", "record.dat", record_codes()[0], RECORD_TMAX_PS, RECORD_RELTOL,
                      "a coherent sine at 3/256 of 1 GS/s"))
-    for name, waveform, codes, tmax_ps, what in runs:
+    for name, waveform, codes, tmax_ps, reltol, what in runs:
         text = chain.deck(codes, f"sfdr: whole converter, {what}", waveform=waveform, header=header,
-                          levels=False, progress=True, tmax_ps=tmax_ps)
+                          levels=False, progress=True, tmax_ps=tmax_ps, reltol=reltol)
         run_deck(text, name, folder, chain.rise_ns(len(codes) - 1 + chain.LATENCY + 2), "chain_done")
 
 

@@ -77,8 +77,8 @@ set num_threads=1
 * trtol stays at 1 (XSPICE's cut): the settling band must see the clock spikes
 * KLU: faster on the whole chain; this deck has no noise analysis
 option klu
-* reltol 1e-3 here (1e-4 for the other benches): the same figures to four digits at half the CPU
-option reltol=1e-3
+* reltol 0.001 here (1e-4 for the other benches): the same figures to four digits at half the CPU
+option reltol=0.001
 tran 5p 60.500n 0 10p
 let vout = v(outn) - v(outp)
 * lowest tail and cascode margin once the clock runs: source and cascode stay saturated

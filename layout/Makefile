@@ -12,7 +12,7 @@ all: $(OUT)/dac_array.gds $(OUT)/dac_array_sim.spice
 gds: $(OUT)/dac_array.gds
 
 # every cell stays in memory: no .mag is written
-$(OUT)/dac_array.gds: dac_array.tcl
+$(OUT)/dac_array.gds: dac_array.tcl msb_order.tcl
 	mkdir -p $(OUT)
 	cd $(OUT) && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/dac_array.tcl dac_array.gds </dev/null >magic.log 2>&1

@@ -147,30 +147,29 @@ foreach p $lsb_order {
     set role($p) [expr {$k <= 15 ? "tl$k" : "spare"}]
     incr k
 }
-# MSB: 60 groups of 4 places symmetric about the centre (58 mirror quads of
-# rows 0-7, and 2 pairs of row-8 pairs), dealt to the 15 segments in a snake
-# order by distance from the centre, so every segment's centroid is the centre.
+# MSB: 60 mirror quads symmetric about the centre (58 of rows 0-7, 2 of row-8 pairs), so
+# every segment's centroid is the centre. The segment of each quad comes from msb_order.tcl
+# (layout/place_msb.py): a column's drain tracks run side by side, so the quads are dealt so
+# that tracks beside each other belong to one segment or to thermometer neighbours (a
+# switching tail then pulls only on the tails at the edges of the switching run, not on more
+# held tails the more segments switch), with the segments' radial sums kept close.
+source [file join [file dirname [info script]] msb_order.tcl]
 set groups {}
 for {set r 0} {$r <= 7} {incr r} {
     for {set c 0} {$c <= 7} {incr c} {
         if {[info exists role([list $c $r])]} continue
-        set q [list [list $c $r] [list [expr {15 - $c}] $r] \
-                    [list $c [expr {16 - $r}]] [list [expr {15 - $c}] [expr {16 - $r}]]]
-        lappend groups [list [expr {hypot($c - 7.5, $r - 8)}] $q]
+        lappend groups [list [list $c $r] [list [expr {15 - $c}] $r] \
+                             [list $c [expr {16 - $r}]] [list [expr {15 - $c}] [expr {16 - $r}]]]
     }
 }
 foreach {ca cb} {0 1 2 3} {
-    set q [list [list $ca 8] [list [expr {15 - $ca}] 8] [list $cb 8] [list [expr {15 - $cb}] 8]]
-    lappend groups [list [expr {hypot($cb - 7.5, 0)}] $q]
+    lappend groups [list [list $ca 8] [list [expr {15 - $ca}] 8] [list $cb 8] [list [expr {15 - $cb}] 8]]
 }
-set groups [lsort -real -index 0 $groups]
-set i 0
-foreach g $groups {
-    set round [expr {$i / 15}]
-    set s [expr {$i % 15}]
-    if {$round % 2} { set s [expr {14 - $s}] }
-    foreach p [lindex $g 1] { set role($p) "tm[expr {$s + 1}]" }
-    incr i
+if {[llength $groups] != 60 || [llength $msb_segment] != 60} {
+    error "dac_array: [llength $groups] quads and [llength $msb_segment] segments, 60 each expected"
+}
+foreach q $groups s $msb_segment {
+    foreach p $q { set role($p) "tm$s" }
 }
 
 # ---- top cell ----

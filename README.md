@@ -24,8 +24,8 @@ than speed.
  clk --+------------------------------------------------------------------'
        '-> dac_clkbuf --ck, ckb--> 30 x dac_driver (latch on clk rise, NAND-pair outputs) avdd
                                | gp, gn
-                           30 x dac_switch (NMOS pair; MSB pair 16x the LSB pair)
-                               | tail
+                           30 x dac_switch (NMOS pair; MSB pair 16x the LSB pair), each
+                               | tail   with its dac_neut_lsb or dac_neut_msb (gate to other output)
  vref -> dac_vi --i1,i2--> dac_bias --vcas--> dac_array (15 LSB units, 15 segments of 16,
                  i2 ------------------vcs-->            16 replica units on vcs)
                                outp/outn <- 2 x dac_load (rsil 50 ohm to avdd)
@@ -190,6 +190,6 @@ library too.
 | benches/ | ngspice decks and command benches; chain.py writes the steps and ramp decks and the sfdr bench's deck, latch_deck.py and linearity_deck.py their decks, model_blocks.py the model's block run |
 | analysis/ | INL and DNL by endpoint fit, SFDR of a coherent record, settling time, glitch, the model's fit and runs, latch setup and hold, the flow's reports, the post scripts and plots |
 | signoff/ | dac.limits.toml (the specification's limits, locked), dac.toml, dac_array.toml, pending |
-| layout/ | the Magic script of dac_array, its picture, and the netlist fold that the benches simulate |
+| layout/ | the Magic script of dac_array, the deal of its segment quads (place_msb.py writes msb_order.tcl), its picture, and the netlist fold that the benches simulate |
 | tests/ | tests of the measurement code; cases/ (inputs written here), faults/ (planted test bugs) |
 | doc/ | datasheet, design review, design failures, crossings table, plots |

@@ -42,13 +42,15 @@ what it holds. dac_top and dac_core are the levels above the leaf blocks.
 |---|---|---|
 | dac_top | d0..d7 rst_n clk vref outp outn avdd dvdd vss | dac_logic_cosim, dac_core and two dac_load to avdd |
 | dac_logic_cosim | clk rst_n d0..d7 q0..q29 dvdd vss | the synthesised dac_logic in Icarus through d_cosim, with threshold bridges at dvdd/2 in and 50 ps bridges out into 30 sg13g2_buf_2 at transistor level. q0..q14 are the LSB thermometer and q15..q29 the MSB thermometer. |
-| dac_core | t1..t30 clk vref outp outn avdd vss | dac_vi, dac_bias, dac_array, dac_clkbuf, 30 dac_driver and 30 dac_switch. t1..t15 drive the LSB units and t16..t30 the segments, in thermometer order. dac_vi's i1 output is the vcas node. |
+| dac_core | t1..t30 clk vref outp outn avdd vss | dac_vi, dac_bias, dac_array, dac_clkbuf, 30 dac_driver, 30 dac_switch, 15 dac_neut_lsb and 15 dac_neut_msb. t1..t15 drive the LSB units and t16..t30 the segments, in thermometer order. dac_vi's i1 output is the vcas node. |
 | dac_vi | vref fb x rtn i1 i2 avdd vss | constant-gm bias with start-up, a two-stage Miller op-amp with a PMOS input pair, PMOS pass device M4 with a cascode and the rppd resistor R from x to rtn. The PMOS copies M7 (i1) and M8 (i2, cascoded) share M4's gate. fb is joined to x and rtn to vss one level up. |
 | dac_bias | vcas vcs avdd vss | the diode M5 on vcas, fed by i1, and 5 pF of decoupling on vcas and on vcs |
 | dac_array | tl1..tl15 tm1..tm15 vcas vcs vss | 15 LSB units, 15 dac_seg and 16 replica units in diode connection on vcs, fed by i2 (the replica sits here only, DR-1) |
 | dac_seg | d vcas vcs vss | 16 dac_unit with drains joined, 250 uA |
 | dac_unit | d vcas vcs vss | source M1 (gate vcs) under cascode M2 (gate vcas), both bulks on vss, 15.625 uA |
 | dac_switch | tail gp gn outp outn vss, n | NMOS pair, gp steering to outp and gn to outn; n = 16 for a segment |
+| dac_neut_msb | gp gn outp outn | two cap_cmim of 1.65 x 1.65 um (4.4 fF at tt), gp to outn and gn to outp: about 0.39 of the MSB pair's gate-drain overlap, cancelled in the differential output |
+| dac_neut_lsb | gp gn outp outn vss | the same share for an LSB pair (0.27 fF): two NMOS of W = 0.23 um, L = 0.13 um, gate on gp (gn), drain and source on outn (outp), below threshold at every code |
 | dac_driver | d ck ckb gp gn avdd vss, n | latched switch driver of 40 devices (section 1.2); n = 16 for a segment |
 | dac_clkbuf | clk ck ckb avdd vss | two inverters to ck, an always-on transmission gate and one inverter to ckb |
 | dac_load | out top vss | rsil, 4 x 27.42 um, 50 ohm at 27 C |
@@ -59,6 +61,14 @@ cascode bias 10 uA, op-amp 10 + 60 uA), 0.11 mW at 1.2 V. The 16 replica units s
 unit copies Iunit = Iref / 16 with the same cascode bias, so that the replica's Vds,cs equals the
 array's. dac_bias only decouples vcs. In the layout every segment's 16 units are spread over the
 array in common-centroid order, and the dummy ring has every terminal on vss.
+
+At each switching edge gp rises and gn falls, and through the switches' gate-drain overlap both
+edges push vout the same way: a wrong-way start of about 0.4 LSB per LSB of step, which grows
+with the number of pairs switching and bends large steps near Nyquist. dac_neut_msb and
+dac_neut_lsb put about 0.39 of that overlap back from each gate to the other output, the same
+share in every unit, so that LSB and MSB steps keep one shape and one gate load; more would not
+fit the output node's 0.9 pF (896 fF at ss_hot with them, from the driver bench's operating
+point).
 
 ### 1.2 Switch driver and clock buffer
 
@@ -339,8 +349,14 @@ above that value, and no row binds it.
 ## 8. Layout
 
 The unit-source array is drawn as a 16 x 17 grid of units inside one ring of dummy units. Each
-segment is spread over the grid in a common-centroid order, with the LSB and replica units near
-the centre. Its bounding box is 188.1 x 172.5 um, read from the GDS that `make layout` builds (section 13). The picture is
+segment holds four mirror quads (four places symmetric about the centre), so its centroid is the
+centre, with the LSB and replica units near the centre. The quads are dealt to the segments by
+layout/place_msb.py (a seeded annealing, its table committed as layout/msb_order.tcl): the drain
+tracks of a column run side by side down to the buses, and the deal puts tracks of one segment
+or of thermometer neighbours beside each other, so that a switching tail pulls only on the
+tails at the edges of the switching run, with the segments' radial sums within 76 of each
+other (a quadratic gradient's share). MSB tail-to-tail coupling between segments three or more
+apart is 178 fF in all (789 fF in the distance-order deal before). Its bounding box is 188.1 x 172.5 um, read from the GDS that `make layout` builds (section 13). The picture is
 made by layout/plot_layout.py.
 
 ![dac_array layout](dac_array_layout.png)
