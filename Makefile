@@ -63,14 +63,14 @@ model-check: rtl layout
 # long records on the model (outside CI): SFDR over fin = b/256, b = 1..127
 # (build/model/sweep/sfdr_fin.csv, doc/model_sfdr_fin.png), on the fit of the tt sfdr record
 # that make sfdr-tt leaves in SWEEP_RUN, with the transistor SFDR as points. The points are fixed
-# figures, those of the sfdr bench at tt in the .ci/run of commit a02a614 (the same figures and
-# parameters as a run of the bench by hand at tt just before, whose parameters drew the plot).
-# Its lead-in failed the periodicity check (0.87 LSB against 0.5), so the 29/64 point is the
-# figure that the bench printed as sfdr_nyquist_withheld_dbc.
+# figures, those of the sfdr bench at tt in the .ci/run of commit f71dbcd, whose parameters drew
+# the plot (SWEEP_RUN set to that run's folder). Its lead-in failed the periodicity check (0.73
+# LSB against 0.5), so the 29/64 point is the figure that the bench printed as
+# sfdr_nyquist_withheld_dbc.
 SWEEP_RUN ?= $(SFDR_TT)
 SWEEP_POINTS := \
-	--transistor "3/256:62.503:transistors, 3/256, 256-point period means" \
-	--transistor "29/64:40.523:transistors, 29/64, 64-point continuous spectrum, withheld (lead-in 0.87 LSB off, limit 0.5)"
+	--transistor "3/256:62.456:transistors, 3/256, 256-point period means" \
+	--transistor "29/64:45.021:transistors, 29/64, 64-point continuous spectrum, withheld (lead-in 0.73 LSB off, limit 0.5)"
 
 model-sweep:
 	$(PYTHON) analysis/model_sweep.py $(SWEEP_RUN)/model.params --corner tt \

@@ -188,17 +188,19 @@ more. No limit was eased for any of them.
        whose ideal codes give 55.8 dBc on the continuous spectrum, printed beside the result.
      - sfdr ``nyquist_periodic_lsb`` and ``sfdr_nyquist_ideal_dbc`` at every corner;
        tests/test_nyquist.py (ideal staircase 55.80 dBc, planted spur, a lead-in 1 LSB off
-       fails). In the CI run of a02a614 the lead-in check fails at tt, ff_cold and ff_hot
-       (0.87, 4.48 and 0.67 LSB) with the chain decks' solver settings; at tt it passes with
-       reltol 1e-4 and trtol 1 (0.24 LSB). Both near-Nyquist rows stand pending.
+       fails). In the CI run of f71dbcd the lead-in check fails at tt, ff_cold and ff_hot
+       (0.73, 3.29 and 0.61 LSB) with the chain decks' solver settings and passes at ss_hot and
+       ss_cold (0.22 and 0.34 LSB); at tt, run by hand, it passes with reltol 1e-4 (0.17 LSB)
+       or with trtol 1 (0.23 LSB), 0.21 and 0.32 dB from the coarse figure. Both near-Nyquist
+       rows stand pending.
    * - DR-19. A separate near-Nyquist bench costs its own start, block run, warm-up and fit
        at five corners, about 55 CPU-minutes against 25 estimated.
      - medium
      - The near-Nyquist record follows the warm-up in the sfdr bench's first chain run, with
-       one block run and one fit. The 3/256 record moved to a second chain run of its own with
-       a 20 ps step limit, which saved more than its own start costs.
-     - .ci/run prints the CPU minutes of each bench and the total: 261.4 CPU-minutes in the CI
-       run of a02a614 (sfdr 162.4), over the 240 budget.
+       one block run and one fit. The 3/256 record runs in a second chain run of its own with
+       a 50 ps step limit and reltol 5e-3, which saved more than its own start costs.
+     - .ci/run prints the CPU minutes of each bench and the total: 181.4 CPU-minutes in the CI
+       run of f71dbcd (sfdr 107.7), within the 240 budget (261.4 in that of a02a614).
    * - DR-20. A 10 LSB budget on the wrong-way excursion is out of reach and aims at the wrong
        error: the excursion is linear in the step, so it makes no harmonic.
      - medium
@@ -206,13 +208,18 @@ more. No limit was eased for any of them.
        nonlinear part of a step's period-mean error, at most 1 LSB at full scale.
      - sfdr ``step_nonlinear_lsb`` (fit e = a d + b d|d| over the ladder steps of the warm-up,
        b x 255^2) and ``step_excursion_lsb`` (the 240-code steps) at every corner. In the CI run
-       of a02a614 the nonlinear part is 4.1 (ff_cold) to 9.0 LSB (ss_hot), over its budget;
-       the cause runs and attempts are in doc/failures.md.
+       of f71dbcd the nonlinear part is 2.4 (ff_cold) to 5.3 LSB (ss_hot), over its budget
+       (4.1 to 9.0 in that of a02a614), after the array's quads were dealt so that side-by-side
+       drain tracks are thermometer neighbours and every switch pair was neutralised at 0.39
+       of its overlap (excursion 53 to 87 LSB, 75 to 133 before); the cause runs and attempts
+       are in doc/failures.md.
    * - DR-21. A 1 ps mid-point budget over every step conflicts with the 10 ps LSB-to-MSB skew
        budget, since a step's mid-point moves with its share of LSB units.
      - low
      - The 2 ps mid-point budget is taken over steps that leave the low nibble unchanged (16
        to 240 codes, both directions); the skew is printed on its own.
      - sfdr ``step_midpoint_spread_ps`` and ``skew_ps`` (128 to 143 and back against 128 to 144
-       and back) at every corner. In the CI run of a02a614 the spread is 5.7 (ff_cold) to
-       18.6 ps (ss_hot), over its budget, and the skew -1.2 to -2.4 ps.
+       and back) at every corner. In the CI run of f71dbcd the spread is 4.4 (ff_cold) to
+       13.9 ps (ss_hot), over its budget, and the skew -0.5 to -4.2 ps (5.7 to 18.6 ps and
+       -1.2 to -2.4 ps in that of a02a614). Neutralising the MSB pairs alone moved the skew to
+       -10 ps at tt (doc/failures.md), so the LSB pairs carry the same share.

@@ -42,46 +42,46 @@ at 85 C), with its corner. Every analog figure comes from ngspice on the schemat
 the extracted dac_array (Magic, capacitance only); the model's from the real-number model
 fitted by the sfdr bench at each corner; the logic's from Icarus and the stock OpenROAD flow.
 All come from one run: `bash .ci/run` (`signoff run` of signoff/dac.toml and
-signoff/dac_array.toml) on a clean clone of commit a02a614, empty HOME. Linearity rows hold
+signoff/dac_array.toml) on a clean clone of commit f71dbcd, empty HOME. Linearity rows hold
 16 fixed-seed mismatch samples a corner. The two near-Nyquist rows are missed and stand in
-signoff/pending, so signoff/dac.toml ends SIGNOFF OPEN.
+signoff/pending, so signoff/dac.toml ends SIGNOFF OPEN; signoff/dac_array.toml ends SIGNOFF PASS.
 
 | row | limit | worst figure | corner | state | run |
 |---|---|---|---|---|---|
-| dnl | <= 0.5 LSB | 0.138 LSB | ss_cold | met | CI, linearity, 80 samples |
-| inl | <= 0.75 LSB | 0.227 LSB | ss_cold | met | CI, linearity, 80 samples |
+| dnl | <= 0.5 LSB | 0.129 LSB | ss_cold | met | CI, linearity, 80 samples |
+| inl | <= 0.75 LSB | 0.218 LSB | ss_cold | met | CI, linearity, 80 samples |
 | fullscale | -3 to +3 % | +1.54 % | ff_hot | met | CI, linearity, 80 samples |
-| settling | <= 0.9 ns | 0.703 ns (0.599 to 0.681 ns at the others) | ss_hot | met | CI, steps |
+| settling | <= 0.9 ns | 0.720 ns (0.597 to 0.690 ns at the others) | ss_hot | met | CI, steps |
 | function | 0 codes | 0 codes at every corner | all | met | CI, steps |
-| function_typical | <= 0.5 LSB | 0.0325 LSB | tt | met | CI, ramp |
-| sfdr | >= 45 dBc | 62.23 dBc (62.41 to 62.51 at the others) | ff_cold | met | CI, sfdr |
-| power | <= 14 mW | 8.44 mW | tt | met | CI, sfdr |
+| function_typical | <= 0.5 LSB | 0.0494 LSB | tt | met | CI, ramp |
+| sfdr | >= 45 dBc | 62.29 dBc (62.32 to 62.58 at the others) | ff_cold | met | CI, sfdr |
+| power | <= 14 mW | 8.45 mW | tt | met | CI, sfdr |
 | phase_margin | >= 55 deg | 82.95 deg | ff_hot | met | CI, loop |
 | startup | <= 2 us | 0.165 us | ss_hot | met | CI, startup |
-| model_agreement | <= 3 dB | 0.255 dB (0.040 to 0.190 at the others) | tt | met | CI, sfdr (model) |
-| logic_bench | 0 checks | 0 of 32,741 | none | met | CI, logic |
+| model_agreement | <= 3 dB | 0.249 dB (0.085 to 0.245 at the others) | tt | met | CI, sfdr (model) |
+| logic_bench | 0 checks | 0 | none | met | CI, logic |
 | logic_reset | 0 outputs | 0 (synthesised and routed) | none | met | CI, reset |
 | logic_setup_slack | >= 0 ns | 0.0289 ns | slow Liberty | met | CI, flow |
 | logic_hold_slack | >= 0 ns | 0.1551 ns | fast Liberty | met | CI, flow |
 | logic_route | 0 violations | 0 | none | met | CI, flow |
 | tail_minimum (project) | >= 0.25 V | 0.426 V | ss_cold | met | CI, steps |
-| cascode_margin (project) | >= 0 mV | 85.0 mV | ss_hot | met | CI, steps |
-| driver_skew (project) | <= 10 ps | 0.011 ps | ss_cold | met | CI, driver |
-| latch_port_setup (project) | <= 130 ps | 117.9 ps | ss_cold | met | CI, latch |
-| latch_port_hold (project) | <= 60 ps | 46.65 ps | ss_cold | met | CI, latch |
-| segment_spread (dac_array, project) | <= 3 % | 3.4e-13 % (no mismatch) | tt | met | CI, array |
-| sfdr_nyquist (project) | >= 50 dBc | 37.53 dBc; withheld at tt, ff_cold and ff_hot | ss_hot | missed, pending | CI, sfdr |
-| model_error_nyquist (project) | <= 3 dB | 4.30 dB; withheld at tt, ff_cold and ff_hot | ss_cold | missed, pending | CI, sfdr (model) |
-| sfdr_nyquist_model (stretch) | >= 42 dBc | 25.00 dBc (up to 41.26; transistors 37.53 at 29/64) | ss_hot | missed | CI, sfdr (model) |
-| settling_fast (stretch) | <= 0.6 ns | 0.703 ns (met only at ff_cold, 0.599 ns) | ss_hot | missed | CI, steps |
-| fullscale_current (reported) | | 3.593 to 4.508 mA | | | CI, linearity |
+| cascode_margin (project) | >= 0 mV | 84.8 mV | ss_hot | met | CI, steps |
+| driver_skew (project) | <= 10 ps | 0.306 ps | ff_hot | met | CI, driver |
+| latch_port_setup (project) | <= 130 ps | 118.1 ps | ss_cold | met | CI, latch |
+| latch_port_hold (project) | <= 60 ps | 46.78 ps | ss_cold | met | CI, latch |
+| segment_spread (dac_array, project) | <= 3 % | 1.0e-12 % (no mismatch) | tt | met | CI, array |
+| sfdr_nyquist (project) | >= 50 dBc | 42.12 dBc; withheld at tt, ff_cold and ff_hot | ss_hot | missed, pending | CI, sfdr |
+| model_error_nyquist (project) | <= 3 dB | 2.47 dB at ss_hot, 0.60 at ss_cold; withheld at tt, ff_cold and ff_hot | ss_hot | missed (withheld), pending | CI, sfdr (model) |
+| sfdr_nyquist_model (stretch) | >= 42 dBc | 30.36 dBc (up to 47.18; transistors 42.12 to 48.02 at 29/64) | ss_hot | missed | CI, sfdr (model) |
+| settling_fast (stretch) | <= 0.6 ns | 0.720 ns (met only at ff_cold, 0.597 ns) | ss_hot | missed | CI, steps |
+| fullscale_current (reported) | | 4.019 mA at tt | | | CI, linearity |
 | logic_power (reported) | | 4.32 mW, typical Liberty, activity 0.5 | | | CI, flow |
 
-The model's SFDR at 3/256 is 62.25, 62.36, 62.37, 62.08 and 62.24 dBc (tt, ss_hot, ss_cold,
-ff_cold, ff_hot) against the transistors' 62.50, 62.51, 62.41, 62.23 and 62.43. The model's
-fit, the long records on it and what it leaves out are in doc/datasheet.md, section 10. The
-latch rows hold the driver latch's setup and hold, referred to the clk port through dac_clkbuf
-at the same corner, to the output delays that flow/constraint.sdc gives the logic.
+The model's SFDR at 3/256 agrees with the transistors' 62.46, 62.55, 62.58, 62.29 and 62.32 dBc
+(tt, ss_hot, ss_cold, ff_cold, ff_hot) within 0.25 dB. The model's fit, the long records on it
+and what it leaves out are in doc/datasheet.md, section 10. The latch rows hold the driver
+latch's setup and hold, referred to the clk port through dac_clkbuf at the same corner, to the
+output delays that flow/constraint.sdc gives the logic.
 
 The sfdr bench also runs a near-Nyquist record, 64 codes at 29/64 of the clock (453 MHz) after
 a lead-in of its own last 20 codes, and prints the SFDR of the continuous output spectrum in
@@ -92,61 +92,71 @@ model rows from the model fitted in the same run).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 40.523 (withheld) | 37.530 | 37.844 | 43.658 (withheld) | 39.093 (withheld) |
-| period means (dBc) | 35.966 (withheld) | 25.637 | 26.635 | 42.598 (withheld) | 33.906 (withheld) |
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.021 (withheld) | 42.117 | 42.684 | 48.022 (withheld) | 42.961 (withheld) |
+| period means (dBc) | 41.685 (withheld) | 31.231 | 32.650 | 48.347 (withheld) | 38.819 (withheld) |
 | ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
-| lead-in against record, last period (LSB), limit 0.5 | 0.870 | 0.243 | 0.343 | 4.479 | 0.667 |
-| model, continuous spectrum (dBc) | 38.499 | 34.041 | 33.543 | 42.521 | 44.697 |
-| model, period means (dBc) | 35.357 | 24.723 | 25.926 | 41.508 | 33.240 |
-| model error (dB), row model_error_nyquist <= 3 | - | 3.488 | 4.301 | - | - |
-| avdd power over the record (mW) | 12.4992 | 9.9028 | 9.9469 | 15.6026 | 10.3766 |
-| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 6.027 | 8.981 | 8.521 | 4.097 | 7.366 |
-| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 9.79 | 18.55 | 17.72 | 5.72 | 11.62 |
-| LSB-to-MSB skew at the output (ps) | -1.360 | -2.237 | -2.396 | -1.235 | -1.331 |
-| wrong-way excursion of the 240-code steps (LSB) | 95.99 | 74.88 | 107.58 | 132.69 | 77.83 |
-| 3/256, period means (dBc), row sfdr | 62.503 | 62.513 | 62.407 | 62.231 | 62.431 |
-| 3/256, continuous spectrum (dBc) | 61.745 | 61.679 | 61.485 | 61.641 | 61.435 |
-| 3/256, model error (dB), row model_agreement | 0.255 | 0.155 | 0.040 | 0.149 | 0.190 |
-| model at 115/256 (dBc), stretch row >= 42 | 35.135 | 24.997 | 26.166 | 41.264 | 33.120 |
-| avdd power, 3/256 record (mW) | 8.4380 | 6.7566 | 6.8149 | 10.4499 | 6.9458 |
-| CPU of the bench (s) | 1979.27 | 1817.61 | 1950.16 | 2143.61 | 1854.24 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.733 | 0.216 | 0.344 | 3.290 | 0.610 |
+| model, continuous spectrum (dBc) | 40.670 | 39.643 | 43.282 | 42.124 | 39.285 |
+| model, period means (dBc) | 40.975 | 30.115 | 31.748 | 47.330 | 38.099 |
+| model error (dB), row model_error_nyquist <= 3 | - | 2.474 | 0.598 | - | - |
+| avdd power over the record (mW) | 12.5452 | 9.9432 | 9.9906 | 15.6557 | 10.4100 |
+| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.461 | 5.344 | 4.936 | 2.385 | 4.463 |
+| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 7.69 | 13.86 | 12.02 | 4.43 | 9.43 |
+| LSB-to-MSB skew at the output (ps) | -1.945 | -4.173 | -4.035 | -0.526 | -0.669 |
+| wrong-way excursion of the 240-code steps (LSB) | 65.31 | 52.70 | 79.37 | 87.26 | 53.54 |
+| 3/256, period means (dBc), row sfdr | 62.456 | 62.549 | 62.582 | 62.292 | 62.321 |
+| 3/256, continuous spectrum (dBc) | 61.783 | 61.794 | 61.730 | 61.806 | 61.329 |
+| 3/256, model error (dB), row model_agreement | 0.249 | 0.189 | 0.208 | 0.245 | 0.085 |
+| model at 115/256 (dBc), stretch row >= 42 | 40.841 | 30.355 | 31.971 | 47.175 | 38.066 |
+| avdd power, 3/256 record (mW) | 8.4458 | 6.7497 | 6.8098 | 10.4771 | 6.9462 |
+| CPU of the bench (s) | 1304.76 | 1277.46 | 1302.42 | 1349.28 | 1228.54 |
 
-The converter misses 50 dBc near Nyquist by 6 (ff_cold) to 12.5 dB (ss_hot). The third harmonic (its image at bin
-23) is set by the nonlinear part of a step's period-mean error, 4 to 9 LSB at full scale against
-a 1 LSB budget. Cause runs at tt (doc/failures.md) put about half of it in the coupling between
-segment tails in the drawn array and the other half at the output node, and none in the clock
-load, the bias lines or the rsil's voltage coefficient. Three attempts (shields between the
-array's drain tracks, and larger bias decoupling with and without them) gained at most 0.4 dB,
-and the shields broke the settling row at ss_hot, so none was kept. The lead-in check fails at
-tt, ff_cold and ff_hot with the chain decks' settings (reltol 1e-3, trtol 7): at tt the same
-record with reltol 1e-4 and trtol 1, run by hand, passes it (0.24 LSB) and reads 0.31 dB lower
-(40.21 dBc), at 3.3 times the CPU. The analog supply takes 15.60 mW at ff_cold during the
-near-Nyquist record, the tone that costs most, against 12.50 mW at tt. At 27/64 of the clock
-(tt, warm-up and record alone) the continuous spectrum gives 41.37 dBc (withheld, 1.08 LSB),
-with 57.18 dBc for ideal codes, so the shortfall is not particular to one tone.
+The converter misses 50 dBc near Nyquist by 2.0 (ff_cold, withheld) to 7.9 dB (ss_hot); the
+CI run of a02a614, before the two changes below, gave 37.5 to 43.7 dBc, so every corner gained
+4.4 to 4.8 dB. The third harmonic (its image at bin 23) is set by the nonlinear part of a step's
+period-mean error, now 2.4 to 5.3 LSB at full scale (4.1 to 9.0 before) against a 1 LSB budget.
+Cause runs at tt (doc/failures.md) put about half of it in the coupling between segment tails
+in the drawn array and the other half in the switches' gate-drain overlap, whose wrong-way
+charge moves the output node in the gate edges; none in the clock load, the bias lines or the
+rsil's voltage coefficient. Two changes were kept: the array's segment quads are dealt so that
+drain tracks beside each other belong to one segment or to thermometer neighbours (MSB coupling
+between segments three or more apart 178 fF in all, 789 before; no device or capacitance added),
+and every switch pair carries a neutralisation capacitor from each gate to the other output,
+0.27 fF a unit, about 0.39 of the overlap (dac_neut_msb, a 1.65 um cap_cmim a side, on the
+segments; dac_neut_lsb, an NMOS overlap, on the LSB pairs, so that both keep one step shape and
+the LSB-to-MSB skew stays within 4.2 ps). More neutralisation does not fit the 0.9 pF output node:
+it now holds 852 fF at tt and 896 fF at ss_hot (780 and 818 before). Power is unchanged (8.45
+mW at tt on the 3/256 record). Run by hand at tt, the new circuit gives 45.99 dBc at 27/64
+(withheld, 0.92 LSB; 41.37 before) and 44.02 dBc at 31/64 (periodic, 0.45 LSB; 39.69 before),
+so the gain is not particular to one tone.
+
+The lead-in check fails at tt, ff_cold and ff_hot with the chain decks' settings (reltol 1e-3,
+trtol 7). At tt, run by hand, reltol 1e-4 passes it (0.17 LSB) and reads 0.21 dB lower, and
+trtol 1 passes it (0.23 LSB) and reads 0.32 dB lower, at 1.8 and 1.6 times the run's CPU.
+Where the lead-in passes (ss_hot, ss_cold), the model is within 3 dB of the transistors. The
+analog supply takes 15.66 mW at ff_cold during the near-Nyquist record, the tone that costs
+most, against 12.55 mW at tt.
 
 Two timing budgets of the architecture (not rows) are missed at the slow corners in the driver
-bench: dac_clkbuf takes 100.8 ps at ss_hot and 100.9 ps at ss_cold against 100 ps, and latch
-and driver 212 to 214 ps from ck to the gp/gn crossing against 200 ps; the settling and
-function rows that these budgets serve are met. The function row is met with little room: the
-first level window after the 15 to 127 step sits 0.499 LSB below its code at ss_hot, against
-0.5. dac_array has no DRC error and matches its schematic in LVS (542 devices, 33 ports). Four
-planted faults are caught: the wrong strap in the array by LVS, the Miller-capacitor typo by
-the phase-margin row, the off-by-one decoder by the logic bench, and a unit of segment 8 wired
-to segment 7 in schematic and layout alike (LVS-clean) by `make model-check` (a DNL of 0.999
-LSB in the fitted currents). signoff/pending lists the two near-Nyquist rows and the parts of
-the architecture not built yet (the drawn steering row and its fault, the drawn reference and
-core, power-down). doc/failures.md holds each failure met on
-the way and what was tried.
+bench: dac_clkbuf takes 100.6 ps at ss_hot and 100.8 ps at ss_cold against 100 ps, and latch
+and driver 215 to 217 ps from ck to the gp/gn crossing against 200 ps; the settling and
+function rows that these budgets serve are met. dac_array has no DRC error and matches its
+schematic in LVS (542 devices, 33 ports). Four planted faults are caught: the wrong strap in the
+array by LVS, the Miller-capacitor typo by the phase-margin row, the off-by-one decoder by the
+logic bench, and a unit of segment 8 wired to segment 7 in schematic and layout alike
+(LVS-clean) by `make model-check` (a DNL of 0.999 LSB in the fitted currents). signoff/pending
+lists the two near-Nyquist rows and the parts of the architecture not built yet (the drawn
+steering row and its fault, the drawn reference and core, power-down). doc/failures.md holds
+each failure met on the way and what was tried.
 
-CI took 261.4 CPU-minutes in the run of a02a614, over the 240 budget, and 3827 s of wall time
-on 8 cores, over the architecture's 30-minute budget (sfdr 162.4, steps 34.8, ramp 18.9, driver
-14.1, linearity 9.2, latch 9.1, the planted faults' own runs 7.2, flow 2.5, startup 2.2, loop
-0.5, logic 0.4). The sfdr bench takes 30 to 36 CPU-minutes a corner: a warm-up of 26 codes and
-the near-Nyquist record (145.5 ns of chain at a 10 ps step limit), then the 3/256 record in a
-run of its own (272.5 ns at 20 ps). A 2-core machine would need about 131 minutes against CI's
-120. Tried and not kept: a 20 ps step limit on the near-Nyquist record (0.57 dB off) and trtol 7
-in the steps bench (a code error at ss_hot); see doc/failures.md.
+CI took 181.4 CPU-minutes in the run of f71dbcd, within its 240, and 2488 s of wall time on 8
+cores, over the architecture's 30-minute budget (sfdr 107.7, steps 31.0, ramp 15.6, linearity
+7.4, latch 5.6, the planted faults' own runs 5.1, driver 4.0, flow 2.3, startup 1.9, loop 0.4,
+logic 0.3). A 2-core machine would need about 91 minutes against CI's 120. The run of a02a614
+took 261.4 CPU-minutes. The savings are step limits (driver 5 ps, latch 5 ps, ramp 40 ps) and
+the 3/256 record at 50 ps and reltol 5e-3, each checked by hand at tt against the earlier
+setting (doc/failures.md); the steps bench, whose settings did not change, read 31.0 against
+34.8 CPU-minutes, so about a tenth of the difference is the machine's load between the two runs.
 
 ## 3. Use
 

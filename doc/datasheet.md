@@ -3,8 +3,8 @@
 maesteer is an 8-bit, 1 GS/s segmented current-steering DAC for the transmit baseband of a
 sub-6 GHz radio on IHP SG13G2, built on the sg13_lv devices. It delivers 4 mA differential full
 scale into two on-chip 50 ohm rsil loads. This datasheet gives the design as it stands at
-commit 2a255dd, whose circuits and layout script are those of commit b9605b4; 2a255dd adds the
-real-number model, the logic's bench, reset test and stock flow, and the latch bench.
+commit f71dbcd, which deals the array's segment quads anew and adds the neutralisation of the
+switch pairs (dac_neut_msb, dac_neut_lsb) to the circuits of a02a614.
 
 ## 1. Description
 
@@ -25,9 +25,10 @@ The figures of this datasheet come from these runs, named in each table.
 |---|---|
 | CI b9605b4 | `bash .ci/run` (`signoff run` of signoff/dac.toml and signoff/dac_array.toml) on a clean clone of commit b9605b4, 16 fixed-seed mismatch samples a corner for the linearity rows |
 | CI 2a255dd | the same on a clean clone of commit 2a255dd: the model, latch, logic, reset and flow figures, and the sfdr record with its new warm-up; CI of commit cd943e8 (code tidied, no circuit or bench changed) gave every one of its figures again |
-| CI a02a614 | the same on a clean clone of commit a02a614: the sfdr bench with its near-Nyquist record and step figures, the model with its size-dependent step (sections 4.1, 7 and 10); no circuit changed since 2a255dd |
-| datasheet runs | `signoff sim signoff/dac.toml BENCH --corner ...` on the tree of commit b37fc8d and the model's and flow's make targets on that of 2a255dd, one ngspice thread a run, listed in section 13 |
-| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI a02a614 (CI 2a255dd for the earlier model's static figures), or at tt by `make model-check` (section 10) |
+| CI a02a614 | the same on a clean clone of commit a02a614: the near-Nyquist figures before the array's new deal and the neutralisation, quoted for comparison |
+| CI f71dbcd | the same on a clean clone of commit f71dbcd: every figure of sections 4 to 7 and 10 unless named otherwise, and the plots of section 5 |
+| datasheet runs | the make targets and plot commands listed in section 13, one ngspice thread a run |
+| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI f71dbcd, or at tt by `make model-check` (section 10) |
 
 Unless a table says otherwise, a figure comes from ngspice on the schematic blocks with the
 extracted dac_array (Magic, capacitance only). Only dac_array is drawn. The output node
@@ -137,65 +138,66 @@ missed there. Those runs are not part of the sign-off.
 
 ## 4. Results by corner
 
-The per-corner figures of the whole chain and the driver are given below, all from CI b9605b4;
-CI 2a255dd gave the same figures for every row of this section that it reruns (its sfdr
-record, with the model's warm-up steps ahead of it, the same SFDR to 0.01 dB).
+The per-corner figures of the whole chain and the driver are given below, all from the .ci/run
+of f71dbcd (schematic blocks with the extracted dac_array).
 The steps and ramp benches run the whole converter (real logic, drivers, switches, bias and the
 extracted array) on a code sequence at 1 GS/s. The sfdr bench runs a coherent 256-point sine
 at fin = 3/256 fclk.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| settling to 0.5 LSB after 0 to 255 and 255 to 0 (ns) | <= 0.9 | 0.641 | 0.703 | 0.681 | 0.599 | 0.652 | steps |
-| settling, stretch (ns) | <= 0.6 | 0.641 | 0.703 | 0.681 | 0.599 | 0.652 | steps |
+| settling to 0.5 LSB after 0 to 255 and 255 to 0 (ns) | <= 0.9 | 0.640 | 0.720 | 0.690 | 0.597 | 0.655 | steps |
+| settling, stretch (ns) | <= 0.6 | 0.640 | 0.720 | 0.690 | 0.597 | 0.655 | steps |
 | code errors of the step sequence | 0 | 0 | 0 | 0 | 0 | 0 | steps |
-| SFDR at 3/256 fclk (dBc) | >= 45 | 62.47 | 62.51 | 62.42 | 62.27 | 62.47 | sfdr |
-| glitch impulse, largest of the six carries (LSB.ps) | | 292 | 443 | 237 | 174 | 505 | steps |
-| largest glitch peak of the six carries (LSB) | | 3.3 | 3.1 | 5.1 | 4.0 | 2.4 | steps |
-| clk port to switch-gate crossing (ps) | | 198.8 | 312.9 | 314.5 | 135.1 | 198.5 | driver (schematic, no array) |
+| SFDR at 3/256 fclk (dBc) | >= 45 | 62.46 | 62.55 | 62.58 | 62.29 | 62.32 | sfdr |
+| glitch impulse, largest of the six carries (LSB.ps) | | 307 | 495 | 363 | 161 | -491 | steps |
+| largest glitch peak of the six carries (LSB) | | 2.6 | 2.8 | 4.6 | 3.4 | 2.1 | steps |
+| clk port to switch-gate crossing (ps) | | 200.8 | 316.1 | 317.6 | 136.4 | 200.6 | driver (schematic, no array) |
+| output node, larger side (fF), budget 900 | | 851.7 | 896.1 | 895.7 | 775.1 | 782.7 | driver (operating point) |
 
 The stretch settling of 0.6 ns is met only at ff_cold. The glitch impulse is the net area of the
 output against an ideal step placed at the full-scale step's own delay, over the carries 15/16,
-127/128 and 239/240 in both directions.
+127/128 and 239/240 in both directions. The output node holds 71.6 fF (tt) to 77.9 fF (ss_hot)
+of neutralisation capacitors and devices a side.
 
 The rows below are given as their worst figure over the five corners, with that corner, as in
 the CI listing. The linearity rows hold 16 fixed-seed mismatch samples at each corner.
 
 | figure | limit | worst | corner | bench |
 |---|---|---|---|---|
-| DNL, endpoint fit (LSB) | <= 0.5 | 0.138 | ss_cold | linearity, 80 samples |
-| INL, endpoint fit (LSB) | <= 0.75 | 0.227 | ss_cold | linearity, 80 samples |
+| DNL, endpoint fit (LSB) | <= 0.5 | 0.129 | ss_cold | linearity, 80 samples |
+| INL, endpoint fit (LSB) | <= 0.75 | 0.218 | ss_cold | linearity, 80 samples |
 | full-scale current against 16 Irppd, no trim (%) | -3 to +3 | +1.54 | ff_hot | linearity, 80 samples |
-| every ramp step 1 +- 0.5 LSB, whole chain (LSB) | <= 0.5 | 0.034 | tt (only) | ramp |
+| every ramp step 1 +- 0.5 LSB, whole chain (LSB) | <= 0.5 | 0.049 | tt (only) | ramp |
 | analog supply power, full-scale sine (mW) | <= 14 | 8.45 | tt (only) | sfdr |
 | phase margin of the V-to-I loop (deg) | >= 55 | 82.95 | ff_hot | loop |
 | start-up to 1 % of full scale after the supply ramp (us) | <= 2 | 0.165 | ss_hot | startup |
 | lowest switch tail while switching (V) | >= 0.25 | 0.426 | ss_cold | steps |
-| lowest cascode margin while switching (mV) | >= 0 | 85.0 | ss_hot | steps |
-| LSB to MSB driver skew (ps) | <= 10 | 0.011 | ss_cold | driver (schematic) |
+| lowest cascode margin while switching (mV) | >= 0 | 84.8 | ss_hot | steps |
+| LSB to MSB driver skew (ps) | <= 10 | 0.306 | ff_hot | driver (schematic) |
 
 The dac_array configuration adds its own checks in the same run. The array has no DRC error,
-matches its schematic in LVS (542 devices, 33 ports), and its segment currents agree to 3.4e-13 %
+matches its schematic in LVS (542 devices, 33 ports), and its segment currents agree to 1.0e-12 %
 without mismatch (limit 3 %).
 
-The typical figures below come from the datasheet runs at tt, which also made the plots of
-section 5. Their settling and glitch figures equal those of CI b9605b4 at tt.
+The typical figures below come from the same CI run at tt, whose folders also made the plots of
+section 5.
 
 | figure | value at tt | run |
 |---|---|---|
-| DNL, worst of 16 samples (LSB) | 0.109 (sample 14) | linearity |
-| INL, worst of 16 samples (LSB) | 0.182 (sample 7) | linearity |
+| DNL, worst of 16 samples (LSB) | 0.103 (sample 4) | linearity |
+| INL, worst of 16 samples (LSB) | 0.174 (sample 2) | linearity |
 | full-scale error over 16 samples (%) | -0.49 to +1.17 | linearity |
 | full-scale current, no mismatch (mA) | 4.019 | linearity |
 | rppd branch current, no mismatch (uA) | 250.88 | linearity |
-| settling, 0 to 255 and 255 to 0 (ns) | 0.639 and 0.641 | steps |
-| first level window after 0 to 255 and 255 to 0, against final (LSB) | -0.040 and +0.036 | steps |
-| delay of the full-scale step's area from the latching edge (ns) | 0.303 | steps |
-| glitch impulse 15 to 16 and 16 to 15 (LSB.ps) | 291.8 and 279.4 | steps |
-| glitch impulse 127 to 128 and 128 to 127 (LSB.ps) | 10.5 and -13.0 | steps |
-| glitch impulse 239 to 240 and 240 to 239 (LSB.ps) | -287.6 and -279.4 | steps |
-| glitch peak, worst carry (LSB) | 3.26 (239 to 240) | steps |
-| lowest switch tail and cascode margin while switching | 0.606 V and 255.6 mV | steps |
+| settling, 0 to 255 and 255 to 0 (ns) | 0.638 and 0.640 | steps |
+| first level window after 0 to 255 and 255 to 0, against final (LSB) | -0.036 and +0.032 | steps |
+| delay of the full-scale step's area from the latching edge (ns) | 0.290 | steps |
+| glitch impulse 15 to 16 and 16 to 15 (LSB.ps) | 306.6 and 196.7 | steps |
+| glitch impulse 127 to 128 and 128 to 127 (LSB.ps) | 36.5 and -37.7 | steps |
+| glitch impulse 239 to 240 and 240 to 239 (LSB.ps) | -235.8 and -300.6 | steps |
+| glitch peak, worst carry (LSB) | 2.61 (240 to 239) | steps |
+| lowest switch tail and cascode margin while switching | 0.606 V and 255.5 mV | steps |
 
 ### 4.1 Near Nyquist
 
@@ -205,54 +207,61 @@ lead-in of its own last 20 codes, and a warm-up of steps that leave the low nibb
 in the first Nyquist zone (vout resampled at 32 points a period over the 64 periods, no window,
 bins 1 to 32), and is withheld unless the lead-in's last period matches the record's last
 period within 0.5 LSB. The table below gives these figures and the 3/256 record's at each
-corner, from the .ci/run of a02a614 (schematic blocks with the extracted array; model rows from
+corner, from the .ci/run of f71dbcd (schematic blocks with the extracted array; model rows from
 the model fitted in the same run).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 40.523 (withheld) | 37.530 | 37.844 | 43.658 (withheld) | 39.093 (withheld) |
-| period means (dBc) | 35.966 (withheld) | 25.637 | 26.635 | 42.598 (withheld) | 33.906 (withheld) |
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.021 (withheld) | 42.117 | 42.684 | 48.022 (withheld) | 42.961 (withheld) |
+| period means (dBc) | 41.685 (withheld) | 31.231 | 32.650 | 48.347 (withheld) | 38.819 (withheld) |
 | ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
-| lead-in against record, last period (LSB), limit 0.5 | 0.870 | 0.243 | 0.343 | 4.479 | 0.667 |
-| model, continuous spectrum (dBc) | 38.499 | 34.041 | 33.543 | 42.521 | 44.697 |
-| model, period means (dBc) | 35.357 | 24.723 | 25.926 | 41.508 | 33.240 |
-| model error (dB), row model_error_nyquist <= 3 | - | 3.488 | 4.301 | - | - |
-| avdd power over the record (mW) | 12.4992 | 9.9028 | 9.9469 | 15.6026 | 10.3766 |
-| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 6.027 | 8.981 | 8.521 | 4.097 | 7.366 |
-| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 9.79 | 18.55 | 17.72 | 5.72 | 11.62 |
-| LSB-to-MSB skew at the output (ps) | -1.360 | -2.237 | -2.396 | -1.235 | -1.331 |
-| wrong-way excursion of the 240-code steps (LSB) | 95.99 | 74.88 | 107.58 | 132.69 | 77.83 |
-| 3/256, period means (dBc), row sfdr | 62.503 | 62.513 | 62.407 | 62.231 | 62.431 |
-| 3/256, continuous spectrum (dBc) | 61.745 | 61.679 | 61.485 | 61.641 | 61.435 |
-| 3/256, model error (dB), row model_agreement | 0.255 | 0.155 | 0.040 | 0.149 | 0.190 |
-| model at 115/256 (dBc), stretch row >= 42 | 35.135 | 24.997 | 26.166 | 41.264 | 33.120 |
-| avdd power, 3/256 record (mW) | 8.4380 | 6.7566 | 6.8149 | 10.4499 | 6.9458 |
-| CPU of the bench (s) | 1979.27 | 1817.61 | 1950.16 | 2143.61 | 1854.24 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.733 | 0.216 | 0.344 | 3.290 | 0.610 |
+| model, continuous spectrum (dBc) | 40.670 | 39.643 | 43.282 | 42.124 | 39.285 |
+| model, period means (dBc) | 40.975 | 30.115 | 31.748 | 47.330 | 38.099 |
+| model error (dB), row model_error_nyquist <= 3 | - | 2.474 | 0.598 | - | - |
+| avdd power over the record (mW) | 12.5452 | 9.9432 | 9.9906 | 15.6557 | 10.4100 |
+| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.461 | 5.344 | 4.936 | 2.385 | 4.463 |
+| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 7.69 | 13.86 | 12.02 | 4.43 | 9.43 |
+| LSB-to-MSB skew at the output (ps) | -1.945 | -4.173 | -4.035 | -0.526 | -0.669 |
+| wrong-way excursion of the 240-code steps (LSB) | 65.31 | 52.70 | 79.37 | 87.26 | 53.54 |
+| 3/256, period means (dBc), row sfdr | 62.456 | 62.549 | 62.582 | 62.292 | 62.321 |
+| 3/256, continuous spectrum (dBc) | 61.783 | 61.794 | 61.730 | 61.806 | 61.329 |
+| 3/256, model error (dB), row model_agreement | 0.249 | 0.189 | 0.208 | 0.245 | 0.085 |
+| model at 115/256 (dBc), stretch row >= 42 | 40.841 | 30.355 | 31.971 | 47.175 | 38.066 |
+| avdd power, 3/256 record (mW) | 8.4458 | 6.7497 | 6.8098 | 10.4771 | 6.9462 |
+| CPU of the bench (s) | 1304.76 | 1277.46 | 1302.42 | 1349.28 | 1228.54 |
 
 The rows sfdr_nyquist (at least 50 dBc) and model_error_nyquist (at most 3 dB) are missed and
 stand in signoff/pending. Where the lead-in check fails, the bench prints the spectrum as
 sfdr_nyquist_withheld_dbc and no row figure. The budgets of the nonlinear part (1 LSB) and of the
-mid-point spread (2 ps) are missed at every corner.
+mid-point spread (2 ps) are missed at every corner. Against the .ci/run of a02a614, before the
+array's quads were dealt anew and the switch pairs neutralised (section 1.1, section 8), the
+continuous-spectrum figure rose by 4.5 (tt) to 4.8 dB (ss_cold), the nonlinear part fell from
+4.1 to 9.0 LSB to 2.4 to 5.3 LSB, the mid-point spread from 5.7 to 18.6 ps to 4.4 to 13.9 ps and
+the wrong-way excursion by about a third; the skew moved from -1.2 to -2.4 ps to -0.5 to -4.2 ps.
 
 ## 5. Curves
 
 The spectrum of the SFDR record at tt is drawn by `make`, which runs the sfdr bench at tt
 (schematic blocks with the extracted array) and plots it with analysis/plot_spectrum.py. Its
-title gives the SFDR of that record. The picture here is from `make` on a fresh clone of
-2a255dd (62.47 dBc, as in CI).
+title gives the SFDR of that record. The picture here was drawn by analysis/plot_spectrum.py
+from the period means of the sfdr bench at tt in the .ci/run of f71dbcd (62.46 dBc).
 
 ![Spectrum at 3/256 fclk, tt](sfdr_tt.png)
 
 The full-scale step and the major carries at tt are shown below, in LSB against time from the
-latching clk edge at the clk port (analysis/plot_steps.py on the steps run at tt). The step
-opens with an excursion of about -107 LSB at 0.19 ns, before the switch gates cross, and ends
-inside the 0.5 LSB band 0.639 ns after the edge. The 127 to 128 carry moves by 10.5 LSB.ps. The
-15 to 16 carry, the worst at tt, shows a 2.5 LSB peak and 292 LSB.ps.
+latching clk edge at the clk port (analysis/plot_steps.py on the steps run at tt of the .ci/run
+of f71dbcd). The step opens with a wrong-way excursion before the switch gates cross (65 LSB
+for the warm-up's 240-code steps in the sfdr bench at tt, 96 LSB before the neutralisation), and
+ends inside the 0.5 LSB band 0.638 ns after the edge. The 127 to 128 carry moves by 36.5
+LSB.ps (10.5 in the CI run of a02a614, before the neutralisation; the cause of the rise has
+not been run down). The 15 to 16 carry, the worst at tt, shows a 2.4 LSB
+peak and 307 LSB.ps.
 
 ![Step and carries, steps bench, tt](step_glitch_tt.png)
 
 DNL and INL of the 16 mismatch samples at tt are plotted against code below
-(analysis/plot_linearity.py on the linearity run at tt, endpoint fit from the 30 unit and
+(analysis/plot_linearity.py on the linearity run at tt of the same CI run, endpoint fit from the 30 unit and
 segment currents). The DNL peaks at every 16th code, where the segments take over from the LSB
 units.
 
@@ -273,29 +282,27 @@ edge at which each stage acts on the code taken at edge n.
 | n | the input register takes d[7:0] |
 | n + 1 | the output register takes the two thermometer codes |
 | n + 2 | the 30 drivers latch and the switches steer |
-| n + 2, then 0.599 to 0.703 ns | vout is within 0.5 LSB of the new code (settling, section 4) |
+| n + 2, then 0.597 to 0.720 ns | vout is within 0.5 LSB of the new code (settling, section 4) |
 
 The clock edge at the clk port reaches the switch-gate crossing through the clock buffer and
-the driver latch. The table splits that path per corner, from the datasheet run of the driver
-bench (schematic) at the five corners. Its clk port to crossing figures, and the clock buffer's
-at ss_hot and ss_cold, equal those of CI b9605b4. The ck to crossing column is the difference
-of the other two.
+the driver latch. The table splits that path per corner, from the driver bench (schematic, LSB
+driver) in the .ci/run of f71dbcd. The ck to crossing column is the difference of the other two.
 
 | corner | clk port to ck (ps) | ck to crossing (ps) | clk port to crossing (ps) | crossing (% of swing) |
 |---|---|---|---|---|
-| tt | 70.2 | 128.6 | 198.8 | 91.3 |
-| ss_hot | 100.8 | 212.1 | 312.9 | 92.9 |
-| ss_cold | 100.9 | 213.6 | 314.5 | 94.2 |
-| ff_cold | 51.8 | 83.3 | 135.1 | 90.7 |
-| ff_hot | 71.1 | 127.4 | 198.5 | 91.1 |
+| tt | 70.2 | 130.6 | 200.8 | 91.3 |
+| ss_hot | 100.6 | 215.4 | 316.1 | 92.9 |
+| ss_cold | 100.8 | 216.8 | 317.6 | 94.2 |
+| ff_cold | 51.8 | 84.6 | 136.4 | 90.7 |
+| ff_hot | 71.1 | 129.5 | 200.6 | 91.1 |
 
 The architecture budgets 100 ps to the clock buffer and 200 ps to the latch and driver. Both
 are missed at ss_hot and ss_cold (section 12), while the settling and function rows that they
 serve are met.
 
 The driver latch takes the thermometer lines at ck. Its setup and hold at its d input come
-from the latch bench of CI 2a255dd (schematic): dac_clkbuf drives 15 n=1 and 15 n=16 drivers,
-each on a real switch pair, and every driver's d changes once a cycle at its own offset from
+from the latch bench of the .ci/run of f71dbcd (schematic): dac_clkbuf drives 15 n=1 and 15
+n=16 drivers, each on a real switch pair with its neutralisation, and every driver's d changes once a cycle at its own offset from
 the clk edge (90 offsets a kind on a 7.5 ps grid, so each figure is within one grid step above
 the true limit). A setup is met when the capture is right and its crossing at most 10 % late; a
 hold below zero means d may change that long before ck and the old code is still kept. The last
@@ -305,11 +312,11 @@ output delays that the logic's flow is given (section 11), and rows latch_port_s
 
 | corner | latch setup, worse of n=1 and n=16 (ps) | latch hold (ps) | clk port to ck (ps) | setup less clk to ck (ps) | clk to ck plus hold (ps) |
 |---|---|---|---|---|---|
-| tt | 111.8 | -29.0 | 70.4 | 41.4 | 41.4 |
-| ss_hot | 194.9 | -55.7 | 100.7 | 94.2 | 45.0 |
-| ss_cold | 218.8 | -54.2 | 100.8 | 117.9 | 46.65 |
-| ff_cold | 66.0 | -15.9 | 52.0 | 14.0 | 36.2 |
-| ff_hot | 101.7 | -32.5 | 71.3 | 30.4 | 38.8 |
+| tt | 111.8 | -29.0 | 70.4 | 41.4 | 41.36 |
+| ss_hot | 195.2 | -55.7 | 100.7 | 94.5 | 45.02 |
+| ss_cold | 218.9 | -54.1 | 100.9 | 118.1 | 46.78 |
+| ff_cold | 66.0 | -15.9 | 51.9 | 14.1 | 36.02 |
+| ff_hot | 101.8 | -32.6 | 71.3 | 30.4 | 38.69 |
 
 The n=16 latch sets the setup at every corner (its master node carries 16 copies of the
 inverter) and the n=1 latch the hold.
@@ -332,19 +339,20 @@ while clk is low.
 
 ## 7. Power
 
-The analog supply takes 8.45 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr,
-CI b9605b4, and 8.4508 mW in the sfdr record of CI 2a255dd), against the specification's 14 mW.
-The row binds tt only; the same bench printed 6.76 mW at ss_hot, 6.82 at ss_cold, 10.46 at
-ff_cold and 6.95 at ff_hot (CI 2a255dd), which no row binds. The logic's power is 4.32 mW at the
-typical Liberty (1.2 V, 25 C) and 1 GHz with an input activity of 0.5, from the stock flow's
-routed netlist and extraction (flow bench, CI 2a255dd); it is reported and not bound, and it
-does not include the 30 buffers that the benches place between the logic and the drivers.
+The analog supply takes 8.45 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr bench,
+.ci/run of f71dbcd), against the specification's 14 mW. The row binds tt only; the same run
+printed 6.75 mW at ss_hot, 6.81 at ss_cold, 10.48 at ff_cold and 6.95 at ff_hot, which no row
+binds. The logic's power is 4.32 mW at the typical Liberty (1.2 V, 25 C) and 1 GHz with an input
+activity of 0.5, from the stock flow's routed netlist and extraction (flow bench, same run); it
+is reported and not bound, and it does not include the 30 buffers that the benches place
+between the logic and the drivers.
 
 A near-Nyquist tone costs more, since most switches toggle every cycle. During the 29/64 record
-the analog supply takes 12.50 mW at tt, 9.90 at ss_hot, 9.95 at ss_cold, 15.60 at ff_cold and
-10.38 at ff_hot (sfdr, .ci/run of a02a614). The 3/256 record in that run took 8.44, 6.76, 6.81,
-10.45 and 6.95 mW. The 14 mW row binds tt on the 3/256 record; the ff_cold figure at 29/64 is
-above that value, and no row binds it.
+the analog supply takes 12.55 mW at tt, 9.94 at ss_hot, 9.99 at ss_cold, 15.66 at ff_cold and
+10.41 at ff_hot (same run). The 14 mW row binds tt on the 3/256 record; the ff_cold figure at
+29/64 is above that value, and no row binds it. The neutralisation draws no current of its own;
+the LSB pairs' devices add about 0.3 fF of gate load each, which moved the near-Nyquist power at
+tt from 12.50 to 12.55 mW.
 
 ## 8. Layout
 
@@ -369,16 +377,16 @@ high-crossing-point switch driver. Two things were changed. The table compares t
 both give; the paper's are pre-layout at 27 C and typical process (its section 3), measured with
 an ideal step source at the data inputs.
 
-| figure | ported design | maesteer at tt (CI b9605b4) |
+| figure | ported design | maesteer at tt (CI f71dbcd) |
 |---|---|---|
 | clock | 2 GS/s | 1 GS/s |
-| settling to 0.5 LSB | 0.4689 ns from the data step | 0.641 ns from the latching clk edge, through logic and driver |
-| SFDR at 3/256 fclk | 57.04 dB | 62.47 dBc |
+| settling to 0.5 LSB | 0.4689 ns from the data step | 0.640 ns from the latching clk edge, through logic and driver |
+| SFDR at 3/256 fclk | 57.04 dB | 62.46 dBc |
 
 The clock drops from 2 GS/s to 1 GS/s because the sg13_lv devices are slower. The paper chose
 its clock so that the period is no shorter than the settling time (its section 3.2). Here the
-clock path alone takes 135 to 315 ps to the switch-gate crossing, and the chain settles in
-0.599 to 0.703 ns from the latching edge, which does not fit a 0.5 ns period. At 1 GS/s the
+clock path alone takes 136 to 318 ps to the switch-gate crossing, and the chain settles in
+0.597 to 0.720 ns from the latching edge, which does not fit a 0.5 ns period. At 1 GS/s the
 level of each code still holds for the last 0.3 ns of its period, where the function row reads
 it.
 
@@ -421,23 +429,21 @@ because a time error on a step of u codes makes a period-mean error in proportio
 carry glitches are the net areas of the carries 15/16, 127/128 and 239/240 against the model's
 own one-code step. No parameter is typed in or carried between corners.
 
-The step parameters fitted at tt are given in the table below. They come from one tt run of the
-sfdr bench with the full record and the tone at 29/64, the run named at the model-sweep target
-of the Makefile.
+The step parameters fitted at tt are given in the table below. They come from the sfdr bench
+at tt in the .ci/run of f71dbcd, the run named at the model-sweep target of the Makefile.
 
 | parameter | up | down |
 |---|---|---|
-| delay (ps) | 274.59 | 275.50 |
-| delay_slope (ps per unit of u) | -0.0897 | -0.0939 |
-| tau (ps) | 36.84 | 36.19 |
-| kick (ps) | 15.12 | 15.10 |
-| glitch 15/16, 127/128, 239/240 (LSB.ps) | 320, 32, -267 | 262, -36, -304 |
+| delay (ps) | 252.47 | 254.27 |
+| delay_slope (ps per unit of u) | -0.0468 | -0.0574 |
+| tau (ps) | 39.57 | 39.52 |
+| kick (ps) | 11.00 | 10.96 |
+| glitch 15/16, 127/128, 239/240 (LSB.ps) | 323, 48, -227 | 189, -52, -315 |
 
-A one-segment step (u = 16) thus starts at about 273 ps and a 240-code step about 20 ps
-earlier, and the pulse's peak is 0.41 of the step. The static parameters at every corner, from
-the block run of CI 2a255dd, are given in the next table. Without mismatch every unit is alike,
-so one segment is given. The step and glitch parameters of the other corners have not yet been
-fitted in this form.
+A one-segment step (u = 16) thus starts at about 251 ps and a 240-code step about 11 to 13 ps
+earlier, and the pulse's peak is 0.28 of the step (0.41 before the neutralisation). The static
+parameters at every corner, from the block runs of the same CI run, are given in the next
+table. Without mismatch every unit is alike, so one segment is given.
 
 | fitted figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -452,43 +458,45 @@ codes after a lead-in of 20, on its continuous output spectrum (bins 1 to 32).
 
 | figure | limit | transistors | model | difference (dB) |
 |---|---|---|---|---|
-| SFDR at 3/256 fclk, period means (dBc) | >= 45, model within 3 dB | 62.503 | 62.248 | 0.255 |
-| SFDR at 29/64 fclk, continuous spectrum (dBc) | >= 50, model within 3 dB | 40.523, withheld | 38.499 | 2.024 |
-| SFDR at 29/64 fclk, period means (dBc) | | 35.966, withheld | 35.357 | 0.609 |
-| SFDR at 115/256 fclk, period means (dBc), stretch | model >= 42 | not run | 35.135 | |
+| SFDR at 3/256 fclk, period means (dBc) | >= 45, model within 3 dB | 62.456 | 62.206 | 0.249 |
+| SFDR at 29/64 fclk, continuous spectrum (dBc) | >= 50, model within 3 dB | 45.021, withheld | 40.670 | 4.351 |
+| SFDR at 29/64 fclk, period means (dBc) | | 41.685, withheld | 40.975 | 0.710 |
+| SFDR at 115/256 fclk, period means (dBc), stretch | model >= 42 | not run | 40.841 | |
 
 The model meets model_agreement at tt. The near-Nyquist record's last lead-in period differs
-from its last record period by 0.87 LSB, against a limit of 0.5, so the bench withheld the
-transistor figure at 29/64 and model_error_nyquist, and both rows fail. The 2.02 dB between the
-withheld figure and the model's is given for reference only. The stretch row is now missed
-(35.135 dBc against 42). The earlier model, with one delay for every step and no pulse, gave
-54.793 dBc, but it did not carry the transistors' code-dependent settling. On the ladder, the
-period-mean error of a step of d codes fits a d + b d|d| (analysis/nyquist.py), and the
-nonlinear part b 255^2 is 6.027 LSB on the transistors and 6.054 LSB on the model's run of the
-same warm-up.
+from its last record period by 0.73 LSB, against a limit of 0.5, so the bench withheld the
+transistor figure at 29/64 and model_error_nyquist at tt, and both rows fail there. The 4.35 dB
+between the withheld figure and the model's is given for reference only. Where the lead-in
+passes, the model is 2.47 dB (ss_hot) and 0.60 dB (ss_cold) from the transistors (section
+4.1). The stretch row is missed (40.841 dBc at tt against 42; 30.4 to 47.2 dBc over the
+corners). On the ladder, the period-mean error of a step of d codes fits a d + b d|d|
+(analysis/nyquist.py), and the nonlinear part b 255^2 is 3.461 LSB on the transistors at tt
+(6.027 in the CI run of a02a614, before the array's new deal and the neutralisation).
 
 Long records on the model are run outside CI:
 
 - `make model-sweep` draws the SFDR over fin = b/256 fclk, b = 1 to 127, in section 5
   (model_sfdr_fin.png). It was drawn on the parameters above, with the transistor figures at
-  3/256 and 29/64 of the same run as points. The model gives 62.2 dBc at 3/256, 35.1 dBc at
-  115/256 and the least, 34.3 dBc, at 126/256 (492.2 MHz). Above about 110 MHz it falls below
+  3/256 and 29/64 of the same run as points. The model gives 62.2 dBc at 3/256, 40.8 dBc at
+  115/256 and the least, 39.8 dBc, at 126/256 (492.2 MHz). Above about 110 MHz it falls below
   the ideal 8-bit codes, because the step's delay changes with its size. Note that the curve is
-  of 256 period means and the 29/64 point of a 64-point continuous spectrum. At 29/64 the period
-  means read 3 to 5 dB lower than the continuous spectrum (model 35.357 against 38.499 dBc,
-  transistors 35.966 against 40.523 dBc), and the curve gives 35.4 dBc at 116/256.
+  of 256 period means and the 29/64 point of a 64-point continuous spectrum; at 29/64 the
+  transistors' period means read 3.3 dB below their continuous spectrum (41.685 against 45.021
+  dBc) and the model's 0.3 dB above (40.975 against 40.670).
 - `make model-static` runs the 256-code static transfer with the currents of the linearity
-  bench's 16 mismatch draws at tt (the rest of the parameters from the tt fit). The worst DNL
-  is 0.10887 LSB (draw 14) and INL 0.18202 LSB (draw 7), against the linearity bench's 0.10888
-  and 0.18204 on the same draws. The output conductance moves them by at most 0.00002 LSB.
+  bench's 16 mismatch draws at tt (the rest of the parameters from the tt fit). On the tree of
+  a02a614, before the array's quads were dealt anew, the worst DNL was 0.10887 LSB (draw 14) and
+  INL 0.18202 LSB (draw 7), against the linearity bench's 0.10888 and 0.18204 on the same draws;
+  it has not been run on f71dbcd, whose linearity bench gives 0.10283 and 0.17443 at tt. The output conductance moves them by at most 0.00002 LSB.
 - `make model-check` fits the model at tt on the block run and the warm-up alone, and judges
   the model's DNL and INL from the fitted currents (0.00001 LSB each without mismatch) and its
   SFDR at 3/256 against the dnl, inl and sfdr rows. A planted fault wires one unit of segment 8
   to segment 7 in schematic and layout alike, so LVS matches. model-check then reads a DNL of
   0.999 LSB and fails, as the CI's fault run shows.
 
-The model still leaves out the shape of the step near its mid-point. Over the ladder, the
-transistors' half-way crossing after the edge moves by 9.8 ps (289.7 ps on the first step,
+The model still leaves out the shape of the step near its mid-point. Over the ladder in the
+.ci/run of a02a614 (before the array's new deal and the neutralisation; not measured again on
+the model since), the transistors' half-way crossing after the edge moves by 9.8 ps (289.7 ps on the first step,
 u = 16, and 280.0 ps on the last, u = 240), and the model's by 20.5 ps (311.1 ps and 290.6 ps),
 about twice as much. The model also crosses 10 to 21 ps later. A one-pole settle after a delay,
 fitted to the area delay, cannot also place the mid-point. The model's period means therefore
@@ -531,13 +539,15 @@ caught by the logic bench in CI's fault run.
 
 The following are missed, open or not run in the state that this datasheet describes.
 
-- The stretch settling of 0.6 ns is missed at every corner but ff_cold (0.599 ns). The worst
-  is 0.703 ns at ss_hot.
-- The clock buffer takes 100.8 ps at ss_hot and 100.9 ps at ss_cold against its 100 ps budget,
-  and the latch and driver take 212.1 and 213.6 ps from ck to the crossing against 200 ps. These
+- The stretch settling of 0.6 ns is missed at every corner but ff_cold (0.597 ns). The worst
+  is 0.720 ns at ss_hot.
+- The clock buffer takes 100.6 ps at ss_hot and 100.8 ps at ss_cold against its 100 ps budget,
+  and the latch and driver take 215.4 and 216.8 ps from ck to the crossing against 200 ps. These
   are budgets of the architecture, not rows, and the settling and function rows are met.
-- The function row is met with little room. The first level window after the 15 to 127 step
-  sits 0.499 LSB below its code at ss_hot, against 0.5.
+- The function row was met with little room in the CI run of a02a614: the first level window
+  after the 15 to 127 step sat 0.499 LSB below its code at ss_hot, against 0.5. The steps bench
+  does not print that window's margin, and it has not been read again on f71dbcd, where the row
+  counts no code error at any corner.
 - Mismatch was not run on the whole-chain benches (steps, ramp, sfdr). Only the linearity
   rows hold mismatch samples.
 - The crossings between the corners were not run on steps, ramp, sfdr or the latch bench.
@@ -553,30 +563,29 @@ The following are missed, open or not run in the state that this datasheet descr
   40 mV target of the design review.
 - No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent
   in a transient.
-- SFDR near Nyquist is missed: 37.5 to 37.8 dBc at ss_hot and ss_cold on the continuous
-  spectrum at 29/64 against the project's 50 dBc, and withheld at tt, ff_cold and ff_hot,
-  where the lead-in check fails with the chain decks' solver settings (section 4.1). The
-  model is 3.5 and 4.3 dB below the transistors there, against 3 dB, and the stretch row at
-  115/256 on the model is missed (25.0 to 41.3 dBc).
-- CI took more than its 240 CPU-minute budget once the near-Nyquist record was added
-  (README, section 2).
+- SFDR near Nyquist is missed: 42.1 and 42.7 dBc at ss_hot and ss_cold on the continuous
+  spectrum at 29/64 against the project's 50 dBc, and withheld at tt, ff_cold and ff_hot
+  (45.0, 48.0 and 43.0 dBc), where the lead-in check fails with the chain decks' solver
+  settings (section 4.1). The model is within 3 dB where the figure is not withheld (2.47 and
+  0.60 dB), and the stretch row at 115/256 on the model is missed (30.4 to 47.2 dBc).
+- The nonlinear part of a step (2.4 to 5.3 LSB against 1) and the mid-point spread (4.4 to
+  13.9 ps against 2) are over their budgets at every corner.
 
 ## 13. Datasheet runs
 
-The plots of section 5, the typical figures of section 4 and the driver timing of section 6 were
-made by these commands on the tree of commit b37fc8d (its circuits are those of 2a255dd), one
-ngspice thread a run; the model's long records and the data port's slack on the tree of
-2a255dd.
+The figures of sections 4 to 7 and 10, and the plots sfdr_tt.png, step_glitch_tt.png and
+dnl_inl_tt.png, come from the folders of the .ci/run of f71dbcd (clean clone, empty HOME), one
+ngspice thread a run; the data port's slack (section 6) and the model's static check (section
+10) from the tree of 2a255dd and a02a614, as named there.
 
 | command | CPU | used for |
 |---|---|---|
-| `signoff sim signoff/dac.toml steps --corner tt --out /tmp/ds_steps` | 435.5 s | section 4 (tt), step_glitch_tt.png |
-| `python3 analysis/plot_steps.py /tmp/ds_steps/spec/steps/tt/steps.dat tt doc/step_glitch_tt.png "schematic with the extracted dac_array"` | | step_glitch_tt.png |
-| `signoff sim signoff/dac.toml linearity --corner tt --out /tmp/ds_lin` | 123.4 s (16 samples and the nominal run) | section 4 (tt), dnl_inl_tt.png |
-| `python3 analysis/plot_linearity.py /tmp/ds_lin tt doc/dnl_inl_tt.png "schematic with the extracted dac_array"` | | dnl_inl_tt.png |
-| `signoff sim signoff/dac.toml driver --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --out /tmp/ds_driver` | 953.2 s (170 to 208 s a corner) | section 6 |
+| `bash .ci/run` on a clean clone of f71dbcd | 181.4 CPU-minutes, 2488 s | sections 4 to 7 and 10, README |
+| `python3 analysis/plot_spectrum.py build/signoff/dac/spec/sfdr/tt/period_means.csv doc/sfdr_tt.png "schematic, tt"` | | sfdr_tt.png |
+| `python3 analysis/plot_steps.py build/signoff/dac/spec/steps/tt/steps.dat tt doc/step_glitch_tt.png "schematic with the extracted dac_array"` | | step_glitch_tt.png |
+| `python3 analysis/plot_linearity.py build/signoff/dac tt doc/dnl_inl_tt.png "schematic with the extracted dac_array"` | | dnl_inl_tt.png |
+| `make -C layout png` | | dac_array_layout.png |
 | `$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/layout/dac_array.gds'); b = l.top_cell().dbbox(); print(b.width(), b.height())"` | | section 8 |
-| `make model-check` | 188 s (its sfdr run) | section 10: the tt parameters (build/model/tt/model.params) |
-| `make model-sweep SWEEP_RUN=...` on the tt sfdr run's parameters (section 10) | 290 s | section 10, model_sfdr_fin.png |
-| `make model-static` | not counted | section 10 |
-| `make flow-ports` (after `make flow`) | | section 6: slack of the input and output groups |
+| `make model-sweep SWEEP_RUN=<the CI clone>/build/signoff/dac/spec/sfdr/tt` | 249 s | section 10, model_sfdr_fin.png |
+| `make model-static` (tree of a02a614) | not counted | section 10 |
+| `make flow-ports` (after `make flow`, tree of 2a255dd) | | section 6: slack of the input and output groups |
