@@ -63,6 +63,9 @@ def bit_source(name, node, codes, bit, level):
     return lines
 
 
+SETTLING_BAND = "the settling band must see the clock spikes"
+
+
 def trtol_lines(fine):
     """ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device
     (here the logic's bridges and d_cosim). The steps bench keeps 1: its settling band sees
@@ -70,9 +73,10 @@ def trtol_lines(fine):
     steps over (settle 0.60 ns instead of 3.64 ns at ff_cold; 3.64 ns again with trtol 7 and
     reltol 1e-4). The ramp and sfdr benches judge means over 0.3 ns windows and whole periods,
     and take 7: two thirds of the CPU; on the steps deck at tt its window means moved by at
-    most 0.003 LSB."""
+    most 0.003 LSB. fine is False, or the reason why a deck keeps 1."""
     if fine:
-        return ["* trtol stays at 1 (XSPICE's cut): the settling band must see the clock spikes"]
+        reason = SETTLING_BAND if fine is True else fine
+        return [f"* trtol stays at 1 (XSPICE's cut): {reason}"]
     return ["* trtol 7, the analog default: this bench judges window and period means only",
             "set xtrtol=7"]
 
@@ -99,7 +103,7 @@ def tran_lines(stop_ns, progress, tmax_ps=TMAX_PS):
 
 def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", header=None, levels=True,
          monitors=False, fine=False, progress=False, tmax_ps=TMAX_PS, reltol=RELTOL):
-    """Deck text; codes[k] is taken at rising edge k. fine keeps XSPICE's trtol of 1;
+    """Deck text; codes[k] is taken at rising edge k. fine (True, or its reason) keeps XSPICE's trtol of 1;
     progress prints the simulated time as the run goes."""
     stop_ns = rise_ns(len(codes) - 1 + stop_edges_after)
     side = math.sqrt(LOAD_PF * 1000 / CMIM_FF_PER_UM2)

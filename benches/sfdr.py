@@ -44,7 +44,11 @@ EVENTS = {19: "up", 20: "down", 2: "up_1", 3: "down_1", 5: "up_8", 6: "down_8", 
 LADDER = range(11, 21)
 SKEW = {22: "lsb_up", 23: "lsb_down", 24: "msb_up", 25: "msb_down"}
 
-# near-Nyquist record: 64 codes at 29/64 of the clock, after a lead-in of its own last codes
+# near-Nyquist record: 64 codes at 29/64 of the clock, after a lead-in of its own last codes,
+# in a run of its own at XSPICE's trtol of 1. With the chain decks' trtol 7 its lead-in missed
+# the 0.5 LSB periodicity check at tt (0.73 LSB) and read 0.32 dB above the trtol-1 figure,
+# whose lead-in passed (0.23 LSB), at 1.6 times the CPU.
+TONE_TRTOL_REASON = "the near-Nyquist steps' shapes are the figure, and its lead-in must be periodic"
 TONE_BIN = 29
 TONE_COUNT = 64
 TONE_PHASE = 0.3
@@ -79,16 +83,6 @@ def tone_codes(tone_bin=TONE_BIN):
     TONE_COUNT codes."""
     codes = sine_codes(TONE_COUNT, tone_bin, TONE_PHASE)
     return codes[-TONE_LEAD_IN:] + codes
-
-
-def chain_codes(record="full", tone_bin=TONE_BIN):
-    """Codes of the warm-up run, and the index of its near-Nyquist record's first code (None
-    without one)."""
-    codes = warm_up_codes()
-    if record == "short":
-        return codes, None
-    codes += tone_codes(tone_bin)
-    return codes, len(codes) - TONE_COUNT
 
 
 def record_codes(signal_bin=SIGNAL_BIN):
@@ -198,19 +192,21 @@ def arguments():
 
 
 def simulate(folder, record, tone_bin):
-    """The block run, then the whole chain: the warm-up run (with the near-Nyquist record unless
-    short) and, for full, the 3/256 run."""
+    """The block run, then the whole chain: the warm-up run, the near-Nyquist run unless short,
+    and the 3/256 run for full."""
     blocks, header = header_files(folder)
     run_deck(model_blocks.deck(blocks), "model_blocks", folder, 0, "blocks_done")
-    codes, _ = chain_codes(record, tone_bin)
-    runs = [("sfdr_chain", "sfdr.dat", codes, chain.TMAX_PS, chain.RELTOL,
-             "warm-up steps and the near-Nyquist record")]
+    runs = [("sfdr_chain", "sfdr.dat", warm_up_codes(), chain.TMAX_PS, chain.RELTOL, False,
+             "warm-up steps")]
+    if record != "short":
+        runs.append(("sfdr_tone", "tone.dat", tone_codes(tone_bin), chain.TMAX_PS, chain.RELTOL,
+                     TONE_TRTOL_REASON, f"a coherent sine at {tone_bin}/64 of 1 GS/s"))
     if record == "full":
         runs.append(("sfdr_record", "record.dat", record_codes()[0], RECORD_TMAX_PS, RECORD_RELTOL,
-                     "a coherent sine at 3/256 of 1 GS/s"))
-    for name, waveform, codes, tmax_ps, reltol, what in runs:
+                     False, "a coherent sine at 3/256 of 1 GS/s"))
+    for name, waveform, codes, tmax_ps, reltol, fine, what in runs:
         text = chain.deck(codes, f"sfdr: whole converter, {what}", waveform=waveform, header=header,
-                          levels=False, progress=True, tmax_ps=tmax_ps, reltol=reltol)
+                          levels=False, progress=True, tmax_ps=tmax_ps, reltol=reltol, fine=fine)
         run_deck(text, name, folder, chain.rise_ns(len(codes) - 1 + chain.LATENCY + 2), "chain_done")
 
 
@@ -267,9 +263,9 @@ def report(folder, corner, vdd, record, tone_bin):
         print(f"sfdr_continuous_dbc = {continuous:.3f}")
         print(f"avdd_mw = {power:.4f}")
         print(f"model_error_db = {abs(model - sfdr):.3f}")
-    chain_run, tone_first = chain_codes(record, tone_bin)
-    if tone_first is not None:
-        print_tone(folder, wave, chain_run, tone_first, tone_bin, lsb_v, vdd, params_path)
+    if record != "short":
+        tone = read_wrdata(os.path.join(folder, "tone.dat"), ["vout", "iavdd"])
+        print_tone(folder, tone, tone_codes(tone_bin), TONE_LEAD_IN, tone_bin, lsb_v, vdd, params_path)
     print(f"model_sfdr_dbc = {model:.3f}")
     print(f"model_sfdr115_dbc = {model_115:.3f}")
     print(f"model_dnl_lsb = {model_dnl:.5f}")
