@@ -63,14 +63,13 @@ model-check: rtl layout
 # long records on the model (outside CI): SFDR over fin = b/256, b = 1..127
 # (build/model/sweep/sfdr_fin.csv, doc/model_sfdr_fin.png), on the fit of the tt sfdr record
 # that make sfdr-tt leaves in SWEEP_RUN, with the transistor SFDR as points. The points are fixed
-# figures, those of the sfdr bench at tt in the .ci/run of commit f71dbcd, whose parameters drew
-# the plot (SWEEP_RUN set to that run's folder). Its lead-in failed the periodicity check (0.73
-# LSB against 0.5), so the 29/64 point is the figure that the bench printed as
-# sfdr_nyquist_withheld_dbc.
+# figures, those of the sfdr bench at tt in the .ci/run of commit 289c6e7, whose parameters drew
+# the plot (SWEEP_RUN set to that run's folder; the model's parameters are those of the run of
+# f71dbcd to every digit).
 SWEEP_RUN ?= $(SFDR_TT)
 SWEEP_POINTS := \
 	--transistor "3/256:62.456:transistors, 3/256, 256-point period means" \
-	--transistor "29/64:45.021:transistors, 29/64, 64-point continuous spectrum, withheld (lead-in 0.73 LSB off, limit 0.5)"
+	--transistor "29/64:44.788:transistors, 29/64, 64-point continuous spectrum"
 
 model-sweep:
 	$(PYTHON) analysis/model_sweep.py $(SWEEP_RUN)/model.params --corner tt \

@@ -188,19 +188,20 @@ more. No limit was eased for any of them.
        whose ideal codes give 55.8 dBc on the continuous spectrum, printed beside the result.
      - sfdr ``nyquist_periodic_lsb`` and ``sfdr_nyquist_ideal_dbc`` at every corner;
        tests/test_nyquist.py (ideal staircase 55.80 dBc, planted spur, a lead-in 1 LSB off
-       fails). In the CI run of f71dbcd the lead-in check fails at tt, ff_cold and ff_hot
-       (0.73, 3.29 and 0.61 LSB) with the chain decks' solver settings and passes at ss_hot and
-       ss_cold (0.22 and 0.34 LSB); at tt, run by hand, it passes with reltol 1e-4 (0.17 LSB)
-       or with trtol 1 (0.23 LSB), 0.21 and 0.32 dB from the coarse figure. Both near-Nyquist
-       rows stand pending.
+       fails). In the CI run of 289c6e7, with the record in a run of its own at XSPICE's
+       trtol of 1, the lead-in check passes at tt, ss_hot and ff_hot (0.22, 0.30 and 0.38 LSB)
+       and fails at ss_cold and ff_cold (0.73 and 0.66 LSB); with trtol 7 after the warm-up
+       (CI of f71dbcd) it failed at tt, ff_cold and ff_hot (0.73, 3.29 and 0.61 LSB). At tt,
+       run by hand, trtol 7 read 0.32 dB above trtol 1. Both near-Nyquist rows stand pending.
    * - DR-19. A separate near-Nyquist bench costs its own start, block run, warm-up and fit
        at five corners, about 55 CPU-minutes against 25 estimated.
      - medium
-     - The near-Nyquist record follows the warm-up in the sfdr bench's first chain run, with
-       one block run and one fit. The 3/256 record runs in a second chain run of its own with
-       a 50 ps step limit and reltol 5e-3, which saved more than its own start costs.
+     - The near-Nyquist record is part of the sfdr bench, with one block run and one fit
+       from the warm-up. It runs in a chain run of its own after the warm-up's, at XSPICE's
+       trtol of 1 so that its lead-in is periodic; the 3/256 record runs in a third, with a 50
+       ps step limit and reltol 5e-3, which saved more than the starts cost.
      - .ci/run prints the CPU minutes of each bench and the total: 181.4 CPU-minutes in the CI
-       run of f71dbcd (sfdr 107.7), within the 240 budget (261.4 in that of a02a614).
+       run of 289c6e7 (sfdr 107.7), within the 240 budget (261.4 in that of a02a614).
    * - DR-20. A 10 LSB budget on the wrong-way excursion is out of reach and aims at the wrong
        error: the excursion is linear in the step, so it makes no harmonic.
      - medium
@@ -208,7 +209,7 @@ more. No limit was eased for any of them.
        nonlinear part of a step's period-mean error, at most 1 LSB at full scale.
      - sfdr ``step_nonlinear_lsb`` (fit e = a d + b d|d| over the ladder steps of the warm-up,
        b x 255^2) and ``step_excursion_lsb`` (the 240-code steps) at every corner. In the CI run
-       of f71dbcd the nonlinear part is 2.4 (ff_cold) to 5.3 LSB (ss_hot), over its budget
+       of 289c6e7 the nonlinear part is 2.4 (ff_cold) to 5.3 LSB (ss_hot), over its budget
        (4.1 to 9.0 in that of a02a614), after the array's quads were dealt so that side-by-side
        drain tracks are thermometer neighbours and every switch pair was neutralised at 0.39
        of its overlap (excursion 53 to 87 LSB, 75 to 133 before); the cause runs and attempts
@@ -219,7 +220,7 @@ more. No limit was eased for any of them.
      - The 2 ps mid-point budget is taken over steps that leave the low nibble unchanged (16
        to 240 codes, both directions); the skew is printed on its own.
      - sfdr ``step_midpoint_spread_ps`` and ``skew_ps`` (128 to 143 and back against 128 to 144
-       and back) at every corner. In the CI run of f71dbcd the spread is 4.4 (ff_cold) to
+       and back) at every corner. In the CI run of 289c6e7 the spread is 4.4 (ff_cold) to
        13.9 ps (ss_hot), over its budget, and the skew -0.5 to -4.2 ps (5.7 to 18.6 ps and
        -1.2 to -2.4 ps in that of a02a614). Neutralising the MSB pairs alone moved the skew to
        -10 ps at tt (doc/failures.md), so the LSB pairs carry the same share.

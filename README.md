@@ -42,7 +42,9 @@ at 85 C), with its corner. Every analog figure comes from ngspice on the schemat
 the extracted dac_array (Magic, capacitance only); the model's from the real-number model
 fitted by the sfdr bench at each corner; the logic's from Icarus and the stock OpenROAD flow.
 All come from one run: `bash .ci/run` (`signoff run` of signoff/dac.toml and
-signoff/dac_array.toml) on a clean clone of commit f71dbcd, empty HOME. Linearity rows hold
+signoff/dac_array.toml) on a clean clone of commit 289c6e7, empty HOME; the run of f71dbcd,
+whose sfdr bench ran the near-Nyquist record after the warm-up at trtol 7, gave every other
+figure to the digit. Linearity rows hold
 16 fixed-seed mismatch samples a corner. The two near-Nyquist rows are missed and stand in
 signoff/pending, so signoff/dac.toml ends SIGNOFF OPEN; signoff/dac_array.toml ends SIGNOFF PASS.
 
@@ -70,9 +72,9 @@ signoff/pending, so signoff/dac.toml ends SIGNOFF OPEN; signoff/dac_array.toml e
 | latch_port_setup (project) | <= 130 ps | 118.1 ps | ss_cold | met | CI, latch |
 | latch_port_hold (project) | <= 60 ps | 46.78 ps | ss_cold | met | CI, latch |
 | segment_spread (dac_array, project) | <= 3 % | 1.0e-12 % (no mismatch) | tt | met | CI, array |
-| sfdr_nyquist (project) | >= 50 dBc | 42.12 dBc; withheld at tt, ff_cold and ff_hot | ss_hot | missed, pending | CI, sfdr |
-| model_error_nyquist (project) | <= 3 dB | 2.47 dB at ss_hot, 0.60 at ss_cold; withheld at tt, ff_cold and ff_hot | ss_hot | missed (withheld), pending | CI, sfdr (model) |
-| sfdr_nyquist_model (stretch) | >= 42 dBc | 30.36 dBc (up to 47.18; transistors 42.12 to 48.02 at 29/64) | ss_hot | missed | CI, sfdr (model) |
+| sfdr_nyquist (project) | >= 50 dBc | 42.17 dBc (42.78 ff_hot, 44.79 tt); withheld at ss_cold and ff_cold | ss_hot | missed, pending | CI, sfdr |
+| model_error_nyquist (project) | <= 3 dB | 4.12 dB (2.53 ss_hot, 3.50 ff_hot); withheld at ss_cold and ff_cold | tt | missed, pending | CI, sfdr (model) |
+| sfdr_nyquist_model (stretch) | >= 42 dBc | 30.36 dBc (up to 47.18; transistors 42.17 to 47.39 at 29/64) | ss_hot | missed | CI, sfdr (model) |
 | settling_fast (stretch) | <= 0.6 ns | 0.720 ns (met only at ff_cold, 0.597 ns) | ss_hot | missed | CI, steps |
 | fullscale_current (reported) | | 4.019 mA at tt | | | CI, linearity |
 | logic_power (reported) | | 4.32 mW, typical Liberty, activity 0.5 | | | CI, flow |
@@ -84,7 +86,7 @@ latch's setup and hold, referred to the clk port through dac_clkbuf at the same 
 output delays that flow/constraint.sdc gives the logic.
 
 The sfdr bench also runs a near-Nyquist record, 64 codes at 29/64 of the clock (453 MHz) after
-a lead-in of its own last 20 codes, and prints the SFDR of the continuous output spectrum in
+a lead-in of its own last 20 codes, in a chain run of its own at XSPICE's trtol of 1, and prints the SFDR of the continuous output spectrum in
 the first Nyquist zone. Its figures are withheld unless the lead-in's last period matches the
 record's last period within 0.5 LSB. The table below gives that record and the step figures of
 the warm-up at each corner, from the same CI run (schematic blocks with the extracted array; the
@@ -92,50 +94,55 @@ model rows from the model fitted in the same run).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.021 (withheld) | 42.117 | 42.684 | 48.022 (withheld) | 42.961 (withheld) |
-| period means (dBc) | 41.685 (withheld) | 31.231 | 32.650 | 48.347 (withheld) | 38.819 (withheld) |
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 44.788 | 42.168 | 42.658 (withheld) | 47.393 (withheld) | 42.782 |
+| period means (dBc) | 41.387 | 31.303 | 32.620 (withheld) | 47.566 (withheld) | 38.674 |
 | ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
-| lead-in against record, last period (LSB), limit 0.5 | 0.733 | 0.216 | 0.344 | 3.290 | 0.610 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.220 | 0.296 | 0.731 | 0.664 | 0.380 |
 | model, continuous spectrum (dBc) | 40.670 | 39.643 | 43.282 | 42.124 | 39.285 |
 | model, period means (dBc) | 40.975 | 30.115 | 31.748 | 47.330 | 38.099 |
-| model error (dB), row model_error_nyquist <= 3 | - | 2.474 | 0.598 | - | - |
-| avdd power over the record (mW) | 12.5452 | 9.9432 | 9.9906 | 15.6557 | 10.4100 |
+| model error (dB), row model_error_nyquist <= 3 | 4.118 | 2.525 | - | - | 3.497 |
+| avdd power over the record (mW) | 12.5183 | 9.9419 | 9.9910 | 15.6162 | 10.3832 |
 | nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.461 | 5.344 | 4.936 | 2.385 | 4.463 |
 | mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 7.69 | 13.86 | 12.02 | 4.43 | 9.43 |
-| LSB-to-MSB skew at the output (ps) | -1.945 | -4.173 | -4.035 | -0.526 | -0.669 |
+| LSB-to-MSB skew at the output (ps) | -1.945 | -4.174 | -4.037 | -0.526 | -0.668 |
 | wrong-way excursion of the 240-code steps (LSB) | 65.31 | 52.70 | 79.37 | 87.26 | 53.54 |
 | 3/256, period means (dBc), row sfdr | 62.456 | 62.549 | 62.582 | 62.292 | 62.321 |
 | 3/256, continuous spectrum (dBc) | 61.783 | 61.794 | 61.730 | 61.806 | 61.329 |
 | 3/256, model error (dB), row model_agreement | 0.249 | 0.189 | 0.208 | 0.245 | 0.085 |
 | model at 115/256 (dBc), stretch row >= 42 | 40.841 | 30.355 | 31.971 | 47.175 | 38.066 |
 | avdd power, 3/256 record (mW) | 8.4458 | 6.7497 | 6.8098 | 10.4771 | 6.9462 |
-| CPU of the bench (s) | 1304.76 | 1277.46 | 1302.42 | 1349.28 | 1228.54 |
+| CPU of the bench (s) | 1780.01 | 1597.91 | 1701.87 | 1847.39 | 1699.67 |
 
-The converter misses 50 dBc near Nyquist by 2.0 (ff_cold, withheld) to 7.9 dB (ss_hot); the
-CI run of a02a614, before the two changes below, gave 37.5 to 43.7 dBc, so every corner gained
-4.4 to 4.8 dB. The third harmonic (its image at bin 23) is set by the nonlinear part of a step's
-period-mean error, now 2.4 to 5.3 LSB at full scale (4.1 to 9.0 before) against a 1 LSB budget.
-Cause runs at tt (doc/failures.md) put about half of it in the coupling between segment tails
-in the drawn array and the other half in the switches' gate-drain overlap, whose wrong-way
-charge moves the output node in the gate edges; none in the clock load, the bias lines or the
-rsil's voltage coefficient. Two changes were kept: the array's segment quads are dealt so that
-drain tracks beside each other belong to one segment or to thermometer neighbours (MSB coupling
-between segments three or more apart 178 fF in all, 789 before; no device or capacitance added),
-and every switch pair carries a neutralisation capacitor from each gate to the other output,
-0.27 fF a unit, about 0.39 of the overlap (dac_neut_msb, a 1.65 um cap_cmim a side, on the
-segments; dac_neut_lsb, an NMOS overlap, on the LSB pairs, so that both keep one step shape and
-the LSB-to-MSB skew stays within 4.2 ps). More neutralisation does not fit the 0.9 pF output node:
-it now holds 852 fF at tt and 896 fF at ss_hot (780 and 818 before). Power is unchanged (8.45
-mW at tt on the 3/256 record). Run by hand at tt, the new circuit gives 45.99 dBc at 27/64
-(withheld, 0.92 LSB; 41.37 before) and 44.02 dBc at 31/64 (periodic, 0.45 LSB; 39.69 before),
-so the gain is not particular to one tone.
+The converter misses 50 dBc near Nyquist by 2.6 (ff_cold, withheld) to 7.8 dB (ss_hot). The
+CI run of a02a614, before the two changes below, gave 37.5 to 43.7 dBc; every corner gained 3.7
+(ff_hot) to 4.8 dB (ss_cold), of which up to 0.6 dB at tt, ff_cold and ff_hot is the
+near-Nyquist run's finer setting (below). The third harmonic (its image at bin 23) is set by the
+nonlinear part of a step's period-mean error, now 2.4 to 5.3 LSB at full scale (4.1 to 9.0
+before) against a 1 LSB budget. Cause runs at tt (doc/failures.md) put about half of it in the
+coupling between segment tails in the drawn array and the other half in the switches'
+gate-drain overlap, whose wrong-way charge moves the output node in the gate edges; none in the
+clock load, the bias lines or the rsil's voltage coefficient. Two changes were kept: the
+array's segment quads are dealt so that drain tracks beside each other belong to one segment or
+to thermometer neighbours (MSB coupling between segments three or more apart 178 fF in all, 789
+before; no device or capacitance added), and every switch pair carries a neutralisation
+capacitor from each gate to the other output, 0.27 fF a unit, about 0.39 of the overlap
+(dac_neut_msb, a 1.65 um cap_cmim a side, on the segments; dac_neut_lsb, an NMOS overlap, on the
+LSB pairs, so that both keep one step shape and the LSB-to-MSB skew stays within 4.2 ps). More
+neutralisation does not fit the 0.9 pF output node: it now holds 852 fF at tt and 896 fF at
+ss_hot (780 and 818 before). Power is unchanged (8.45 mW at tt on the 3/256 record). Run by
+hand at tt, the new circuit gives 45.99 dBc at 27/64 (withheld, 0.92 LSB; 41.37 before) and
+44.02 dBc at 31/64 (periodic, 0.45 LSB; 39.69 before), both with the tone at trtol 7, so the
+gain is not particular to one tone.
 
-The lead-in check fails at tt, ff_cold and ff_hot with the chain decks' settings (reltol 1e-3,
-trtol 7). At tt, run by hand, reltol 1e-4 passes it (0.17 LSB) and reads 0.21 dB lower, and
-trtol 1 passes it (0.23 LSB) and reads 0.32 dB lower, at 1.8 and 1.6 times the run's CPU.
-Where the lead-in passes (ss_hot, ss_cold), the model is within 3 dB of the transistors. The
-analog supply takes 15.66 mW at ff_cold during the near-Nyquist record, the tone that costs
-most, against 12.55 mW at tt.
+The near-Nyquist record runs on its own at XSPICE's trtol of 1 (the other chain runs take 7):
+at tt, by hand on the tree with capacitors on the MSB pairs alone, trtol 7 left its lead-in
+0.73 LSB off and read 0.32 dB above trtol 1 (0.23 LSB), and reltol 1e-4 read 0.21 dB below
+trtol 7 with a periodic lead-in (0.17 LSB), at 1.8 times the CPU against trtol 1's 1.6. With
+trtol 1 the lead-in check passes at tt, ss_hot and ff_hot (0.22, 0.30 and 0.38 LSB) and fails
+at ss_cold and ff_cold (0.73 and 0.66 LSB; with trtol 7 after the warm-up it was 0.34 and 3.29),
+so those two figures are withheld. The model reads 2.5 to 4.1 dB below the transistors where
+the figure stands. The analog supply takes 15.62 mW at ff_cold during the near-Nyquist record,
+the tone that costs most, against 12.52 mW at tt.
 
 Two timing budgets of the architecture (not rows) are missed at the slow corners in the driver
 bench: dac_clkbuf takes 100.6 ps at ss_hot and 100.8 ps at ss_cold against 100 ps, and latch
@@ -149,14 +156,16 @@ lists the two near-Nyquist rows and the parts of the architecture not built yet 
 steering row and its fault, the drawn reference and core, power-down). doc/failures.md holds
 each failure met on the way and what was tried.
 
-CI took 181.4 CPU-minutes in the run of f71dbcd, within its 240, and 2488 s of wall time on 8
-cores, over the architecture's 30-minute budget (sfdr 107.7, steps 31.0, ramp 15.6, linearity
-7.4, latch 5.6, the planted faults' own runs 5.1, driver 4.0, flow 2.3, startup 1.9, loop 0.4,
-logic 0.3). A 2-core machine would need about 91 minutes against CI's 120. The run of a02a614
-took 261.4 CPU-minutes. The savings are step limits (driver 5 ps, latch 5 ps, ramp 40 ps) and
-the 3/256 record at 50 ps and reltol 5e-3, each checked by hand at tt against the earlier
-setting (doc/failures.md); the steps bench, whose settings did not change, read 31.0 against
-34.8 CPU-minutes, so about a tenth of the difference is the machine's load between the two runs.
+CI took 223.9 CPU-minutes in the run of 289c6e7, within its 240, and 3058 s of wall time on 8
+cores, over the architecture's 30-minute budget (sfdr 143.8, steps 32.9, ramp 17.1, linearity
+8.1, latch 6.5, the planted faults' own runs 5.5, driver 4.9, startup 2.3, flow 2.2, loop 0.4,
+logic 0.4). A 2-core machine would need about 112 minutes against CI's 120. The run of a02a614
+took 261.4 CPU-minutes, that of f71dbcd (the near-Nyquist record at trtol 7) 181.4. The savings
+are step limits (driver 5 ps, latch 5 ps, ramp 40 ps) and the 3/256 record at 50 ps and reltol
+5e-3, each checked by hand at tt against the earlier setting (doc/failures.md); the near-Nyquist
+run at trtol 1 spends about 8 CPU-minutes a corner of them. The steps bench, whose settings did
+not change, read 32.9 CPU-minutes here, 31.0 in the run of f71dbcd and 34.8 in that of a02a614:
+the machine's load moves a figure by up to a tenth.
 
 ## 3. Use
 

@@ -3,8 +3,9 @@
 maesteer is an 8-bit, 1 GS/s segmented current-steering DAC for the transmit baseband of a
 sub-6 GHz radio on IHP SG13G2, built on the sg13_lv devices. It delivers 4 mA differential full
 scale into two on-chip 50 ohm rsil loads. This datasheet gives the design as it stands at
-commit f71dbcd, which deals the array's segment quads anew and adds the neutralisation of the
-switch pairs (dac_neut_msb, dac_neut_lsb) to the circuits of a02a614.
+commit 289c6e7. Its circuits are those of f71dbcd, which deals the array's segment quads anew
+and adds the neutralisation of the switch pairs (dac_neut_msb, dac_neut_lsb) to the circuits of
+a02a614; 289c6e7 runs the sfdr bench's near-Nyquist record on its own at XSPICE's trtol of 1.
 
 ## 1. Description
 
@@ -26,9 +27,10 @@ The figures of this datasheet come from these runs, named in each table.
 | CI b9605b4 | `bash .ci/run` (`signoff run` of signoff/dac.toml and signoff/dac_array.toml) on a clean clone of commit b9605b4, 16 fixed-seed mismatch samples a corner for the linearity rows |
 | CI 2a255dd | the same on a clean clone of commit 2a255dd: the model, latch, logic, reset and flow figures, and the sfdr record with its new warm-up; CI of commit cd943e8 (code tidied, no circuit or bench changed) gave every one of its figures again |
 | CI a02a614 | the same on a clean clone of commit a02a614: the near-Nyquist figures before the array's new deal and the neutralisation, quoted for comparison |
-| CI f71dbcd | the same on a clean clone of commit f71dbcd: every figure of sections 4 to 7 and 10 unless named otherwise, and the plots of section 5 |
+| CI f71dbcd | the same on a clean clone of commit f71dbcd (the near-Nyquist record after the warm-up, at trtol 7): the plots of section 5; every figure of CI 289c6e7 outside the near-Nyquist record, to the digit |
+| CI 289c6e7 | the same on a clean clone of commit 289c6e7: every figure of sections 4 to 7 and 10 unless named otherwise |
 | datasheet runs | the make targets and plot commands listed in section 13, one ngspice thread a run |
-| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI f71dbcd, or at tt by `make model-check` (section 10) |
+| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI 289c6e7, or at tt by `make model-check` (section 10) |
 
 Unless a table says otherwise, a figure comes from ngspice on the schematic blocks with the
 extracted dac_array (Magic, capacitance only). Only dac_array is drawn. The output node
@@ -139,7 +141,7 @@ missed there. Those runs are not part of the sign-off.
 ## 4. Results by corner
 
 The per-corner figures of the whole chain and the driver are given below, all from the .ci/run
-of f71dbcd (schematic blocks with the extracted dac_array).
+of 289c6e7 (schematic blocks with the extracted dac_array).
 The steps and ramp benches run the whole converter (real logic, drivers, switches, bias and the
 extracted array) on a code sequence at 1 GS/s. The sfdr bench runs a coherent 256-point sine
 at fin = 3/256 fclk.
@@ -202,41 +204,43 @@ section 5.
 ### 4.1 Near Nyquist
 
 The sfdr bench runs a second record of 64 codes at 29/64 fclk (453 MHz, phase 0.3) after a
-lead-in of its own last 20 codes, and a warm-up of steps that leave the low nibble at 8 (16 to
-240 codes in both directions) ahead of it. The SFDR is taken from the continuous output spectrum
+lead-in of its own last 20 codes, in a chain run of its own at XSPICE's trtol of 1 (the other
+chain runs of the bench take 7), and a warm-up of steps that leave the low nibble at 8 (16 to
+240 codes in both directions) in the run before it. The SFDR is taken from the continuous output spectrum
 in the first Nyquist zone (vout resampled at 32 points a period over the 64 periods, no window,
 bins 1 to 32), and is withheld unless the lead-in's last period matches the record's last
 period within 0.5 LSB. The table below gives these figures and the 3/256 record's at each
-corner, from the .ci/run of f71dbcd (schematic blocks with the extracted array; model rows from
+corner, from the .ci/run of 289c6e7 (schematic blocks with the extracted array; model rows from
 the model fitted in the same run).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.021 (withheld) | 42.117 | 42.684 | 48.022 (withheld) | 42.961 (withheld) |
-| period means (dBc) | 41.685 (withheld) | 31.231 | 32.650 | 48.347 (withheld) | 38.819 (withheld) |
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 44.788 | 42.168 | 42.658 (withheld) | 47.393 (withheld) | 42.782 |
+| period means (dBc) | 41.387 | 31.303 | 32.620 (withheld) | 47.566 (withheld) | 38.674 |
 | ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
-| lead-in against record, last period (LSB), limit 0.5 | 0.733 | 0.216 | 0.344 | 3.290 | 0.610 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.220 | 0.296 | 0.731 | 0.664 | 0.380 |
 | model, continuous spectrum (dBc) | 40.670 | 39.643 | 43.282 | 42.124 | 39.285 |
 | model, period means (dBc) | 40.975 | 30.115 | 31.748 | 47.330 | 38.099 |
-| model error (dB), row model_error_nyquist <= 3 | - | 2.474 | 0.598 | - | - |
-| avdd power over the record (mW) | 12.5452 | 9.9432 | 9.9906 | 15.6557 | 10.4100 |
+| model error (dB), row model_error_nyquist <= 3 | 4.118 | 2.525 | - | - | 3.497 |
+| avdd power over the record (mW) | 12.5183 | 9.9419 | 9.9910 | 15.6162 | 10.3832 |
 | nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.461 | 5.344 | 4.936 | 2.385 | 4.463 |
 | mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 7.69 | 13.86 | 12.02 | 4.43 | 9.43 |
-| LSB-to-MSB skew at the output (ps) | -1.945 | -4.173 | -4.035 | -0.526 | -0.669 |
+| LSB-to-MSB skew at the output (ps) | -1.945 | -4.174 | -4.037 | -0.526 | -0.668 |
 | wrong-way excursion of the 240-code steps (LSB) | 65.31 | 52.70 | 79.37 | 87.26 | 53.54 |
 | 3/256, period means (dBc), row sfdr | 62.456 | 62.549 | 62.582 | 62.292 | 62.321 |
 | 3/256, continuous spectrum (dBc) | 61.783 | 61.794 | 61.730 | 61.806 | 61.329 |
 | 3/256, model error (dB), row model_agreement | 0.249 | 0.189 | 0.208 | 0.245 | 0.085 |
 | model at 115/256 (dBc), stretch row >= 42 | 40.841 | 30.355 | 31.971 | 47.175 | 38.066 |
 | avdd power, 3/256 record (mW) | 8.4458 | 6.7497 | 6.8098 | 10.4771 | 6.9462 |
-| CPU of the bench (s) | 1304.76 | 1277.46 | 1302.42 | 1349.28 | 1228.54 |
+| CPU of the bench (s) | 1780.01 | 1597.91 | 1701.87 | 1847.39 | 1699.67 |
 
 The rows sfdr_nyquist (at least 50 dBc) and model_error_nyquist (at most 3 dB) are missed and
 stand in signoff/pending. Where the lead-in check fails, the bench prints the spectrum as
 sfdr_nyquist_withheld_dbc and no row figure. The budgets of the nonlinear part (1 LSB) and of the
 mid-point spread (2 ps) are missed at every corner. Against the .ci/run of a02a614, before the
 array's quads were dealt anew and the switch pairs neutralised (section 1.1, section 8), the
-continuous-spectrum figure rose by 4.5 (tt) to 4.8 dB (ss_cold), the nonlinear part fell from
+continuous-spectrum figure rose by 3.7 (ff_hot) to 4.8 dB (ss_cold), up to 0.6 dB of it at tt,
+ff_cold and ff_hot from the near-Nyquist run's trtol of 1, the nonlinear part fell from
 4.1 to 9.0 LSB to 2.4 to 5.3 LSB, the mid-point spread from 5.7 to 18.6 ps to 4.4 to 13.9 ps and
 the wrong-way excursion by about a third; the skew moved from -1.2 to -2.4 ps to -0.5 to -4.2 ps.
 
@@ -245,13 +249,14 @@ the wrong-way excursion by about a third; the skew moved from -1.2 to -2.4 ps to
 The spectrum of the SFDR record at tt is drawn by `make`, which runs the sfdr bench at tt
 (schematic blocks with the extracted array) and plots it with analysis/plot_spectrum.py. Its
 title gives the SFDR of that record. The picture here was drawn by analysis/plot_spectrum.py
-from the period means of the sfdr bench at tt in the .ci/run of f71dbcd (62.46 dBc).
+from the period means of the sfdr bench at tt in the .ci/run of f71dbcd (62.46 dBc, as in that
+of 289c6e7).
 
 ![Spectrum at 3/256 fclk, tt](sfdr_tt.png)
 
 The full-scale step and the major carries at tt are shown below, in LSB against time from the
 latching clk edge at the clk port (analysis/plot_steps.py on the steps run at tt of the .ci/run
-of f71dbcd). The step opens with a wrong-way excursion before the switch gates cross (65 LSB
+of f71dbcd, whose steps figures equal those of 289c6e7). The step opens with a wrong-way excursion before the switch gates cross (65 LSB
 for the warm-up's 240-code steps in the sfdr bench at tt, 96 LSB before the neutralisation), and
 ends inside the 0.5 LSB band 0.638 ns after the edge. The 127 to 128 carry moves by 36.5
 LSB.ps (10.5 in the CI run of a02a614, before the neutralisation; the cause of the rise has
@@ -286,7 +291,7 @@ edge at which each stage acts on the code taken at edge n.
 
 The clock edge at the clk port reaches the switch-gate crossing through the clock buffer and
 the driver latch. The table splits that path per corner, from the driver bench (schematic, LSB
-driver) in the .ci/run of f71dbcd. The ck to crossing column is the difference of the other two.
+driver) in the .ci/run of 289c6e7. The ck to crossing column is the difference of the other two.
 
 | corner | clk port to ck (ps) | ck to crossing (ps) | clk port to crossing (ps) | crossing (% of swing) |
 |---|---|---|---|---|
@@ -301,7 +306,7 @@ are missed at ss_hot and ss_cold (section 12), while the settling and function r
 serve are met.
 
 The driver latch takes the thermometer lines at ck. Its setup and hold at its d input come
-from the latch bench of the .ci/run of f71dbcd (schematic): dac_clkbuf drives 15 n=1 and 15
+from the latch bench of the .ci/run of 289c6e7 (schematic): dac_clkbuf drives 15 n=1 and 15
 n=16 drivers, each on a real switch pair with its neutralisation, and every driver's d changes once a cycle at its own offset from
 the clk edge (90 offsets a kind on a 7.5 ps grid, so each figure is within one grid step above
 the true limit). A setup is met when the capture is right and its crossing at most 10 % late; a
@@ -340,7 +345,7 @@ while clk is low.
 ## 7. Power
 
 The analog supply takes 8.45 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr bench,
-.ci/run of f71dbcd), against the specification's 14 mW. The row binds tt only; the same run
+.ci/run of 289c6e7), against the specification's 14 mW. The row binds tt only; the same run
 printed 6.75 mW at ss_hot, 6.81 at ss_cold, 10.48 at ff_cold and 6.95 at ff_hot, which no row
 binds. The logic's power is 4.32 mW at the typical Liberty (1.2 V, 25 C) and 1 GHz with an input
 activity of 0.5, from the stock flow's routed netlist and extraction (flow bench, same run); it
@@ -348,11 +353,11 @@ is reported and not bound, and it does not include the 30 buffers that the bench
 between the logic and the drivers.
 
 A near-Nyquist tone costs more, since most switches toggle every cycle. During the 29/64 record
-the analog supply takes 12.55 mW at tt, 9.94 at ss_hot, 9.99 at ss_cold, 15.66 at ff_cold and
-10.41 at ff_hot (same run). The 14 mW row binds tt on the 3/256 record; the ff_cold figure at
+the analog supply takes 12.52 mW at tt, 9.94 at ss_hot, 9.99 at ss_cold, 15.62 at ff_cold and
+10.38 at ff_hot (same run). The 14 mW row binds tt on the 3/256 record; the ff_cold figure at
 29/64 is above that value, and no row binds it. The neutralisation draws no current of its own;
-the LSB pairs' devices add about 0.3 fF of gate load each, which moved the near-Nyquist power at
-tt from 12.50 to 12.55 mW.
+the LSB pairs' devices add about 0.3 fF of gate load each (12.52 mW at tt against 12.50 in the
+CI run of a02a614).
 
 ## 8. Layout
 
@@ -377,7 +382,7 @@ high-crossing-point switch driver. Two things were changed. The table compares t
 both give; the paper's are pre-layout at 27 C and typical process (its section 3), measured with
 an ideal step source at the data inputs.
 
-| figure | ported design | maesteer at tt (CI f71dbcd) |
+| figure | ported design | maesteer at tt (CI 289c6e7) |
 |---|---|---|
 | clock | 2 GS/s | 1 GS/s |
 | settling to 0.5 LSB | 0.4689 ns from the data step | 0.640 ns from the latching clk edge, through logic and driver |
@@ -430,7 +435,7 @@ carry glitches are the net areas of the carries 15/16, 127/128 and 239/240 again
 own one-code step. No parameter is typed in or carried between corners.
 
 The step parameters fitted at tt are given in the table below. They come from the sfdr bench
-at tt in the .ci/run of f71dbcd, the run named at the model-sweep target of the Makefile.
+at tt in the .ci/run of 289c6e7, the run named at the model-sweep target of the Makefile.
 
 | parameter | up | down |
 |---|---|---|
@@ -459,16 +464,14 @@ codes after a lead-in of 20, on its continuous output spectrum (bins 1 to 32).
 | figure | limit | transistors | model | difference (dB) |
 |---|---|---|---|---|
 | SFDR at 3/256 fclk, period means (dBc) | >= 45, model within 3 dB | 62.456 | 62.206 | 0.249 |
-| SFDR at 29/64 fclk, continuous spectrum (dBc) | >= 50, model within 3 dB | 45.021, withheld | 40.670 | 4.351 |
-| SFDR at 29/64 fclk, period means (dBc) | | 41.685, withheld | 40.975 | 0.710 |
+| SFDR at 29/64 fclk, continuous spectrum (dBc) | >= 50, model within 3 dB | 44.788 | 40.670 | 4.118 |
+| SFDR at 29/64 fclk, period means (dBc) | | 41.387 | 40.975 | 0.412 |
 | SFDR at 115/256 fclk, period means (dBc), stretch | model >= 42 | not run | 40.841 | |
 
-The model meets model_agreement at tt. The near-Nyquist record's last lead-in period differs
-from its last record period by 0.73 LSB, against a limit of 0.5, so the bench withheld the
-transistor figure at 29/64 and model_error_nyquist at tt, and both rows fail there. The 4.35 dB
-between the withheld figure and the model's is given for reference only. Where the lead-in
-passes, the model is 2.47 dB (ss_hot) and 0.60 dB (ss_cold) from the transistors (section
-4.1). The stretch row is missed (40.841 dBc at tt against 42; 30.4 to 47.2 dBc over the
+The model meets model_agreement at tt, and misses model_error_nyquist: it reads 4.12 dB below
+the transistors at 29/64 (2.53 dB at ss_hot, 3.50 dB at ff_hot; withheld at ss_cold and
+ff_cold, section 4.1). It overstates the step's size dependence since the neutralisation: in
+the CI run of a02a614 it read 2.0 dB below at tt. The stretch row is missed (40.841 dBc at tt against 42; 30.4 to 47.2 dBc over the
 corners). On the ladder, the period-mean error of a step of d codes fits a d + b d|d|
 (analysis/nyquist.py), and the nonlinear part b 255^2 is 3.461 LSB on the transistors at tt
 (6.027 in the CI run of a02a614, before the array's new deal and the neutralisation).
@@ -481,13 +484,13 @@ Long records on the model are run outside CI:
   115/256 and the least, 39.8 dBc, at 126/256 (492.2 MHz). Above about 110 MHz it falls below
   the ideal 8-bit codes, because the step's delay changes with its size. Note that the curve is
   of 256 period means and the 29/64 point of a 64-point continuous spectrum; at 29/64 the
-  transistors' period means read 3.3 dB below their continuous spectrum (41.685 against 45.021
+  transistors' period means read 3.4 dB below their continuous spectrum (41.387 against 44.788
   dBc) and the model's 0.3 dB above (40.975 against 40.670).
 - `make model-static` runs the 256-code static transfer with the currents of the linearity
   bench's 16 mismatch draws at tt (the rest of the parameters from the tt fit). On the tree of
   a02a614, before the array's quads were dealt anew, the worst DNL was 0.10887 LSB (draw 14) and
   INL 0.18202 LSB (draw 7), against the linearity bench's 0.10888 and 0.18204 on the same draws;
-  it has not been run on f71dbcd, whose linearity bench gives 0.10283 and 0.17443 at tt. The output conductance moves them by at most 0.00002 LSB.
+  it has not been run on 289c6e7, whose linearity bench gives 0.10283 and 0.17443 at tt. The output conductance moves them by at most 0.00002 LSB.
 - `make model-check` fits the model at tt on the block run and the warm-up alone, and judges
   the model's DNL and INL from the fitted currents (0.00001 LSB each without mismatch) and its
   SFDR at 3/256 against the dnl, inl and sfdr rows. A planted fault wires one unit of segment 8
@@ -546,7 +549,7 @@ The following are missed, open or not run in the state that this datasheet descr
   are budgets of the architecture, not rows, and the settling and function rows are met.
 - The function row was met with little room in the CI run of a02a614: the first level window
   after the 15 to 127 step sat 0.499 LSB below its code at ss_hot, against 0.5. The steps bench
-  does not print that window's margin, and it has not been read again on f71dbcd, where the row
+  does not print that window's margin, and it has not been read again on 289c6e7, where the row
   counts no code error at any corner.
 - Mismatch was not run on the whole-chain benches (steps, ramp, sfdr). Only the linearity
   rows hold mismatch samples.
@@ -563,24 +566,27 @@ The following are missed, open or not run in the state that this datasheet descr
   40 mV target of the design review.
 - No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent
   in a transient.
-- SFDR near Nyquist is missed: 42.1 and 42.7 dBc at ss_hot and ss_cold on the continuous
-  spectrum at 29/64 against the project's 50 dBc, and withheld at tt, ff_cold and ff_hot
-  (45.0, 48.0 and 43.0 dBc), where the lead-in check fails with the chain decks' solver
-  settings (section 4.1). The model is within 3 dB where the figure is not withheld (2.47 and
-  0.60 dB), and the stretch row at 115/256 on the model is missed (30.4 to 47.2 dBc).
+- SFDR near Nyquist is missed: 44.8, 42.2 and 42.8 dBc at tt, ss_hot and ff_hot on the
+  continuous spectrum at 29/64 against the project's 50 dBc, and withheld at ss_cold and
+  ff_cold (42.7 and 47.4 dBc), where the lead-in misses the periodicity check (0.73 and 0.66
+  LSB, section 4.1). The model is 2.5 to 4.1 dB below the transistors where the figure
+  stands, against 3 dB, and the stretch row at 115/256 on the model is missed (30.4 to 47.2
+  dBc).
 - The nonlinear part of a step (2.4 to 5.3 LSB against 1) and the mid-point spread (4.4 to
   13.9 ps against 2) are over their budgets at every corner.
 
 ## 13. Datasheet runs
 
 The figures of sections 4 to 7 and 10, and the plots sfdr_tt.png, step_glitch_tt.png and
-dnl_inl_tt.png, come from the folders of the .ci/run of f71dbcd (clean clone, empty HOME), one
-ngspice thread a run; the data port's slack (section 6) and the model's static check (section
+dnl_inl_tt.png, come from the folders of the .ci/runs of 289c6e7 and f71dbcd (clean clones,
+empty HOME; the plots from f71dbcd, whose figures outside the near-Nyquist record equal
+289c6e7's), one ngspice thread a run; the data port's slack (section 6) and the model's static check (section
 10) from the tree of 2a255dd and a02a614, as named there.
 
 | command | CPU | used for |
 |---|---|---|
-| `bash .ci/run` on a clean clone of f71dbcd | 181.4 CPU-minutes, 2488 s | sections 4 to 7 and 10, README |
+| `bash .ci/run` on a clean clone of 289c6e7 | 223.9 CPU-minutes, 3058 s | sections 4 to 7 and 10, README |
+| `bash .ci/run` on a clean clone of f71dbcd | 181.4 CPU-minutes, 2488 s | the plots of section 5 |
 | `python3 analysis/plot_spectrum.py build/signoff/dac/spec/sfdr/tt/period_means.csv doc/sfdr_tt.png "schematic, tt"` | | sfdr_tt.png |
 | `python3 analysis/plot_steps.py build/signoff/dac/spec/steps/tt/steps.dat tt doc/step_glitch_tt.png "schematic with the extracted dac_array"` | | step_glitch_tt.png |
 | `python3 analysis/plot_linearity.py build/signoff/dac tt doc/dnl_inl_tt.png "schematic with the extracted dac_array"` | | dnl_inl_tt.png |
