@@ -71,9 +71,10 @@ def trtol_lines(fine):
     (here the logic's bridges and d_cosim). The steps bench keeps 1: its settling band sees
     the clock's feedthrough spikes (about 0.5 LSB at ff_cold), which trtol 7 with reltol 1e-3
     steps over (settle 0.60 ns instead of 3.64 ns at ff_cold; 3.64 ns again with trtol 7 and
-    reltol 1e-4). The ramp and sfdr benches judge means over 0.3 ns windows and whole periods,
-    and take 7: two thirds of the CPU; on the steps deck at tt its window means moved by at
-    most 0.003 LSB. fine is False, or the reason why a deck keeps 1."""
+    reltol 1e-4). The ramp bench and the sfdr bench's warm-up and 3/256 runs judge means over
+    0.3 ns windows and whole periods, and take 7: two thirds of the CPU; on the steps deck at tt
+    its window means moved by at most 0.003 LSB. The sfdr bench's near-Nyquist run keeps 1
+    (benches/sfdr.py). fine is False, True (the settling band) or the reason why a deck keeps 1."""
     if fine:
         reason = SETTLING_BAND if fine is True else fine
         return [f"* trtol stays at 1 (XSPICE's cut): {reason}"]
@@ -165,7 +166,7 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
     lines += [
         "* KLU: faster on the whole chain; this deck has no noise analysis",
         "option klu",
-        f"* reltol {reltol:g} here (1e-4 for the other benches): {RELTOL_REASON.get(reltol, '')}",
+        f"* reltol {reltol:g} here (1e-4 for the other benches): {RELTOL_REASON[reltol]}",
         f"option reltol={reltol:g}",
     ]
     lines += tran_lines(stop_ns, progress, tmax_ps)

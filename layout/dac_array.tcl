@@ -148,28 +148,27 @@ foreach p $lsb_order {
     incr k
 }
 # MSB: 60 mirror quads symmetric about the centre (58 of rows 0-7, 2 of row-8 pairs), so
-# every segment's centroid is the centre. The segment of each quad comes from msb_order.tcl
-# (layout/place_msb.py): a column's drain tracks run side by side, so the quads are dealt so
-# that tracks beside each other belong to one segment or to thermometer neighbours (a
+# every segment's centroid is the centre. Each quad's places and segment come from
+# msb_order.tcl (layout/place_msb.py): a column's drain tracks run side by side, so the quads
+# are dealt so that tracks beside each other belong to one segment or to thermometer neighbours (a
 # switching tail then pulls only on the tails at the edges of the switching run, not on more
 # held tails the more segments switch), with the segments' radial sums kept close.
 source [file join [file dirname [info script]] msb_order.tcl]
-set groups {}
-for {set r 0} {$r <= 7} {incr r} {
-    for {set c 0} {$c <= 7} {incr c} {
-        if {[info exists role([list $c $r])]} continue
-        lappend groups [list [list $c $r] [list [expr {15 - $c}] $r] \
-                             [list $c [expr {16 - $r}]] [list [expr {15 - $c}] [expr {16 - $r}]]]
+foreach entry $msb_quads {
+    set s [lindex $entry 0]
+    foreach p [lrange $entry 1 end] {
+        lassign $p c r
+        if {$c < 0 || $c > 15 || $r < 0 || $r > 16 || [info exists role($p)]} {
+            error "dac_array: msb_order.tcl puts segment $s on place $p, outside the grid or taken"
+        }
+        set role($p) "tm$s"
     }
+    incr quads($s)
 }
-foreach {ca cb} {0 1 2 3} {
-    lappend groups [list [list $ca 8] [list [expr {15 - $ca}] 8] [list $cb 8] [list [expr {15 - $cb}] 8]]
-}
-if {[llength $groups] != 60 || [llength $msb_segment] != 60} {
-    error "dac_array: [llength $groups] quads and [llength $msb_segment] segments, 60 each expected"
-}
-foreach q $groups s $msb_segment {
-    foreach p $q { set role($p) "tm$s" }
+for {set s 1} {$s <= 15} {incr s} {
+    if {![info exists quads($s)] || $quads($s) != 4} {
+        error "dac_array: segment $s holds [expr {[info exists quads($s)] ? $quads($s) : 0}] quads, 4 expected"
+    }
 }
 
 # ---- top cell ----
