@@ -148,7 +148,7 @@ def deck(codes, title, stop_edges_after=LATENCY + 2, waveform="chain.dat", heade
         "* bias took tens of ns to recover",
     ]
     for kind in "lm":
-        lines.append(".ic " + " ".join(f"v(xtop.xcore.gp{kind}{index})=0" for index in range(1, SEGMENTS + 1)))
+        lines.append(".ic " + " ".join(f"v(xtop.xcore.xsteer.gp{kind}{index})=0" for index in range(1, SEGMENTS + 1)))
     lines += [
         "",
         f"* mixer input estimate, {LOAD_PF} pF cap_cmim on each output",

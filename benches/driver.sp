@@ -22,8 +22,7 @@ ib1 avdd vcas 250u
 xbias vcas vcs avdd 0 dac_bias
 
 * output nodes: rsil loads, 0.5 pF cap_cmim, 100 um of wire, as in the chain
-xlp outp avdd 0 dac_load
-xln outn avdd 0 dac_load
+xload outp outn avdd avdd 0 dac_load
 xcp outp 0 cap_cmim w=18.26u l=18.26u
 xcn outn 0 cap_cmim w=18.26u l=18.26u
 cwp outp 0 10f
@@ -128,7 +127,8 @@ let cdl_off = @n.xsl0.xmp.nsg13_lv_nmos[cgdol] + @n.xsl0.xmp.nsg13_lv_nmos[cjd] 
 let cdl_on = @n.xsl0.xmn.nsg13_lv_nmos[cgdol] + @n.xsl0.xmn.nsg13_lv_nmos[cjd] + @n.xsl0.xmn.nsg13_lv_nmos[cdd]
 let cdm_off = @n.xsm0.xmp.nsg13_lv_nmos[cgdol] + @n.xsm0.xmp.nsg13_lv_nmos[cjd] + @n.xsm0.xmp.nsg13_lv_nmos[cdd]
 let cdm_on = @n.xsm0.xmn.nsg13_lv_nmos[cgdol] + @n.xsm0.xmn.nsg13_lv_nmos[cjd] + @n.xsm0.xmn.nsg13_lv_nmos[cdd]
-let crsil = 90e-18*@n.xlp.xr1.nr1[a1]*1e12 + 25e-18*@n.xlp.xr1.nr1[p1]*1e6
+* the drawn load's two 2 x 27.56 um strips a side (dac_load)
+let crsil = 90e-18*2*2*27.56 + 25e-18*2*2*(2+27.56)
 let cfix = @c.xcp.c1[capacitance] + crsil + 10e-15
 * each side also holds one neutralisation capacitor of each MSB pair (dac_neut_msb) and one
 * device of each LSB pair (dac_neut_lsb: two overlaps and two junctions)

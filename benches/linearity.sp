@@ -51,8 +51,7 @@ xsm13 tm13 gpm13 gnm13 outp outn 0 dac_switch n=16
 xsm14 tm14 gpm14 gnm14 outp outn 0 dac_switch n=16
 xsm15 tm15 gpm15 gnm15 outp outn 0 dac_switch n=16
 * loads; 0 V sources at their tops: i(vtp) = current of outp
-xldp outp topp 0 dac_load
-xldn outn topn 0 dac_load
+xld outp outn topp topn 0 dac_load
 vtp avdd topp 0
 vtn avdd topn 0
 cop outp 0 0.5p

@@ -101,8 +101,7 @@ def circuit(outputs=None):
     lines += [f"xsm{k} tm{k} gpm{k} gnm{k} outp outn 0 dac_switch n=16" for k in UNITS]
     lines += outputs or [
         "* loads; 0 V sources at their tops: i(vtp) = current of outp",
-        "xldp outp topp 0 dac_load",
-        "xldn outn topn 0 dac_load",
+        "xld outp outn topp topn 0 dac_load",
         "vtp avdd topp 0",
         "vtn avdd topn 0",
         "cop outp 0 0.5p",

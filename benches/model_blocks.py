@@ -26,8 +26,8 @@ def outputs():
         "* outputs held: outp at avdd, then avdd - step; outn at avdd",
         "vop outp 0 {vdd}",
         "von outn 0 {vdd}",
-        f"* one dac_load alone at {LOAD_TEST_MA} mA: its resistance",
-        "xrl rl avdd 0 dac_load",
+        f"* the outp load alone at {LOAD_TEST_MA} mA: its resistance",
+        "xrl rl rn avdd avdd 0 dac_load",
         f"irl rl 0 {LOAD_TEST_MA}m",
     ]
 

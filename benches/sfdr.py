@@ -68,7 +68,7 @@ RECORD_TMAX_PS = 50
 RECORD_RELTOL = 5e-3
 
 SCHEMATIC_CELLS = ["dac_vi", "dac_bias", "dac_switch", "dac_neut_lsb", "dac_neut_msb",
-                   "dac_driver", "dac_clkbuf", "dac_load"]
+                   "dac_driver", "dac_clkbuf", "dac_steer"]
 HEARTBEAT_S = 60
 # the chain deck's progress line
 REFERENCE = re.compile(r"simulated\s+(\S+)\s+s")

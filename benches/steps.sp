@@ -49,8 +49,8 @@ xtop d0 d1 d2 d3 d4 d5 d6 d7 rst_n clk vref outp outn avdd dvdd 0 dac_top
 * defined start for the 30 driver latches (gp low): an operating point can leave a
 * cross-coupled pair at mid-rail, and its later fall kicked vcas by 150 mV, which the
 * bias took tens of ns to recover
-.ic v(xtop.xcore.gpl1)=0 v(xtop.xcore.gpl2)=0 v(xtop.xcore.gpl3)=0 v(xtop.xcore.gpl4)=0 v(xtop.xcore.gpl5)=0 v(xtop.xcore.gpl6)=0 v(xtop.xcore.gpl7)=0 v(xtop.xcore.gpl8)=0 v(xtop.xcore.gpl9)=0 v(xtop.xcore.gpl10)=0 v(xtop.xcore.gpl11)=0 v(xtop.xcore.gpl12)=0 v(xtop.xcore.gpl13)=0 v(xtop.xcore.gpl14)=0 v(xtop.xcore.gpl15)=0
-.ic v(xtop.xcore.gpm1)=0 v(xtop.xcore.gpm2)=0 v(xtop.xcore.gpm3)=0 v(xtop.xcore.gpm4)=0 v(xtop.xcore.gpm5)=0 v(xtop.xcore.gpm6)=0 v(xtop.xcore.gpm7)=0 v(xtop.xcore.gpm8)=0 v(xtop.xcore.gpm9)=0 v(xtop.xcore.gpm10)=0 v(xtop.xcore.gpm11)=0 v(xtop.xcore.gpm12)=0 v(xtop.xcore.gpm13)=0 v(xtop.xcore.gpm14)=0 v(xtop.xcore.gpm15)=0
+.ic v(xtop.xcore.xsteer.gpl1)=0 v(xtop.xcore.xsteer.gpl2)=0 v(xtop.xcore.xsteer.gpl3)=0 v(xtop.xcore.xsteer.gpl4)=0 v(xtop.xcore.xsteer.gpl5)=0 v(xtop.xcore.xsteer.gpl6)=0 v(xtop.xcore.xsteer.gpl7)=0 v(xtop.xcore.xsteer.gpl8)=0 v(xtop.xcore.xsteer.gpl9)=0 v(xtop.xcore.xsteer.gpl10)=0 v(xtop.xcore.xsteer.gpl11)=0 v(xtop.xcore.xsteer.gpl12)=0 v(xtop.xcore.xsteer.gpl13)=0 v(xtop.xcore.xsteer.gpl14)=0 v(xtop.xcore.xsteer.gpl15)=0
+.ic v(xtop.xcore.xsteer.gpm1)=0 v(xtop.xcore.xsteer.gpm2)=0 v(xtop.xcore.xsteer.gpm3)=0 v(xtop.xcore.xsteer.gpm4)=0 v(xtop.xcore.xsteer.gpm5)=0 v(xtop.xcore.xsteer.gpm6)=0 v(xtop.xcore.xsteer.gpm7)=0 v(xtop.xcore.xsteer.gpm8)=0 v(xtop.xcore.xsteer.gpm9)=0 v(xtop.xcore.xsteer.gpm10)=0 v(xtop.xcore.xsteer.gpm11)=0 v(xtop.xcore.xsteer.gpm12)=0 v(xtop.xcore.xsteer.gpm13)=0 v(xtop.xcore.xsteer.gpm14)=0 v(xtop.xcore.xsteer.gpm15)=0
 
 * mixer input estimate, 0.5 pF cap_cmim on each output
 xcp outp 0 cap_cmim w=18.26u l=18.26u

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by reading three times: before design work (DR-1 to DR-11), once more
 on the plan alone (R2-1), and at the first landing with its measured figures at hand (DR-12 to
 DR-16). A fourth reading covered the work beyond the specification, near-Nyquist linearity
-and the drawn steering row, with the third landing's figures at hand (DR-17 to DR-21). No
+and the drawn steering row, with the third landing's figures at hand (DR-17 to DR-21);
+DR-22 was found while the row was drawn. No
 circuit was simulated for the review itself. Each case below is a way the converter
 or its checks could fail, how bad that would be, what was changed (or why nothing was), and the
 test or run in this project that answers it. Figures are from the schematic unless a row says
@@ -178,7 +179,10 @@ more. No limit was eased for any of them.
      - high
      - Every slice is one column at the strap pitch; an MSB column holds one n = 16 driver and
        one n = 16 pair as parallel fingers folded into the pitch.
-     - not built yet: dac_steer and its LVS stand in signoff/pending.
+     - LVS of dac_steer (signoff/dac_steer.toml): an MSB column is 16 driver tiles that share
+       every net, which netgen matches to the one n = 16 driver; the row is 19,227 fingers,
+       merged back into 1,300 simulated devices by layout/merge_row.py. The column's height
+       (16 tiles of 18.4 um) raised DR-22.
    * - DR-18. A near-Nyquist record started straight after other codes is not periodic, and
        its first period puts an artefact spur at -37 to -48 dBc; the right reference is the
        ideal codes' continuous spectrum, not their point samples.
@@ -224,3 +228,16 @@ more. No limit was eased for any of them.
        13.9 ps (ss_hot), over its budget, and the skew -0.5 to -4.2 ps (5.7 to 18.6 ps and
        -1.2 to -2.4 ps in that of a02a614). Neutralising the MSB pairs alone moved the skew to
        -10 ps at tt (doc/failures.md), so the LSB pairs carry the same share.
+   * - DR-22. Found while drawing, not in a reading: a driver tile carries every net of the
+       driver on a full-height strap, so the ck and ckb straps of an MSB column run 295 um
+       past the tile's internal tracks. The extraction gives 8.6 fF of ck and 7.3 fF of ckb a
+       tile against 2.5 and 0.6 fF of gates: 2.2 and 1.85 pF on the row, where dac_clkbuf was
+       sized for 0.41 pF. The output buses add 190 fF a side (node 1.03 pF at tt against 0.9).
+     - high
+     - Not mended: on the extracted row no slice switches, and a clock buffer sized up for the
+       wiring adds about 8 mW to a power row that allows 5.5 mW more. Odd columns are
+       mirrored (ck beside ck, ckb beside ckb), which took the ck-to-ckb coupling from 0.96 to
+       0.25 pF. The chain benches keep the schematic row until the tile carries its clock on
+       short wiring; attempts in doc/failures.md.
+     - steer ``crossing_spread_ps`` on the extracted row (signoff/dac_steer.toml), pending;
+       the wiring figures from the extraction of ``make layout``.

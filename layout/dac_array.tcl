@@ -257,12 +257,49 @@ for {set R 0} {$R <= 18} {incr R} {
     rect via2 -2.60 [expr {$y0 + 0.10}] -2.20 [expr {$y0 + 0.30}]
 }
 
+# ---- strap edge ----
+# Each bus drops on Metal2 to the bottom edge at its slice's column of the steering row
+# (row_order.tcl), where the row's tail pin abuts it. Metal2 is free below the array; the
+# Metal3 landing pad sits between the places of the even rows' Metal3 tracks, which cross
+# the bus region, and the strap jogs back to the column's centre below the last bus.
+source [file join [file dirname [info script]] row_order.tcl]
+set y_edge -31.00
+set y_jog {-30.55 -30.25}
+set m3_tracks {}
+for {set C 1} {$C <= 16} {incr C} {
+    for {set r 0} {$r <= 16} {incr r 2} { lappend m3_tracks [expr {$C * $W + [slot_x $r]}] }
+}
+proc pad_x {xc} {
+    global m3_tracks
+    for {set i 0} {$i <= 60} {incr i} {
+        foreach x [list [expr {$xc + 0.01 * $i}] [expr {$xc - 0.01 * $i}]] {
+            set clear 1
+            foreach t $m3_tracks {
+                if {abs($x - $t) < 0.495} { set clear 0; break }
+            }
+            if {$clear} { return [expr {round($x * 100) / 100.0}] }
+        }
+    }
+    error "dac_array: no Metal3 gap within 0.6 um of x = $xc"
+}
+foreach name $ports {
+    set yb [bus_y $name]
+    set xc [tail_x $name]
+    set xp [pad_x $xc]
+    rect metal3 [expr {$xp - 0.15}] [expr {$yb - 0.30}] [expr {$xp + 0.15}] [expr {$yb + 0.30}]
+    rect via3 [expr {$xp - 0.10}] [expr {$yb - 0.10}] [expr {$xp + 0.10}] [expr {$yb + 0.10}]
+    rect via2 [expr {$xp - 0.10}] [expr {$yb - 0.10}] [expr {$xp + 0.10}] [expr {$yb + 0.10}]
+    rect metal2 [expr {$xp - 0.15}] [lindex $y_jog 0] [expr {$xp + 0.15}] [expr {$yb + 0.15}]
+    rect metal2 [expr {min($xp, $xc) - 0.15}] [lindex $y_jog 0] [expr {max($xp, $xc) + 0.15}] [lindex $y_jog 1]
+    rect metal2 [expr {$xc - 0.15}] $y_edge [expr {$xc + 0.15}] [lindex $y_jog 1]
+}
+
 # ---- ports, in the schematic's order ----
 set n 1
 foreach name $ports {
-    set yb [bus_y $name]
-    box values -0.40 [expr {$yb - 0.15}] 0.00 [expr {$yb + 0.15}]
-    label $name c metal4
+    set xc [tail_x $name]
+    box values [expr {$xc - 0.15}] $y_edge [expr {$xc + 0.15}] [expr {$y_edge + 0.30}]
+    label $name c metal2
     port make $n
     incr n
 }

@@ -1,7 +1,7 @@
 # ==============================================================================
-# plot_layout.py: small PNG of the dac_array layout for the documentation
+# plot_layout.py: small PNG of a drawn block for the documentation
 # ==============================================================================
-# Usage: $PYTHON_EXE plot_layout.py IN.gds OUT.png
+# Usage: $PYTHON_EXE plot_layout.py IN.gds OUT.png [WIDTH HEIGHT]
 import sys
 
 import klayout.db as db
@@ -16,10 +16,11 @@ LAYERS = {
     (30, 0): "#ff9020",   # Metal3
     (50, 0): "#a040a0",   # Metal4
     (67, 0): "#20a0a0",   # Metal5
+    (126, 0): "#c0c000",  # TopMetal1
 }
 
 
-def main(gds, png):
+def main(gds, png, width=900, height=800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -34,8 +35,8 @@ def main(gds, png):
         props.dither_pattern = 0
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(png, 900, 800)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *(int(size) for size in sys.argv[3:5]))

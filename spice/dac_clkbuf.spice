@@ -16,8 +16,5 @@ x3n clkd avdd clk vss sg13_lv_nmos w=10u l=0.13u ng=5
 x3p clkd vss clk avdd sg13_lv_pmos w=15u l=0.13u ng=5
 x4n ckb clkd vss vss sg13_lv_nmos w=20u l=0.13u ng=10
 x4p ckb clkd avdd avdd sg13_lv_pmos w=30u l=0.13u ng=10
-* ck and ckb spines, 300 um of M3 each at 0.2 fF/um, each driven from its middle (estimate,
-* removed once drawn)
-cw ck vss 60f
-cwb ckb vss 60f
+* the ck and ckb spines are drawn in the steering row, whose extraction carries their load
 .ends dac_clkbuf

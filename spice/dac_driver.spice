@@ -9,10 +9,10 @@
 
 * master transmission gate: it must charge m (the n-copy inverter's input) within the 0.45 ns
 * low phase at ss_cold. The NMOS (on ckb) is n copies; the PMOS, on the heavily loaded ck,
-* only sqrt(n) wide: the NMOS takes m to avdd - Vth, past the inverter's threshold, and the
+* only sqrt(n) copies: the NMOS takes m to avdd - Vth, past the inverter's threshold, and the
 * PMOS finishes the rise at leisure. Off the ck-to-gate path, so it need not scale exactly.
 xtn m ckb d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m={n}
-xtp m ck d avdd sg13_lv_pmos w={sqrt(n)*0.3u} l=0.13u ng=1
+xtp m ck d avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m={sqrt(n)}
 * static copies of the master: mb = !d, m2 = d (hold the evaluating gates against the foot's kick)
 xi1n mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 m={n}
 xi1p mb m avdd avdd sg13_lv_pmos w=0.4u l=0.13u ng=2 m={n}

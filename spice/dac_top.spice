@@ -12,6 +12,5 @@ xcore q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 
 + clk vref outp outn avdd vss dac_core
 
 * rsil loads to avdd
-xloadp outp avdd vss dac_load
-xloadn outn avdd vss dac_load
+xload outp outn avdd avdd vss dac_load
 .ends dac_top

@@ -208,7 +208,7 @@ library too.
 | flow/ | the stock flow's configuration, constraints (constraint.sdc), run script and corner report |
 | benches/ | ngspice decks and command benches; chain.py writes the steps and ramp decks and the sfdr bench's deck, latch_deck.py and linearity_deck.py their decks, model_blocks.py the model's block run |
 | analysis/ | INL and DNL by endpoint fit, SFDR of a coherent record, settling time, glitch, the model's fit and runs, latch setup and hold, the flow's reports, the post scripts and plots |
-| signoff/ | dac.limits.toml (the specification's limits, locked), dac.toml, dac_array.toml, pending |
-| layout/ | the Magic script of dac_array, the deal of its segment quads (place_msb.py writes msb_order.tcl), its picture, and the netlist fold that the benches simulate |
+| signoff/ | dac.limits.toml (the specification's limits, locked), dac.toml, dac_array.toml, dac_steer.toml (the drawn steering row and loads), pending |
+| layout/ | the Magic scripts of dac_array, dac_steer (with its tiles in steer_driver.tcl and steer_switch.tcl, the slice order in row_order.tcl) and dac_clkbuf, and of dac_load; the deal of the array's segment quads (place_msb.py writes msb_order.tcl); the netlist folds that the benches simulate (merge_devices.py, merge_row.py); the layout pictures |
 | tests/ | tests of the measurement code; cases/ (inputs written here), faults/ (planted test bugs) |
 | doc/ | datasheet, design review, design failures, crossings table, plots |

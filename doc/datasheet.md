@@ -43,9 +43,10 @@ what it holds. dac_top and dac_core are the levels above the leaf blocks.
 
 | block | ports, in order | contents |
 |---|---|---|
-| dac_top | d0..d7 rst_n clk vref outp outn avdd dvdd vss | dac_logic_cosim, dac_core and two dac_load to avdd |
+| dac_top | d0..d7 rst_n clk vref outp outn avdd dvdd vss | dac_logic_cosim, dac_core and dac_load with both tops on avdd |
 | dac_logic_cosim | clk rst_n d0..d7 q0..q29 dvdd vss | the synthesised dac_logic in Icarus through d_cosim, with threshold bridges at dvdd/2 in and 50 ps bridges out into 30 sg13g2_buf_2 at transistor level. q0..q14 are the LSB thermometer and q15..q29 the MSB thermometer. |
-| dac_core | t1..t30 clk vref outp outn avdd vss | dac_vi, dac_bias, dac_array, dac_clkbuf, 30 dac_driver, 30 dac_switch, 15 dac_neut_lsb and 15 dac_neut_msb. t1..t15 drive the LSB units and t16..t30 the segments, in thermometer order. dac_vi's i1 output is the vcas node. |
+| dac_core | t1..t30 clk vref outp outn avdd vss | dac_vi, dac_bias, dac_array and dac_steer. dac_vi's i1 output is the vcas node. |
+| dac_steer | t1..t30 clk tl1..tl15 tm1..tm15 outp outn avdd vss | dac_clkbuf, 30 dac_driver, 30 dac_switch, 15 dac_neut_lsb, 15 dac_neut_msb and the MOS decoupling of the drawn row's spare tiles (about 85 pF from avdd to vss). t1..t15 drive the LSB units and t16..t30 the segments, in thermometer order. |
 | dac_vi | vref fb x rtn i1 i2 avdd vss | constant-gm bias with start-up, a two-stage Miller op-amp with a PMOS input pair, PMOS pass device M4 with a cascode and the rppd resistor R from x to rtn. The PMOS copies M7 (i1) and M8 (i2, cascoded) share M4's gate. fb is joined to x and rtn to vss one level up. |
 | dac_bias | vcas vcs avdd vss | the diode M5 on vcas, fed by i1, and 5 pF of decoupling on vcas and on vcs |
 | dac_array | tl1..tl15 tm1..tm15 vcas vcs vss | 15 LSB units, 15 dac_seg and 16 replica units in diode connection on vcs, fed by i2 (the replica sits here only, DR-1) |
@@ -56,7 +57,7 @@ what it holds. dac_top and dac_core are the levels above the leaf blocks.
 | dac_neut_lsb | gp gn outp outn vss | the same share for an LSB pair (0.27 fF): two NMOS of W = 0.23 um, L = 0.13 um, gate on gp (gn), drain and source on outn (outp), below threshold at every code |
 | dac_driver | d ck ckb gp gn avdd vss, n | latched switch driver of 40 devices (section 1.2); n = 16 for a segment |
 | dac_clkbuf | clk ck ckb avdd vss | two inverters to ck, an always-on transmission gate and one inverter to ckb |
-| dac_load | out top vss | rsil, 4 x 27.42 um, 50 ohm at 27 C |
+| dac_load | outp outn topp topn vss | two rsil loads, outp to topp and outn to topn, each two strips of 2 x 27.56 um in parallel, 50 ohm at 27 C |
 
 The reference loop holds x at vref across R = 1.6 kohm, so Iref = 250 uA, and M7 and M8 copy it
 as i1 into the vcas diode and i2 into the replica. dac_vi takes 90 uA of its own (bias 2 x 10 uA,
@@ -373,6 +374,47 @@ apart is 178 fF in all (789 fF in the distance-order deal before). Its bounding 
 made by layout/plot_layout.py.
 
 ![dac_array layout](dac_array_layout.png)
+
+The array's 30 drain buses each drop on Metal2 to its bottom edge, one strap end at the centre
+of each column of the steering row, so the row abuts the array there with no wiring between
+them. dac_steer is drawn by layout/dac_steer.tcl from the tiles of layout/steer_driver.tcl
+(driver and decoupling tiles), layout/steer_switch.tcl (switch band) and layout/dac_clkbuf.tcl.
+It is 30 columns at a 6.18 um pitch, one slice a column, in the thermometer order of
+layout/row_order.tcl: thermometer neighbours at one distance either side of the centre, MSB and
+LSB pairs alternating outward. Each column holds its switch block under the tail pin and 16
+driver-band tiles of 18.4 um below it. An MSB column stacks 16 driver tiles that share every net
+on full-height straps, so that LVS matches them to the schematic's one n = 16 driver (4 of them
+carry the master gate's PMOS, the schematic's sqrt(16) copies); an LSB column has one driver
+tile under its switch block and 15 tiles of MOS decoupling. Odd columns are mirrored, so that
+a column's ck strap runs beside its neighbour's ck strap and ckb beside ckb. Below the band run
+the ck and ckb spines (Metal4, 2 um), fed at the centre by dac_clkbuf, and the data straps
+cross them on Metal5 to the t pins at the bottom edge. The outputs run on two TopMetal1 buses, 4
+um wide for 4 mA, across the switch band. When the row is drawn, the script reads the array's
+GDS back and stops unless every tail pin meets its strap end on the same layer and at the same
+place. The row has zero DRC errors and matches its schematic in LVS (signoff/dac_steer.toml).
+
+The row's extraction is not yet what the chain benches simulate. It carries 2.2 pF of wiring
+on ck and 1.85 pF on ckb, five times the load that dac_clkbuf was sized for, and on it no slice
+switches (section 12, doc/failures.md). The output buses add 190 fF to each output.
+
+![dac_steer layout](dac_steer_layout.png)
+
+The table gives the row's pins. Places are in the row's own um, with the top edge at y = 0 and
+column k spanning x = 6.18 k to 6.18 (k + 1).
+
+| pin | layer | place |
+|---|---|---|
+| tl1..tl15, tm1..tm15 | Metal2 | top edge, at the centre of the slice's column, 0.3 um wide |
+| t1..t30 | Metal5 | bottom edge, 0.3 um wide, 2.94 to 3.24 um into the slice's column |
+| clk | Metal2 | bottom edge, under the centre of the row |
+| outp, outn | TopMetal1 | buses across the full width, labelled at the centre for the loads |
+| avdd, vss | Metal2 | buses along the left and right sides, labelled at the bottom left |
+
+The row's bounding box is 193.4 x 323.7 um (62,607 um2, from signoff's figure), the
+supply buses included. dac_load is drawn by layout/dac_load.tcl as six rsil strips of 2 x 27.56
+um at a 2.5 um pitch, in the order dummy, outp, outn, outn, outp, dummy, with the dummies on
+vss and substrate taps down both sides: 16.5 x 34.4 um. Its extraction is what every bench
+simulates.
 
 ## 9. Changes from the ported design
 

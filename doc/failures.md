@@ -65,3 +65,5 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | dac_switch | attempt 5 on the output node's part: neutralisation, a capacitor from each switch gate to the other output | cause runs by hand at tt, ideal capacitors of 0.7 fF a unit (the overlap cgdol of a unit device at its operating point): with the drawn array as it was, 4.15 LSB and 43.94 dBc, wrong-way excursion of the 240-code steps 25 LSB against 96; with the emulated placement above, 1.68 LSB and 50.71 dBc (withheld, 0.67 LSB). But 0.7 fF a unit adds 178 fF a side, and the output node already holds 818 fF of its 0.9 pF at ss_hot. A kit cap_cmim on each MSB pair alone (the LSB pairs would need 0.3 fF, below the smallest cap_cmim) at the emulated placement: 1.6 um square (about 0.37 of the overlap) 48.69 dBc, 2.3 um (0.73, 123 fF a side over the budget) 51.35 dBc; the LSB-to-MSB skew at the output went from -1.4 to -4.4 and -14.4 ps, since a neutralised MSB step loses its wrong-way start and an LSB step keeps it. With the drawn placement, 1.7 um on the MSB pairs alone gave 47.35 dBc at tt but a skew of -10.0 ps, a 127 to 128 carry glitch of 385 LSB ps at ss_hot (14 before) and 2.0 to 3.5 ps of driver skew | not kept in that form. Kept: dac_neut_msb (cap_cmim 1.65 um, 4.4 fF at tt, 0.27 fF a unit) on each MSB pair and dac_neut_lsb (two NMOS of W = 0.23 um, drain and source on the other output, 0.27 fF of overlap) on each LSB pair, so every unit carries the same share: 45.02 dBc at tt (withheld, 0.73 LSB), nonlinear part 3.46 LSB, mid-point spread 7.69 ps, skew -1.95 ps, excursion 65 LSB; driver skew 0.09 ps at tt and 0.20 ps at ss_hot; output node 852 fF at tt and 896 fF at ss_hot; steps at ss_hot settle in 0.720 ns with no code error, carry glitch 81 LSB ps. At other tones at tt, warm-up and record alone: 45.99 dBc at 27/64 (withheld, 0.92 LSB; 41.37 before) and 44.02 dBc at 31/64 (periodic, 0.45 LSB; 39.69 before). With attempt 4, the CI run of f71dbcd gives 42.12 to 48.02 dBc over the corners (37.53 to 43.66 in that of a02a614); sfdr_nyquist stays pending |
 | sfdr bench | the settings study again, on the drawn placement with the MSB capacitors of attempt 5 at tt: the near-Nyquist figure is withheld at 0.73 LSB | reltol 1e-4 with trtol 7 gave a periodic lead-in (0.172 LSB) and 47.142 dBc against 47.350, 0.21 dB; trtol 1 with reltol 1e-3 gave 0.228 LSB and 47.026 dBc, 0.32 dB; the warm-up and near-Nyquist run took 1,212 s and 1,052 s of CPU against 666 s | first not adopted (CPU); once the step limits below had brought CI to 181.4 CPU-minutes (run of f71dbcd), the near-Nyquist record moved to a run of its own at trtol 1: in the CI run of 289c6e7 its lead-in passes at tt, ss_hot and ff_hot (0.22, 0.30 and 0.38 LSB) and misses at ss_cold and ff_cold (0.73 and 0.66, from 0.34 and 3.29 with trtol 7 after the warm-up), at 223.9 CPU-minutes in all. The ss_cold miss is not mended |
 | CI time | CI took 261.4 CPU-minutes in the run of a02a614, over its 240 | the driver bench ran at a 1 ps step limit (its tran's default with a 1 ps output step), the latch bench at 2 ps, the ramp at 20 ps, and the 3/256 record at 20 ps and reltol 1e-3 | each tried by hand at tt against the run of a02a614 and kept: driver 5 ps (62 s against 174 s, every figure within 0.2 ps), latch 5 ps (76 s against 97 s, within 0.25 ps), ramp 40 ps (965 s against 1,131 s, 0.03257 against 0.03248 LSB), 3/256 record 50 ps (1,077 s against 1,195 s, 62.545 against 62.503 dBc, model error 0.296 against 0.255 dB) and then reltol 5e-3 (693 s; 62.455 dBc, model error 0.207 dB, period means within 0.16 LSB, 0.06 rms, of reltol 1e-3), its lead-in 4 codes instead of 8. Tried and not kept: the warm-up moved into the 50 ps run (the skew read -10.77 ps against -1.95 at 10 ps at tt), 10 ps in the driver and latch benches (3% and 5% less CPU), 20 ps in the steps bench (2% less at ss_hot, trtol 1 sets its steps) |
+| dac_steer | on the extracted row no slice's gates crossed in the steer bench at tt: ck reached half supply 150 ps after clk (67 ps on the schematic row) and ckb peaked at 1.03 V | the driver tile carries every net of the driver on a full-height strap, so an MSB column's ck and ckb straps run 295 um past the tile's internal tracks: 2.2 pF of wiring on ck and 1.85 pF on ckb (8.6 and 7.3 fF a tile against 2.5 and 0.6 fF of gates), where dac_clkbuf was sized for 0.41 pF; 0.96 pF of it was ck beside ckb, the straps of neighbouring columns 0.5 um apart | attempt 1: odd columns mirrored, so that ck runs beside ck and ckb beside ckb: ck-to-ckb coupling 0.25 pF, ck 2.21 pF in all, kept (DRC and LVS clean). Attempt 2: ck and ckb straps 0.3 um wide instead of 0.5 (extracted in a copy of the tree): ck 2.08 pF, not kept. Attempt 3: dac_clkbuf's stages three to eight times wider, run by hand on the extraction: ck at half supply 112 ps after clk, ckb 20 ps behind, the MSB slices still did not switch and the LSB slices crossed half a cycle late (not traced further); at about 4 pF of clock wiring and a larger buffer, the clock alone would add about 8 mW to the power row (8.45 mW of 14). Not mended: the chain benches keep the schematic row, and dac_steer's crossing_spread row stands in signoff/pending; the tile must carry its clock on short wiring first |
+| dac_steer | the drawn output buses add 190 fF to each output (the schematic estimate was 10 fF): 65 fF to the MSB tails and 34 fF to the MSB gates of its own side, 30 fF to the other output | the drain risers and via stacks of the switch band run beside the tail strap and the gate straps under the TopMetal1 buses | not mended; the output node would be 1.03 pF at tt against its 0.9 pF budget |
