@@ -9,6 +9,10 @@ vdv dvdd 0 {dvdd}
 vclk clks 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)
 rclk clks clk 50
 xcb clk ck ckb avdd 0 dac_clkbuf
+* the clock wiring the row is sized for, 300 um of Metal3 a net (the drawn row's extracted
+* 2.2 and 1.85 pF are beyond dac_clkbuf: doc/failures.md)
+cwk ck 0 60f
+cwkb ckb 0 60f
 * data: changes 106 ps after each clk-port edge start + 25 ps (edge midpoint), period 2 ns.
 * 106 ps is the fast-Liberty clk-to-Q of the logic's output flop, the DR-4 hold race. d toggles
 * every cycle, so both directions are measured (5 ns: gp falls; 6 ns: gp rises).

@@ -12,6 +12,10 @@ vdv dvdd 0 {dvdd}
 vclk clks 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)
 rclk clks clk 50
 xcb clk ck ckb avdd 0 dac_clkbuf
+* the clock wiring the row is sized for, 300 um of Metal3 a net (the drawn row's extracted
+* 2.2 and 1.85 pF are beyond dac_clkbuf: doc/failures.md)
+cwk ck 0 60f
+cwkb ckb 0 60f
 * n=1 drivers, each on a real switch pair at the 15.625 uA of its source and its neutralisation
 vsl0 sl0 0 pwl(0 0 1625.0p {0*dvdd} 1675.0p {1*dvdd} 2631.2p {1*dvdd} 2681.2p {0*dvdd} 3637.4p {0*dvdd} 3687.4p {1*dvdd} 4643.5p {1*dvdd} 4693.5p {0*dvdd} 5649.7p {0*dvdd} 5699.7p {1*dvdd} 6655.9p {1*dvdd} 6705.9p {0*dvdd})
 xbl0 dl0 sl0 dvdd 0 sg13g2_buf_2

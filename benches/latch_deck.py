@@ -65,6 +65,10 @@ def deck():
         "vclk clks 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)",
         "rclk clks clk 50",
         "xcb clk ck ckb avdd 0 dac_clkbuf",
+        "* the clock wiring the row is sized for, 300 um of Metal3 a net (the drawn row's extracted",
+        "* 2.2 and 1.85 pF are beyond dac_clkbuf: doc/failures.md)",
+        "cwk ck 0 60f",
+        "cwkb ckb 0 60f",
     ]
     for kind, n in (("l", 1), ("m", 16)):
         lines.append(f"* n={n} drivers, each on a real switch pair at the {UNIT_UA[n]} uA of its source"

@@ -33,8 +33,9 @@ The figures of this datasheet come from these runs, named in each table.
 | model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI 289c6e7, or at tt by `make model-check` (section 10) |
 
 Unless a table says otherwise, a figure comes from ngspice on the schematic blocks with the
-extracted dac_array (Magic, capacitance only). Only dac_array is drawn. The output node
-parasitics of the switches, the wire loads and the clock spine are estimates in the schematics.
+extracted dac_array and dac_load (Magic, capacitance only). The steering row (dac_steer) is
+drawn and passes DRC and LVS, but every bench simulates it from its schematic, with no wiring on
+the clock and output nets, because its extraction does not yet work (section 8).
 
 ### 1.1 Blocks
 
@@ -96,7 +97,8 @@ following d and gn its complement. The driver is built in four stages.
 dac_clkbuf drives one ck net and one ckb net to all 30 drivers. ckb must switch with ck, because
 the drivers' master gate shuts at the ck rise, before the data change about 50 ps later, and
 opens only once the slave has shut at the ck fall. ck carries about 316 um of driver gate and
-ckb about 153 um, each with 60 fF of estimated spine (300 um of Metal3), driven from its middle.
+ckb about 153 um. The schematic row carries no wiring on either; the drawn row puts 2.2 pF
+of wiring on ck and 1.85 pF on ckb (section 8), which this buffer cannot drive.
 
 In dac_logic_cosim the kit's Verilog cells have no delay. The logic's outputs are delayed by the
 output flop's clk-to-Q in the fast Liberty, 106 ps (the earliest arrival, DR-4), at every corner,
@@ -602,8 +604,12 @@ The following are missed, open or not run in the state that this datasheet descr
   one step above the true limit; it ran without mismatch.
 - The logic's setup slack at the slow corner is 0.0289 ns, on the q outputs.
 - CI took more than the architecture's 30 minutes of wall time on 8 cores (README, section 2).
-- Only dac_array is drawn. The drivers, switches, clock buffer, bias and loads are simulated
-  from their schematics with estimated wire loads.
+- The steering row is drawn but not simulated from its extraction: on the extracted row no
+  slice switches, since its clock wiring (2.2 pF on ck, 1.85 pF on ckb) is about five times
+  what dac_clkbuf drives, and a buffer sized for it would take the power row over 14 mW. Its
+  crossing-spread row (at most 5 ps over the 30 slices) stands unmet in signoff/pending. The
+  chain benches use the schematic row with no wiring on ck, ckb, outp and outn; the drawn
+  output buses would add 190 fF a side. dac_vi and dac_bias are not drawn.
 - The margin of the unit source above its saturation voltage at ss_cold is open against the
   40 mV target of the design review.
 - No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent
