@@ -3,9 +3,12 @@
 maesteer is an 8-bit, 1 GS/s segmented current-steering DAC for the transmit baseband of a
 sub-6 GHz radio on IHP SG13G2, built on the sg13_lv devices. It delivers 4 mA differential full
 scale into two on-chip 50 ohm rsil loads. This datasheet gives the design as it stands at
-commit 289c6e7. Its circuits are those of f71dbcd, which deals the array's segment quads anew
-and adds the neutralisation of the switch pairs (dac_neut_msb, dac_neut_lsb) to the circuits of
-a02a614; 289c6e7 runs the sfdr bench's near-Nyquist record on its own at XSPICE's trtol of 1.
+commit 351f131, which draws the output loads and the steering row (section 8) on the circuits
+of 289c6e7. The loads' extraction is simulated in every bench; the row's is not yet, and the
+chain simulates the row from its schematic with no wiring on the clock and output nets.
+Sections 4, 7 and 8 give the CI run of 351f131; sections 5, 6 and 10 give the runs of 289c6e7
+and f71dbcd, before the loads were drawn and the estimated wiring left the schematics, which
+moved the chain's figures a little (section 4).
 
 ## 1. Description
 
@@ -28,7 +31,9 @@ The figures of this datasheet come from these runs, named in each table.
 | CI 2a255dd | the same on a clean clone of commit 2a255dd: the model, latch, logic, reset and flow figures, and the sfdr record with its new warm-up; CI of commit cd943e8 (code tidied, no circuit or bench changed) gave every one of its figures again |
 | CI a02a614 | the same on a clean clone of commit a02a614: the near-Nyquist figures before the array's new deal and the neutralisation, quoted for comparison |
 | CI f71dbcd | the same on a clean clone of commit f71dbcd (the near-Nyquist record after the warm-up, at trtol 7): the plots of section 5; every figure of CI 289c6e7 outside the near-Nyquist record, to the digit |
-| CI 289c6e7 | the same on a clean clone of commit 289c6e7: every figure of sections 4 to 7 and 10 unless named otherwise |
+| CI 289c6e7 | the same on a clean clone of commit 289c6e7: the figures of sections 5, 6 and 10 unless named otherwise |
+| CI 0571913 | the same, with signoff/dac_steer.toml, on a clean clone of commit 0571913: the latch figures without a clock-wiring load in the bench (section 12) |
+| CI 351f131 | the same on a clean clone of commit 351f131: every figure of sections 4, 7 and 8 and of README, unless named otherwise |
 | datasheet runs | the make targets and plot commands listed in section 13, one ngspice thread a run |
 | model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI 289c6e7, or at tt by `make model-check` (section 10) |
 
@@ -144,26 +149,32 @@ missed there. Those runs are not part of the sign-off.
 ## 4. Results by corner
 
 The per-corner figures of the whole chain and the driver are given below, all from the .ci/run
-of 289c6e7 (schematic blocks with the extracted dac_array).
+of 351f131 (schematic blocks with the extracted dac_array and dac_load; the steering row from
+its schematic).
 The steps and ramp benches run the whole converter (real logic, drivers, switches, bias and the
 extracted array) on a code sequence at 1 GS/s. The sfdr bench runs a coherent 256-point sine
 at fin = 3/256 fclk.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| settling to 0.5 LSB after 0 to 255 and 255 to 0 (ns) | <= 0.9 | 0.640 | 0.720 | 0.690 | 0.597 | 0.655 | steps |
-| settling, stretch (ns) | <= 0.6 | 0.640 | 0.720 | 0.690 | 0.597 | 0.655 | steps |
+| settling to 0.5 LSB after 0 to 255 and 255 to 0 (ns) | <= 0.9 | 0.634 | 0.713 | 0.680 | 0.445 | 0.653 | steps |
+| settling, stretch (ns) | <= 0.6 | 0.634 | 0.713 | 0.680 | 0.445 | 0.653 | steps |
 | code errors of the step sequence | 0 | 0 | 0 | 0 | 0 | 0 | steps |
-| SFDR at 3/256 fclk (dBc) | >= 45 | 62.46 | 62.55 | 62.58 | 62.29 | 62.32 | sfdr |
-| glitch impulse, largest of the six carries (LSB.ps) | | 307 | 495 | 363 | 161 | -491 | steps |
-| largest glitch peak of the six carries (LSB) | | 2.6 | 2.8 | 4.6 | 3.4 | 2.1 | steps |
-| clk port to switch-gate crossing (ps) | | 200.8 | 316.1 | 317.6 | 136.4 | 200.6 | driver (schematic, no array) |
-| output node, larger side (fF), budget 900 | | 851.7 | 896.1 | 895.7 | 775.1 | 782.7 | driver (operating point) |
+| SFDR at 3/256 fclk (dBc) | >= 45 | 62.57 | 62.60 | 62.33 | 62.36 | 62.06 | sfdr |
+| glitch impulse, largest of the six carries (LSB.ps) | | 338 | 538 | 413 | 182 | -504 | steps |
+| largest glitch peak of the six carries (LSB) | | 2.7 | 2.9 | 4.8 | 3.3 | 2.2 | steps |
+| clk port to switch-gate crossing (ps) | | 200.8 | 316.1 | 317.7 | 136.4 | 200.6 | driver (schematic, no array) |
+| output node, larger side (fF), budget 900 | | 859.4 | 903.1 | 902.7 | 782.0 | 789.7 | driver (operating point) |
 
 The stretch settling of 0.6 ns is met only at ff_cold. The glitch impulse is the net area of the
 output against an ideal step placed at the full-scale step's own delay, over the carries 15/16,
-127/128 and 239/240 in both directions. The output node holds 71.6 fF (tt) to 77.9 fF (ss_hot)
-of neutralisation capacitors and devices a side.
+127/128 and 239/240 in both directions. The output node holds 71.3 fF (tt) to 77.9 fF (ss_hot)
+of neutralisation capacitors and devices a side; with the drawn loads' two strips a side and 10
+fF of estimated wire it is 3 fF over its budget at ss_hot and ss_cold, and the drawn row's
+output buses would add 190 fF (section 8). Against the CI run of 289c6e7, whose schematics
+carried 60 fF of estimated wiring on each clock net and 10 fF on each output, the settling moved
+from 0.720 to 0.713 ns at ss_hot and from 0.597 to 0.445 ns at ff_cold; the cause of the
+ff_cold move was not traced.
 
 The rows below are given as their worst figure over the five corners, with that corner, as in
 the CI listing. The linearity rows hold 16 fixed-seed mismatch samples at each corner.
@@ -173,20 +184,22 @@ the CI listing. The linearity rows hold 16 fixed-seed mismatch samples at each c
 | DNL, endpoint fit (LSB) | <= 0.5 | 0.129 | ss_cold | linearity, 80 samples |
 | INL, endpoint fit (LSB) | <= 0.75 | 0.218 | ss_cold | linearity, 80 samples |
 | full-scale current against 16 Irppd, no trim (%) | -3 to +3 | +1.54 | ff_hot | linearity, 80 samples |
-| every ramp step 1 +- 0.5 LSB, whole chain (LSB) | <= 0.5 | 0.049 | tt (only) | ramp |
-| analog supply power, full-scale sine (mW) | <= 14 | 8.45 | tt (only) | sfdr |
+| every ramp step 1 +- 0.5 LSB, whole chain (LSB) | <= 0.5 | 0.054 | tt (only) | ramp |
+| analog supply power, full-scale sine (mW) | <= 14 | 8.25 | tt (only) | sfdr |
 | phase margin of the V-to-I loop (deg) | >= 55 | 82.95 | ff_hot | loop |
 | start-up to 1 % of full scale after the supply ramp (us) | <= 2 | 0.165 | ss_hot | startup |
 | lowest switch tail while switching (V) | >= 0.25 | 0.426 | ss_cold | steps |
 | lowest cascode margin while switching (mV) | >= 0 | 84.8 | ss_hot | steps |
-| LSB to MSB driver skew (ps) | <= 10 | 0.306 | ff_hot | driver (schematic) |
+| LSB to MSB driver skew (ps) | <= 10 | 0.305 | ff_hot | driver (schematic) |
 
 The dac_array configuration adds its own checks in the same run. The array has no DRC error,
 matches its schematic in LVS (542 devices, 33 ports), and its segment currents agree to 1.0e-12 %
-without mismatch (limit 3 %).
+without mismatch (limit 3 %). The dac_steer configuration finds no DRC error in dac_steer and
+dac_load and matches both in LVS; its crossing-spread row is not measured (section 12), and
+the open ck tap planted in one column is caught by LVS.
 
-The typical figures below come from the same CI run at tt, whose folders also made the plots of
-section 5.
+The typical figures below come from the same CI run at tt. The plots of section 5 come from
+the run of f71dbcd.
 
 | figure | value at tt | run |
 |---|---|---|
@@ -195,13 +208,13 @@ section 5.
 | full-scale error over 16 samples (%) | -0.49 to +1.17 | linearity |
 | full-scale current, no mismatch (mA) | 4.019 | linearity |
 | rppd branch current, no mismatch (uA) | 250.88 | linearity |
-| settling, 0 to 255 and 255 to 0 (ns) | 0.638 and 0.640 | steps |
-| first level window after 0 to 255 and 255 to 0, against final (LSB) | -0.036 and +0.032 | steps |
-| delay of the full-scale step's area from the latching edge (ns) | 0.290 | steps |
-| glitch impulse 15 to 16 and 16 to 15 (LSB.ps) | 306.6 and 196.7 | steps |
-| glitch impulse 127 to 128 and 128 to 127 (LSB.ps) | 36.5 and -37.7 | steps |
-| glitch impulse 239 to 240 and 240 to 239 (LSB.ps) | -235.8 and -300.6 | steps |
-| glitch peak, worst carry (LSB) | 2.61 (240 to 239) | steps |
+| settling, 0 to 255 and 255 to 0 (ns) | 0.581 and 0.634 | steps |
+| first level window after 0 to 255 and 255 to 0, against final (LSB) | -0.037 and +0.033 | steps |
+| delay of the full-scale step's area from the latching edge (ns) | 0.286 | steps |
+| glitch impulse 15 to 16 and 16 to 15 (LSB.ps) | 338.3 and 198.4 | steps |
+| glitch impulse 127 to 128 and 128 to 127 (LSB.ps) | 57.7 and -59.0 | steps |
+| glitch impulse 239 to 240 and 240 to 239 (LSB.ps) | -234.2 and -333.1 | steps |
+| glitch peak, worst carry (LSB) | 2.73 (240 to 239) | steps |
 | lowest switch tail and cascode margin while switching | 0.606 V and 255.5 mV | steps |
 
 ### 4.1 Near Nyquist
@@ -213,39 +226,39 @@ chain runs of the bench take 7), and a warm-up of steps that leave the low nibbl
 in the first Nyquist zone (vout resampled at 32 points a period over the 64 periods, no window,
 bins 1 to 32), and is withheld unless the lead-in's last period matches the record's last
 period within 0.5 LSB. The table below gives these figures and the 3/256 record's at each
-corner, from the .ci/run of 289c6e7 (schematic blocks with the extracted array; model rows from
-the model fitted in the same run).
+corner, from the .ci/run of 351f131 (schematic blocks with the extracted array and loads; model
+rows from the model fitted in the same run).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 44.788 | 42.168 | 42.658 (withheld) | 47.393 (withheld) | 42.782 |
-| period means (dBc) | 41.387 | 31.303 | 32.620 (withheld) | 47.566 (withheld) | 38.674 |
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.043 | 42.061 | 42.296 | 47.454 (withheld) | 42.929 |
+| period means (dBc) | 41.831 | 31.673 | 32.827 | 47.828 (withheld) | 38.901 |
 | ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
-| lead-in against record, last period (LSB), limit 0.5 | 0.220 | 0.296 | 0.731 | 0.664 | 0.380 |
-| model, continuous spectrum (dBc) | 40.670 | 39.643 | 43.282 | 42.124 | 39.285 |
-| model, period means (dBc) | 40.975 | 30.115 | 31.748 | 47.330 | 38.099 |
-| model error (dB), row model_error_nyquist <= 3 | 4.118 | 2.525 | - | - | 3.497 |
-| avdd power over the record (mW) | 12.5183 | 9.9419 | 9.9910 | 15.6162 | 10.3832 |
-| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.461 | 5.344 | 4.936 | 2.385 | 4.463 |
-| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 7.69 | 13.86 | 12.02 | 4.43 | 9.43 |
-| LSB-to-MSB skew at the output (ps) | -1.945 | -4.174 | -4.037 | -0.526 | -0.668 |
-| wrong-way excursion of the 240-code steps (LSB) | 65.31 | 52.70 | 79.37 | 87.26 | 53.54 |
-| 3/256, period means (dBc), row sfdr | 62.456 | 62.549 | 62.582 | 62.292 | 62.321 |
-| 3/256, continuous spectrum (dBc) | 61.783 | 61.794 | 61.730 | 61.806 | 61.329 |
-| 3/256, model error (dB), row model_agreement | 0.249 | 0.189 | 0.208 | 0.245 | 0.085 |
-| model at 115/256 (dBc), stretch row >= 42 | 40.841 | 30.355 | 31.971 | 47.175 | 38.066 |
-| avdd power, 3/256 record (mW) | 8.4458 | 6.7497 | 6.8098 | 10.4771 | 6.9462 |
-| CPU of the bench (s) | 1780.01 | 1597.91 | 1701.87 | 1847.39 | 1699.67 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.077 | 0.114 | 0.292 | 1.097 | 0.350 |
+| model, continuous spectrum (dBc) | 41.369 | 45.441 | 40.064 | 42.971 | 39.685 |
+| model, period means (dBc) | 41.330 | 30.525 | 31.923 | 47.454 | 38.408 |
+| model error (dB), row model_error_nyquist <= 3 | 3.674 | 3.380 | 2.232 | - | 3.244 |
+| avdd power over the record (mW) | 12.3540 | 9.8029 | 9.8519 | 15.4179 | 10.2515 |
+| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.471 | 5.367 | 4.961 | 2.257 | 4.479 |
+| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 7.71 | 13.86 | 12.01 | 4.29 | 9.44 |
+| LSB-to-MSB skew at the output (ps) | -2.300 | -4.704 | -4.424 | -0.791 | -1.006 |
+| wrong-way excursion of the 240-code steps (LSB) | 65.35 | 52.97 | 79.02 | 87.47 | 53.93 |
+| 3/256, period means (dBc), row sfdr | 62.567 | 62.601 | 62.332 | 62.358 | 62.059 |
+| 3/256, continuous spectrum (dBc) | 61.894 | 61.836 | 61.523 | 61.862 | 61.165 |
+| 3/256, model error (dB), row model_agreement | 0.368 | 0.244 | 0.017 | 0.332 | 0.184 |
+| model at 115/256 (dBc), stretch row >= 42 | 41.242 | 30.894 | 32.171 | 47.359 | 38.156 |
+| avdd power, 3/256 record (mW) | 8.2521 | 6.6017 | 6.6523 | 10.2180 | 6.7953 |
+| CPU of the bench (s) | 1582.72 | 1430.68 | 1523.43 | 1624.48 | 1495.96 |
 
 The rows sfdr_nyquist (at least 50 dBc) and model_error_nyquist (at most 3 dB) are missed and
-stand in signoff/pending. Where the lead-in check fails, the bench prints the spectrum as
-sfdr_nyquist_withheld_dbc and no row figure. The budgets of the nonlinear part (1 LSB) and of the
-mid-point spread (2 ps) are missed at every corner. Against the .ci/run of a02a614, before the
-array's quads were dealt anew and the switch pairs neutralised (section 1.1, section 8), the
-continuous-spectrum figure rose by 3.7 (ff_hot) to 4.8 dB (ss_cold), up to 0.6 dB of it at tt,
-ff_cold and ff_hot from the near-Nyquist run's trtol of 1, the nonlinear part fell from
-4.1 to 9.0 LSB to 2.4 to 5.3 LSB, the mid-point spread from 5.7 to 18.6 ps to 4.4 to 13.9 ps and
-the wrong-way excursion by about a third; the skew moved from -1.2 to -2.4 ps to -0.5 to -4.2 ps.
+stand in signoff/pending. Where the lead-in check fails (ff_cold here, 1.10 LSB), the bench
+prints the spectrum as sfdr_nyquist_withheld_dbc and no row figure. The budgets of the
+nonlinear part (1 LSB) and of the mid-point spread (2 ps) are missed at every corner. Against
+the .ci/run of 289c6e7 the continuous-spectrum figure moved by -0.1 to +0.3 dB where both
+stand, the lead-in check now passes at ss_cold (0.29 LSB against 0.73) and fails at ff_cold
+(1.10 against 0.66), and the model error fell from 4.12 to 3.67 dB at tt. Against the run of
+a02a614, before the array's quads were dealt anew and the switch pairs neutralised, the figure
+rose by 3.7 to 4.8 dB.
 
 ## 5. Curves
 
@@ -347,20 +360,21 @@ while clk is low.
 
 ## 7. Power
 
-The analog supply takes 8.45 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr bench,
-.ci/run of 289c6e7), against the specification's 14 mW. The row binds tt only; the same run
-printed 6.75 mW at ss_hot, 6.81 at ss_cold, 10.48 at ff_cold and 6.95 at ff_hot, which no row
-binds. The logic's power is 4.32 mW at the typical Liberty (1.2 V, 25 C) and 1 GHz with an input
+The analog supply takes 8.25 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr bench,
+.ci/run of 351f131), against the specification's 14 mW. The row binds tt only; the same run
+printed 6.60 mW at ss_hot, 6.65 at ss_cold, 10.22 at ff_cold and 6.80 at ff_hot, which no row
+binds. The schematic row carries no clock wiring: the drawn row's 4 pF of clock wiring would
+add about 5.8 mW at tt (C V^2 f), and a buffer able to drive it more (section 8). The logic's power is 4.32 mW at the typical Liberty (1.2 V, 25 C) and 1 GHz with an input
 activity of 0.5, from the stock flow's routed netlist and extraction (flow bench, same run); it
 is reported and not bound, and it does not include the 30 buffers that the benches place
 between the logic and the drivers.
 
 A near-Nyquist tone costs more, since most switches toggle every cycle. During the 29/64 record
-the analog supply takes 12.52 mW at tt, 9.94 at ss_hot, 9.99 at ss_cold, 15.62 at ff_cold and
-10.38 at ff_hot (same run). The 14 mW row binds tt on the 3/256 record; the ff_cold figure at
+the analog supply takes 12.35 mW at tt, 9.80 at ss_hot, 9.85 at ss_cold, 15.42 at ff_cold and
+10.25 at ff_hot (same run). The 14 mW row binds tt on the 3/256 record; the ff_cold figure at
 29/64 is above that value, and no row binds it. The neutralisation draws no current of its own;
-the LSB pairs' devices add about 0.3 fF of gate load each (12.52 mW at tt against 12.50 in the
-CI run of a02a614).
+the LSB pairs' devices add about 0.3 fF of gate load each (12.52 mW at tt in the CI run of
+289c6e7 against 12.50 in that of a02a614).
 
 ## 8. Layout
 
@@ -586,14 +600,14 @@ caught by the logic bench in CI's fault run.
 
 The following are missed, open or not run in the state that this datasheet describes.
 
-- The stretch settling of 0.6 ns is missed at every corner but ff_cold (0.597 ns). The worst
-  is 0.720 ns at ss_hot.
+- The stretch settling of 0.6 ns is missed at every corner but ff_cold (0.445 ns). The worst
+  is 0.713 ns at ss_hot.
 - The clock buffer takes 100.6 ps at ss_hot and 100.8 ps at ss_cold against its 100 ps budget,
   and the latch and driver take 215.4 and 216.8 ps from ck to the crossing against 200 ps. These
   are budgets of the architecture, not rows, and the settling and function rows are met.
 - The function row was met with little room in the CI run of a02a614: the first level window
   after the 15 to 127 step sat 0.499 LSB below its code at ss_hot, against 0.5. The steps bench
-  does not print that window's margin, and it has not been read again on 289c6e7, where the row
+  does not print that window's margin, and it has not been read again on 351f131, where the row
   counts no code error at any corner.
 - Mismatch was not run on the whole-chain benches (steps, ramp, sfdr). Only the linearity
   rows hold mismatch samples.
@@ -610,35 +624,40 @@ The following are missed, open or not run in the state that this datasheet descr
   crossing-spread row (at most 5 ps over the 30 slices) stands unmet in signoff/pending. The
   chain benches use the schematic row with no wiring on ck, ckb, outp and outn; the drawn
   output buses would add 190 fF a side. dac_vi and dac_bias are not drawn.
+- The driver and latch benches carry 60 fF on each clock net as a bench load, the wiring the
+  row is sized for; without it the latch's port setup read 130.79 ps at ss_cold in the CI run
+  of 0571913, over its 130 ps.
 - The margin of the unit source above its saturation voltage at ss_cold is open against the
   40 mV target of the design review.
 - No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent
   in a transient.
-- SFDR near Nyquist is missed: 44.8, 42.2 and 42.8 dBc at tt, ss_hot and ff_hot on the
-  continuous spectrum at 29/64 against the project's 50 dBc, and withheld at ss_cold and
-  ff_cold (42.7 and 47.4 dBc), where the lead-in misses the periodicity check (0.73 and 0.66
-  LSB, section 4.1). The model is 2.5 to 4.1 dB below the transistors where the figure
-  stands, against 3 dB, and the stretch row at 115/256 on the model is missed (30.4 to 47.2
-  dBc).
-- The nonlinear part of a step (2.4 to 5.3 LSB against 1) and the mid-point spread (4.4 to
+- SFDR near Nyquist is missed: 45.0, 42.1, 42.3 and 42.9 dBc at tt, ss_hot, ss_cold and
+  ff_hot on the continuous spectrum at 29/64 against the project's 50 dBc, and withheld at
+  ff_cold (47.5 dBc), where the lead-in misses the periodicity check (1.10 LSB, section 4.1).
+  The model is 2.2 to 3.7 dB below the transistors where the figure stands, against 3 dB, and
+  the stretch row at 115/256 on the model is missed (30.9 to 47.4 dBc).
+- The nonlinear part of a step (2.3 to 5.4 LSB against 1) and the mid-point spread (4.3 to
   13.9 ps against 2) are over their budgets at every corner.
 
 ## 13. Datasheet runs
 
-The figures of sections 4 to 7 and 10, and the plots sfdr_tt.png, step_glitch_tt.png and
-dnl_inl_tt.png, come from the folders of the .ci/runs of 289c6e7 and f71dbcd (clean clones,
-empty HOME; the plots from f71dbcd, whose figures outside the near-Nyquist record equal
-289c6e7's), one ngspice thread a run; the data port's slack (section 6) and the model's static check (section
+The figures of sections 4, 7, 8 and 12 come from the folders of the .ci/run of 351f131, those
+of sections 5, 6 and 10 and the plots sfdr_tt.png, step_glitch_tt.png and dnl_inl_tt.png from
+the .ci/runs of 289c6e7 and f71dbcd (clean clones, empty HOME; the plots from f71dbcd, whose
+figures outside the near-Nyquist record equal 289c6e7's), one ngspice thread a run; the data port's slack (section 6) and the model's static check (section
 10) from the tree of 2a255dd and a02a614, as named there.
 
 | command | CPU | used for |
 |---|---|---|
-| `bash .ci/run` on a clean clone of 289c6e7 | 223.9 CPU-minutes, 3058 s | sections 4 to 7 and 10, README |
+| `bash .ci/run` on a clean clone of 351f131 | 201.0 CPU-minutes, 3009 s | sections 4, 7, 8 and 12, README |
+| `bash .ci/run` on a clean clone of 0571913 | not counted (stopped at signoff/dac.toml) | section 12: the latch without a clock-wiring load |
+| `bash .ci/run` on a clean clone of 289c6e7 | 223.9 CPU-minutes, 3058 s | sections 5, 6 and 10 |
 | `bash .ci/run` on a clean clone of f71dbcd | 181.4 CPU-minutes, 2488 s | the plots of section 5 |
 | `python3 analysis/plot_spectrum.py build/signoff/dac/spec/sfdr/tt/period_means.csv doc/sfdr_tt.png "schematic, tt"` | | sfdr_tt.png |
 | `python3 analysis/plot_steps.py build/signoff/dac/spec/steps/tt/steps.dat tt doc/step_glitch_tt.png "schematic with the extracted dac_array"` | | step_glitch_tt.png |
 | `python3 analysis/plot_linearity.py build/signoff/dac tt doc/dnl_inl_tt.png "schematic with the extracted dac_array"` | | dnl_inl_tt.png |
-| `make -C layout png` | | dac_array_layout.png |
+| `make -C layout png` | | dac_array_layout.png, dac_steer_layout.png |
+| the capacitors of build/extracted/dac_steer.spice summed net by net (ck, ckb, outp, outn), by hand in Python after `make layout` | | wiring figures of sections 8 and 12 |
 | `$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/layout/dac_array.gds'); b = l.top_cell().dbbox(); print(b.width(), b.height())"` | | section 8 |
 | `make model-sweep SWEEP_RUN=<the CI clone>/build/signoff/dac/spec/sfdr/tt` | 249 s | section 10, model_sfdr_fin.png |
 | `make model-static` (tree of a02a614) | not counted | section 10 |
