@@ -19,7 +19,7 @@ LATENCY = 2                 # code taken at edge n is latched by the driver at e
 LOAD_PF = 0.5               # mixer input estimate on each output
 CMIM_FF_PER_UM2 = 1.5
 
-LEVELS = ["dac_core.spice", "dac_top.spice", "dac_logic_cosim.spice"]
+LEVELS = ["dac_core.spice", "dac_steer_wiring.spice", "dac_top.spice", "dac_logic_cosim.spice"]
 STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEGMENTS = 15
 PROGRESS_NS = 20

@@ -47,6 +47,10 @@ def data_source(name, node, offsets):
     return f"v{name} {node} 0 pwl({' '.join(points)})"
 
 
+# the driver's nodes that dac_driver_wiring loads, in its port order
+WIRED_NODES = ["m", "mb", "m2", "sx", "sy", "ex", "ey", "f", "gpb", "gpc", "gnb", "gnc"]
+
+
 def deck():
     offsets = offsets_ps()
     rule = "* " + "=" * 78
@@ -65,10 +69,10 @@ def deck():
         "vclk clks 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)",
         "rclk clks clk 50",
         "xcb clk ck ckb avdd 0 dac_clkbuf",
-        "* the clock wiring the row is sized for, 300 um of Metal3 a net (the drawn row's extracted",
-        "* 2.2 and 1.85 pF are beyond dac_clkbuf: doc/failures.md)",
-        "cwk ck 0 60f",
-        "cwkb ckb 0 60f",
+        "* the row's estimated clock wiring and each driver's internal wiring",
+        "* (spice/dac_steer_wiring.spice); the output buses and data lines are not this bench's",
+        ".include spice/dac_steer_wiring.spice",
+        "xwck ck ckb 0 dac_clock_wiring",
     ]
     for kind, n in (("l", 1), ("m", 16)):
         lines.append(f"* n={n} drivers, each on a real switch pair at the {UNIT_UA[n]} uA of its source"
@@ -85,6 +89,8 @@ def deck():
             # the pair's neutralisation devices load its gates
             neut = "dac_neut_msb" if n > 1 else "0 dac_neut_lsb"
             lines.append(f"xn{kind}{p} gp{kind}{p} gn{kind}{p} avdd avdd {neut}")
+            nodes = " ".join(f"xd{kind}{p}.{net}" for net in WIRED_NODES)
+            lines.append(f"xw{kind}{p} {nodes} gp{kind}{p} gn{kind}{p} 0 dac_driver_wiring n={n}")
     lines.append("* defined start: every output latch at gp low, as in the chain decks")
     for kind in "lm":
         lines.append(".ic " + " ".join(f"v(gp{kind}{p})=0" for p in range(DRIVERS)))

@@ -4,6 +4,7 @@ ramp: whole converter on a code sequence at 1 GS/s
 * ==============================================================================
 * Written by benches/chain.py; edit that file and run it again, not this deck
 .include spice/dac_core.spice
+.include spice/dac_steer_wiring.spice
 .include spice/dac_top.spice
 .include spice/dac_logic_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
