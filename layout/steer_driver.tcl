@@ -1,680 +1,579 @@
 # ==============================================================================
-# steer_driver.tcl: driver and decoupling tiles of the steering row
+# steer_driver.tcl: compact switch drivers drv_lsb and drv_msb
 # ==============================================================================
-# Sourced into a Magic session started with the kit's magicrc, it leaves driver_tile,
-# driver_tile_b (no xtp) and decap_tile in memory and writes no file. Each tile is 6.18 um
-# wide with its lower-left corner at (0, 0); tiles stack without mirroring, so every net of
-# the driver reaches a full-height strap and 16 stacked tiles are one n = 16 driver.
-#
-# Eight device rows, left half the x side and right half its mirror (the y side):
-#   vss | N1 | N2 | vss line | N3 | P1 | avdd rail | P2 | P3 | avdd line | P4 | N4 | vss
-# Each row faces a supply line with its sources and a neighbour row with its gates. Gates
-# and drains reach horizontal Metal2 tracks on Metal1 stubs, and the tracks run to the
-# net's strap, on the tracks set in the band table below.
-
 snap internal
 
-namespace eval steer_driver {
+namespace eval drv {
 
-# ---- frame (um) ----
-variable width  6.18
-variable pitch  0.41            ;# Metal2 track pitch
+# ---- rules (um) ----
+# Vias on neighbouring tracks stand 0.23 um apart: at the minimum 0.22 Magic's GDS reader
+# merges the two cuts into one contact and shorts their nets (the LVS run reads the GDS).
+variable pitch   0.42           ;# Metal2 tracks, Metal3 columns 0.43
+variable margin  0.35           ;# diffusion to the side edges: pmos in the edge's nwell
+variable rail_h  0.30
+variable break   0.55           ;# contact to contact across a diffusion break
 
-# ---- straps: net {layer x1 x2} ----
-# ck, ckb, d, gp and gn are the row's own; the rest are this tile's choice. Metal3 holds
-# the nets with the most taps (a via2 anywhere along), Metal5 the others, reached through
-# the descent columns below, and gpc/gnc run on Metal2 under the clock straps, where the
-# outermost device of each row is one of their taps or a supply.
-variable straps {
-    ck   {metal3 0.25 0.75}   ckb  {metal3 5.43 5.93}   d    {metal3 2.94 3.24}
-    gp   {metal4 1.49 1.79}   gn   {metal4 4.39 4.69}
-    gpc  {metal2 0.105 0.305} gnc  {metal2 5.875 6.075}
-    mb   {metal3 1.52 1.72}   m2   {metal3 4.46 4.66}
-    sx   {metal3 2.00 2.20}   sy   {metal3 3.98 4.18}
-    qp   {metal5 0.16 0.36}   qn   {metal5 5.82 6.02}
-    gpb  {metal5 0.57 0.77}   gnb  {metal5 5.41 5.61}
-    ex1  {metal5 0.99 1.19}   ey1  {metal5 4.99 5.19}
-    ex   {metal5 2.06 2.26}   ey   {metal5 3.92 4.12}
-    m    {metal5 2.47 2.67}   f    {metal5 3.51 3.71}
-    avdd {metal5 2.99 3.19}
+# ---- rows, bottom to top in drv_lsb ----
+# {type chain ...}, a chain {copies net gate:w net ... net} with w the finger width and
+# copies n, or root for sqrt(n) (the master pmos).
+# drv_msb takes the rows top to bottom (ck and ckb pins on top), each chain n times,
+# alternately mirrored so that the copies share their end contacts, and folded into as many
+# rows as it needs. The nmos clocked chains lead their row, so that in drv_msb they face
+# the pmos ones across the channel.
+variable rows {
+    {n {n f ck:0.2 vss ck:0.2 f} {n d ckb:0.3 m} {n f ex:0.2 sx ex:0.2 f} {n f ey:0.2 sy ey:0.2 f}}
+    {p {n sx ckb:0.15 sx} {n sx ck:0.3 avdd ck:0.3 sy} {n sy ckb:0.15 sy} {n avdd ck:0.15 f}
+       {root d ck:0.3 m}}
+    {p {n avdd m:0.2 mb m:0.2 avdd mb:0.2 m2 mb:0.2 avdd}
+       {n avdd gpc:0.3 ex1 mb:0.3 ex mb:0.3 ex1 gpc:0.3 avdd}}
+    {n {n vss m:0.15 mb m:0.15 vss mb:0.15 m2 mb:0.15 vss}
+       {n vss sy:0.2 qn gp:0.2 gn gp:0.2 qn sy:0.2 vss}}
+    {n {n vss sx:0.2 qp gn:0.2 gp gn:0.2 qp sx:0.2 vss}
+       {n gpb gp:0.15 vss mb:0.15 ex gpc:0.15 vss gpb:0.15 gpc}}
+    {p {n avdd sx:0.5 gp sx:0.5 avdd gn:0.3 gp gn:0.3 avdd gn:0.15 sx gn:0.15 avdd}
+       {n gpb gp:0.2 avdd gpb:0.2 gpc}}
+    {p {n avdd gnc:0.3 ey1 m2:0.3 ey m2:0.3 ey1 gnc:0.3 avdd} {n gnb gn:0.2 avdd gnb:0.2 gnc}}
+    {p {n avdd gp:0.15 sy gp:0.15 avdd gp:0.3 gn gp:0.3 avdd sy:0.5 gn sy:0.5 avdd}}
+    {n {n gnb gn:0.15 vss m2:0.15 ey gnc:0.15 vss gnb:0.15 gnc}}
 }
-# avdd's Metal5 strap joins the inner avdd line to the rail; the vss line reaches the
-# bottom rail through the gap at the centre of rows N2 and N1
-# descent columns: a Metal5 or Metal4 strap comes down through a Metal4 jog to one of
-# them, then via3 and via2 to its Metal2 track. Each is {pad x1, pad x2, via x, pad height
-# (0.144 um2), jog's left limit}: Metal4 is free between gp and gn, and outside them up to
-# 0.21 um from each
-variable columns {
-    c1 {0.97 1.31 1.13 0.43 0.105}
-    c4 {2.41 2.73 2.56 0.46 2.00}
-    r4 {3.45 3.77 3.62 0.46 2.00}
-    r1 {4.87 5.21 5.05 0.43 4.90}
-}
-# ck and ckb are reached by a via2 0.52 um in from the edge strap; the Metal2 under it
-# has its endcaps along y, so it blocks the tracks on either side
-variable clock_vias {ck 0.615 ckb 5.565}
 
-# ---- helpers ----
-proc r5 {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
-    box values [r5 $x1] [r5 $y1] [r5 $x2] [r5 $y2]
+    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
     paint $layer
 }
+proc supply {type} { return [expr {$type eq "n" ? "vss" : "avdd"}] }
+# contact to gate centre: a finger under 0.3 um has a dog-bone contact pad
+proc reach {w} { return [expr {$w >= 0.3 ? 0.255 : 0.285}] }
 
-# ---- devices from the kit's generator ----
-# One cell per type, finger width and gate side. The contact offset from the gate is 0.255
-# (w >= 0.3) or 0.285 (narrower, dog-bone diffusion), so fingers of unequal width share a
-# contact: their contacts are centred on one line. The kit's pmos cells carry their own
-# nwell, erased here because the tile's band covers every pmos.
-variable gen {}
-proc device {type w side {l 0.13}} {
-    variable gen
-    set key "$type $w $side $l"
-    if {[dict exists $gen $key]} { return [dict get $gen $key] }
-    set top [expr {$side eq "up" ? 1 : 0}]
-    load steer_driver_scratch
-    box values 0 0 0 0
-    set before [cellname list children steer_driver_scratch]
-    magic::gencell sg13g2::sg13_lv_$type g[dict size $gen] w $w l $l nf 1 guard 0 \
-        topc $top botc [expr {1 - $top}] viasrc 0 viadrn 0 viagate 0 doports 0
-    set cell [lindex [lmap c [cellname list children steer_driver_scratch] {
-        expr {[lsearch -exact $before $c] < 0 ? $c : [continue]}}] 0]
-    load $cell
-    if {$type eq "pmos"} {
-        box values -5 -5 5 5
-        erase nwell
+# ---- chains to rows ----
+# fingers {left gate w right} of a chain's copies
+proc expand {chain n} {
+    set copies [dict get [list n $n root [expr {round(sqrt($n))}]] [lindex $chain 0]]
+    set one {}
+    set tokens [lrange $chain 1 end]
+    for {set i 1} {$i < [llength $tokens]} {incr i 2} {
+        lassign [split [lindex $tokens $i] :] gate w
+        lappend one [list [lindex $tokens [expr {$i - 1}]] $gate $w [lindex $tokens [expr {$i + 1}]]]
     }
-    box values -5 -5 5 5
-    select area [expr {$type eq "pmos" ? "pdiffc" : "ndiffc"}]
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    set cy [expr {($y1 + $y2) / 2.0}]
-    set off [expr {($x2 - $x1) / 2.0 - 0.08}]
-    box values -5 -5 5 5
-    select area polycont
-    lassign [select bbox] a gy1 b gy2
-    select clear
-    set info [dict create cell $cell cy $cy gy [expr {($gy1 + $gy2) / 2.0}] off $off]
-    dict set gen $key $info
-    return $info
+    set back [lmap f [lreverse $one] {lassign $f a g w b; list $b $g $w $a}]
+    set out {}
+    for {set c 0} {$c < $copies} {incr c} { lappend out {*}[expr {$c % 2 ? $back : $one}] }
+    return $out
 }
-
-# ---- rows ----
-# A row is chains of fingers {instance w gate left right}; neighbours in a chain share
-# their contact. row_layout sets the chains from x0 (left diffusion edge) and returns the
-# gate and contact terminals {kind net x dy}, dy from the contact line, and the cells;
-# place_cells puts the cells with their contact line at yc.
-proc row_layout {type side chains} {
-    set gates {}
+# a row's chains folded to the cell's width: rows {type contacts gates}, a contact {x net},
+# a gate {x net w}
+proc fold {type chains n width} {
+    variable margin
+    variable break
+    set x0 [expr {$margin + 0.15}]
+    set xmax [expr {$width - $margin - 0.15}]
+    set rows {}
     set contacts {}
-    set cells {}
-    foreach {x0 chain} $chains {
-        set xc [expr {$x0 + 0.15}]
-        set first 1
-        foreach fing $chain {
-            lassign $fing inst w gate left right
-            set d [device $type $w $side]
-            set off [dict get $d off]
-            if {$first} { lappend contacts [list sd $left $xc 0.0] }
-            set first 0
-            set xg [expr {$xc + $off}]
-            set xc [expr {$xg + $off}]
-            lappend contacts [list sd $right $xc 0.0]
-            lappend gates [list g $gate $xg [expr {[dict get $d gy] - [dict get $d cy]}]]
-            lappend cells [list $inst [dict get $d cell] $xg [expr {-[dict get $d cy]}]]
+    set gates {}
+    foreach chain $chains {
+        set x {}
+        foreach f [expand $chain $n] {
+            lassign $f left gate w right
+            set len [expr {2 * [reach $w]}]
+            if {$x eq ""} {
+                # a chain that starts on the net the last one ended on shares its contact
+                if {![llength $contacts]} {
+                    set x $x0
+                } elseif {[lindex $contacts end 1] eq $left} {
+                    set x [lindex $contacts end 0]
+                } else {
+                    set x [expr {[lindex $contacts end 0] + $break}]
+                }
+            }
+            if {$x + $len > $xmax} {
+                lappend rows [list $type $contacts $gates]
+                set contacts {}
+                set gates {}
+                set x $x0
+            }
+            if {![llength $contacts] || [lindex $contacts end 0] != $x} { lappend contacts [list $x $left] }
+            lappend gates [list [expr {$x + $len / 2}] $gate $w]
+            set x [expr {$x + $len}]
+            lappend contacts [list $x $right]
         }
     }
-    return [list $gates $contacts $cells]
+    lappend rows [list $type $contacts $gates]
+    return $rows
 }
-proc place_cells {cells yc skip} {
-    foreach c $cells {
-        lassign $c inst cell x dy
-        if {[lsearch -exact $skip $inst] >= 0} { continue }
-        set y [r5 [expr {$yc + $dy}]]
-        box values [r5 $x] $y [r5 $x] $y
-        getcell $cell child 0 0 parent [r5 $x] $y
-        identify $inst
+
+# ---- taps and regions ----
+# Region 2k lies below row k, 2k+1 above it; even rows face their gates up, odd rows down.
+# A tap is {x kind row region}: kind sd on a contact, g on the middle finger of a group of
+# neighbouring gates on one net, whose poly contacts share a Metal1 bar.
+proc taps {rows} {
+    set taps {}
+    set k 0
+    foreach row $rows {
+        lassign $row type contacts gates
+        set up [expr {$k % 2 == 0}]
+        set sd [expr {2 * $k + ($up ? 0 : 1)}]
+        set gr [expr {2 * $k + ($up ? 1 : 0)}]
+        foreach c $contacts {
+            lassign $c x net
+            dict lappend taps $net [list $x sd $k $sd]
+        }
+        set groups {}
+        foreach g $gates {
+            if {[llength $groups] && [lindex $groups end 0 1] eq [lindex $g 1]} {
+                lset groups end [linsert [lindex $groups end] end $g]
+            } else {
+                lappend groups [list $g]
+            }
+        }
+        foreach grp $groups {
+            set mid [lindex $grp [expr {[llength $grp] / 2}]]
+            dict lappend taps [lindex $mid 1] [list [lindex $mid 0] g $k $gr [lindex $grp 0 0] [lindex $grp end 0]]
+        }
+        incr k
     }
+    return $taps
 }
-# gate pad row of a row: the gate contacts lie 0.37 to 0.47 um from the contact line, and
-# the gate side's first track is at least one track pitch from it
-proc gate_reach {widths} {
-    set g 0.41
-    foreach w $widths { set g [expr {max($g, max($w / 2.0, 0.15) + 0.22)}] }
-    return $g
+
+# ---- Metal3 columns ----
+# A net with taps in more than one region, and every port, takes a column at the x nearest
+# its taps' median that clears every column whose span of regions meets its own. Where none
+# is free, its regions split in two parts that share the middle region's track (a jog
+# track where no region lies between). The supplies take the side columns and meet every
+# rail. Returns net -> parts {lo hi x width}.
+proc columns {taps nregions width ports} {
+    set want {}
+    dict for {net list} $taps {
+        if {$net in {avdd vss}} { continue }
+        set regions [lsort -unique -integer [lmap t $list {lindex $t 3}]]
+        set fixed {}
+        set edge {}
+        if {[dict exists $ports $net]} {
+            lassign [dict get $ports $net] edge fixed
+        } elseif {[llength $regions] < 2} {
+            continue
+        }
+        lappend want [list $net $regions $edge $fixed [expr {[lindex $regions end] - [lindex $regions 0]}]]
+    }
+    # ports first, then bottom up
+    set want [lsort -command {apply {{a b} {
+        set fa [expr {[llength [lindex $a 3]] > 0}]
+        set fb [expr {[llength [lindex $b 3]] > 0}]
+        if {$fa != $fb} { return [expr {$fb - $fa}] }
+        return [expr {[lindex $a 1 0] - [lindex $b 1 0]}]
+    }}} $want]
+    # a net that finds no place goes first in the next try; one that fails twice running
+    # reshuffles the order, from a fixed seed
+    variable jogs
+    expr {srand(7)}
+    set last {}
+    for {set try 0} {$try < 400} {incr try} {
+        set jogs {}
+        if {![catch {place_columns $want $taps $nregions $width $ports} placed]} { break }
+        if {![string match "nospace *" $placed]} { error $placed }
+        set net [lindex $placed 1]
+        if {$net eq $last} {
+            set want [lmap w [lsort -real -index 0 [lmap w $want {list [expr {rand()}] $w}]] {lindex $w 1}]
+        }
+        set i [lsearch -index 0 $want $net]
+        set want [linsert [lreplace $want $i $i] 0 [lindex $want $i]]
+        set last $net
+    }
+    if {$try == 400} { error "steer_driver: no column for $net" }
+    set cols {}
+    foreach p $placed { dict lappend cols [lindex $p 0] [lrange $p 1 end] }
+    return $cols
+}
+proc place_columns {want taps nregions width ports} {
+    set placed [list [list avdd -1 $nregions 0.25 0.20] [list vss -1 $nregions [expr {$width - 0.25}] 0.20]]
+    while {[llength $want]} {
+        set want [lassign $want w]
+        lassign $w net regions edge fixed
+        set lo [expr {$edge eq "bottom" ? -1 : [lindex $regions 0]}]
+        set hi [expr {$edge eq "top" ? $nregions : [lindex $regions end]}]
+        set xs [lsort -real [lmap t [dict get $taps $net] {expr {[lindex $t 3] in $regions ? [lindex $t 0] : [continue]}}]]
+        if {![llength $xs]} { set xs [list [expr {$width / 2}]] }
+        set xm [lindex $xs [expr {[llength $xs] / 2}]]
+        # a place narrower than 1 um is the pin's own, a wider one its range
+        if {[llength $fixed] && [lindex $fixed 1] - [lindex $fixed 0] < 1.0} {
+            lassign $fixed a b
+            set cands [list [list [expr {($a + $b) / 2}] [expr {$b - $a}]]]
+        } else {
+            lassign [expr {[llength $fixed] ? $fixed : [list 0.15 [expr {$width - 0.15}]]}] a b
+            # candidates: the median, a 0.05 um grid, and beside every placed column
+            set xs [list $xm]
+            for {set x [expr {$a + 0.10}]} {$x <= $b - 0.10} {set x [expr {$x + 0.05}]} { lappend xs $x }
+            foreach p $placed {
+                set d [expr {([lindex $p 4] + 0.20) / 2 + 0.23}]
+                lappend xs [expr {[lindex $p 3] - $d}] [expr {[lindex $p 3] + $d}]
+            }
+            set cands {}
+            foreach x $xs {
+                set x [expr {round($x * 200) / 200.0}]
+                if {$x >= $a + 0.10 && $x <= $b - 0.10} { lappend cands [list [expr {abs($x - $xm)}] $x 0.20] }
+            }
+            set cands [lmap c [lsort -real -index 0 $cands] {lrange $c 1 2}]
+        }
+        set done 0
+        foreach c $cands {
+            lassign $c x cw
+            set ok 1
+            foreach p $placed {
+                lassign $p pnet plo phi px pw
+                set gap [expr {[dict exists $ports $net] && [dict exists $ports $pnet] && $pnet ne $net ? 0.50 : 0.23}]
+                if {$plo <= $hi + 1 && $lo <= $phi + 1 && abs($px - $x) < ($pw + $cw) / 2 + $gap - 1e-6} { set ok 0; break }
+            }
+            if {$ok} {
+                lappend placed [list $net $lo $hi $x $cw]
+                set done 1
+                break
+            }
+        }
+        if {$done} { continue }
+        # two regions apart: a jog track in a region between them
+        if {[llength $regions] == 2} {
+            lassign $regions ra rb
+            if {$rb - $ra < 2} { error "nospace $net" }
+            set j [expr {($ra + $rb) / 2}]
+            variable jogs
+            lappend jogs [list $net $j]
+            set regions [list $ra $j $rb]
+        }
+        set mid [expr {[llength $regions] / 2}]
+        set first [list $net [lrange $regions 0 $mid] [expr {$edge eq "bottom" ? $edge : ""}] $fixed 0]
+        set second [list $net [lrange $regions $mid end] [expr {$edge eq "top" ? $edge : ""}] $fixed 0]
+        set want [linsert $want 0 $first $second]
+    }
+    return $placed
+}
+# the columns of a net that reach region r
+proc cols_at {cols net r} {
+    if {![dict exists $cols $net]} { return {} }
+    return [lmap c [dict get $cols $net] {expr {[lindex $c 0] <= $r && $r <= [lindex $c 1] ? [lindex $c 2] : [continue]}}]
 }
 
 # ---- Metal2 tracks ----
-# A band lies between two facing row sides, its Metal2 tracks at the track pitch with
-# track 0 on a row's own pads. Each net takes one segment a band, from its taps to its
-# strap: a via2 under a Metal3 strap, the edge strap itself, or a descent column.
-variable draw {}        ;# deferred paint: {layer x1 y1 x2 y2}
-
-proc strap {net} { variable straps; return [dict get $straps $net] }
-proc cut {layer x y} {
-    variable draw
-    lappend draw [list $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
-}
-# Metal2 about a via with its endcaps along y
-proc endcap {x y} {
-    variable draw
-    lappend draw [list metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]]
-}
-proc group_terms {terms} {
-    set terms [lsort -real -index 2 $terms]
-    set groups {}
-    set last {}
-    foreach t $terms {
-        lassign $t kind net x y
-        if {$last ne "" && [lindex $last 1] eq $net && [lindex $last 0] eq $kind && $x - [lindex $last 2] < 0.6} {
-            lset groups end [linsert [lindex $groups end] end $t]
-        } else {
-            lappend groups [list $t]
-        }
-        set last $t
-    }
-    return $groups
-}
-# Metal1 of a via on the track at y for a tap at yt: pad, stub and, near the tap, the
-# pad grown outward to 0.09 um2 unless a bar joins the group
-proc via_m1 {x yt y dir grouped} {
-    variable draw
-    lappend draw [list metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]]
-    if {abs($y - $yt) > 1e-6} {
-        lappend draw [list metal1 [expr {$x - 0.08}] [expr {min($yt, $y)}] [expr {$x + 0.08}] [expr {max($yt, $y)}]]
-    }
-    if {$grouped < 2 && abs($y - $yt) < 0.3} {
-        set e [expr {$y + $dir * 0.215}]
-        lappend draw [list metal1 [expr {$x - 0.145}] [expr {min($y, $e)}] [expr {$x + 0.145}] [expr {max($y, $e)}]]
-    }
-}
-proc bar {g} {
-    variable draw
-    if {[llength $g] < 2} { return }
-    set y [lindex $g 0 3]
-    lappend draw [list metal1 [expr {[lindex $g 0 2] - 0.13}] [expr {$y - 0.08}] [expr {[lindex $g end 2] + 0.13}] [expr {$y + 0.08}]]
-}
-
-# Metal4 jog of a descent: from the column to the net's strap, at least 0.72 um long
-proc jog {net col} {
-    variable columns
-    lassign [strap $net] layer s1 s2
-    set xc [lindex [dict get $columns $col] 2]
-    if {$layer eq "metal4"} {
-        if {$xc < $s1} { return [list [expr {$xc - 0.145}] $s1] }
-        return [list $s2 [expr {$xc + 0.145}]]
-    }
-    set xs [expr {($s1 + $s2) / 2.0}]
-    set a [expr {min($xc, $xs) - 0.145}]
-    set b [expr {max($xc, $xs) + 0.145}]
-    if {$b - $a < 0.72} {
-        set a [expr {max($b - 0.72, [lindex [dict get $columns $col] 4])}]
-        set b [expr {$a + 0.72}]
-    }
-    return [list $a $b]
-}
-# descent at y: Metal3 pad centred on the track, via2, via3, the jog and via4 to Metal5
-proc descend {net col y} {
-    variable draw
-    variable columns
-    lassign [dict get $columns $col] p1 p2 xc h
-    lassign [jog $net $col] x1 x2
-    lappend draw [list metal3 $p1 [expr {$y - $h / 2}] $p2 [expr {$y + $h / 2}]]
-    cut via2 $xc $y
-    cut via3 $xc $y
-    lappend draw [list metal4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]]
-    lassign [strap $net] layer s1 s2
-    if {$layer eq "metal5"} { cut via4 [expr {($s1 + $s2) / 2.0}] $y }
-}
-
-# Draw a band's tracks. sides: {terms dir power}, dir +1 for the row below the tracks and
-# -1 for the row above; tracks: {net track column}, the track at y0 + step * pitch * track.
-# A net with taps in both rows takes one segment and one descent for all of them.
-proc draw_tracks {sides tracks y0 step} {
-    variable pitch
-    variable columns
-    variable clock_vias
-    variable draw
-    set nets {}
-    foreach side $sides {
-        lassign $side terms dir power
-        foreach g [group_terms $terms] {
-            set net [lindex $g 0 1]
-            if {$net ne $power} { dict lappend nets $net [list $dir $g] }
+# A net's track in a region spans its taps and its columns there; tracks pack left edge
+# first. Returns region -> {net track x1 x2}.
+proc tracks {taps cols width} {
+    set spans {}
+    dict for {net list} $taps {
+        if {$net in {avdd vss}} { continue }
+        set by {}
+        foreach t $list { dict lappend by [lindex $t 3] [lindex $t 0] }
+        variable jogs
+        foreach jg $jogs { if {[lindex $jg 0] eq $net} { dict lappend by [lindex $jg 1] } }
+        dict for {r xs} $by {
+            lappend xs {*}[cols_at $cols $net $r]
+            if {[llength $xs] < 2} { continue }
+            set a [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+            set b [expr {max([tcl::mathfunc::max {*}$xs] + 0.145, $a + 0.72)}]
+            if {$b > $width - 0.15} { set a [expr {$a - ($b - $width + 0.15)}]; set b [expr {$width - 0.15}] }
+            dict lappend spans $r [list $net $a $b]
         }
     }
-    foreach {net track col} $tracks {
-        if {![dict exists $nets $net]} { error "steer_driver: $net has no taps on its band" }
-        set y [expr {$y0 + $step * $pitch * $track}]
-        lassign [strap $net] layer s1 s2
-        # access point on the track
-        if {$col ne "-"} {
-            set kind descent
-            set xa [lindex [dict get $columns $col] 2]
-        } elseif {[dict exists $clock_vias $net]} {
-            set kind clock
-            set xa [dict get $clock_vias $net]
-        } elseif {$layer eq "metal3"} {
-            set kind via2
-            set xa [expr {($s1 + $s2) / 2.0}]
-        } else {
-            set kind edge
-            set xa [expr {$s1 < 3.0 ? 0.105 : 6.075}]
-        }
-        # one via a group: the tap nearest the access point, kept off the edge straps
-        set vias {}
-        foreach dg [dict get $nets $net] {
-            lassign $dg dir g
-            set best {}
-            foreach t $g {
-                set x [lindex $t 2]
-                if {$kind ne "edge" && ($x < 0.615 || $x > 5.565)} { continue }
-                if {$best eq "" || abs($x - $xa) < abs([lindex $best 2] - $xa)} { set best $t }
+    # A net on both sides of a gate channel may share one track, the lower row's
+    # outermost; the upper row's stubs reach down to it (track -1 there).
+    set shared {}
+    set top [tcl::mathfunc::max {*}[dict keys $spans]]
+    for {set ra 1} {$ra < $top} {incr ra 4} {
+        set rb [expr {$ra + 1}]
+        if {![dict exists $spans $ra] || ![dict exists $spans $rb]} { continue }
+        set end -1e9
+        foreach s [lsort -real -index 1 [dict get $spans $ra]] {
+            lassign $s net a b
+            set o [lsearch -inline -index 0 [dict get $spans $rb] $net]
+            if {$o eq ""} { continue }
+            # not where its vias from both rows would stand closer than a pad
+            set close 0
+            foreach p [dict get $taps $net] {
+                foreach q [dict get $taps $net] {
+                    if {[lindex $p 3] == $ra && [lindex $q 3] == $rb && abs([lindex $p 0] - [lindex $q 0]) < 0.6} { set close 1 }
+                }
             }
-            if {$best eq ""} { error "steer_driver: no tap of $net clear of the edge straps" }
-            lappend vias [list $dir $g $best]
+            if {$close} { continue }
+            set a [expr {min($a, [lindex $o 1])}]
+            if {$a < $end + 0.21} { continue }
+            set end [expr {max($b, [lindex $o 2])}]
+            dict lappend shared $ra [list $net $a $end]
         }
-        # Metal2: a via within 0.66 um of an edge strap has its endcaps along y
-        set x1 [expr {$xa - ($kind eq "clock" ? 0.10 : 0.145)}]
-        set x2 [expr {$xa + ($kind eq "clock" ? 0.10 : 0.145)}]
-        foreach v $vias {
-            set xv [lindex $v 2 2]
-            if {$kind ne "edge" && ($xv < 0.66 || $xv > 5.52)} {
-                set e 0.10
-                endcap $xv $y
-            } else {
-                set e 0.145
-            }
-            set x1 [expr {min($x1, $xv - $e)}]
-            set x2 [expr {max($x2, $xv + $e)}]
-        }
-        if {$kind eq "edge"} {
-            if {$xa < 3.0} { set x1 0.105 } else { set x2 6.075 }
-        }
-        if {$x2 - $x1 < 0.72} {
-            if {$xa < 3.0} { set x2 [expr {$x1 + 0.72}] } else { set x1 [expr {$x2 - 0.72}] }
-        }
-        lappend draw [list metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]]
-        # vias and stubs; an upper-row pad overlapping a lower-row one shares its cut
-        foreach v $vias {
-            lassign $v dir g t
-            set xv [lindex $t 2]
-            via_m1 $xv [lindex $t 3] $y $dir [llength $g]
-            set shared 0
-            foreach w $vias {
-                set xw [lindex $w 2 2]
-                if {$dir < 0 && [lindex $w 0] > 0 && $xw != $xv && abs($xw - $xv) < 0.29 + 1e-6} { set shared 1 }
-            }
-            if {!$shared} { cut via1 $xv $y }
-            bar $g
-        }
-        switch $kind {
-            via2 { cut via2 $xa $y }
-            clock { endcap $xa $y; cut via2 $xa $y }
-            descent { descend $net $col $y }
-        }
-        dict unset nets $net
     }
-    if {[dict size $nets]} { error "steer_driver: no track for [dict keys $nets] near y = $y0" }
-}
-# supply stubs: every tap of a supply net straight to its line
-proc stubs {terms net yline} {
-    variable draw
-    foreach t $terms {
-        lassign $t kind n x y
-        if {$n ne $net} { continue }
-        lappend draw [list metal1 [expr {$x - 0.10}] [expr {min($y, $yline)}] [expr {$x + 0.10}] [expr {max($y, $yline)}]]
-    }
-}
-proc paint_all {} {
-    variable draw
-    foreach d $draw { rect {*}$d }
-    set draw {}
-}
-
-# ---- the driver's rows ----
-# {type gate-side chains}: chains are {x0 fingers}, a finger {instance w gate left right}
-# with w the finger width (the schematic's w / ng). Contacts of neighbours are shared.
-#   n1  NAND pull-down stacks            p1  NAND pull-ups (xgpa apart: 0.5 um fingers)
-#   n2  enable pull-downs, gate copies   p2  precharge, restore, compensation, foot precharge
-#   n3  mb/m2 copies, evaluation, foot   p3  enable stacks, master pmos
-#   n4  gate copies, foot, master nmos   p4  mb/m2 copies, gate copies
-# xgpa's 0.5 um fingers share no contact with narrower ones, whose gate contact and poly
-# would sit within 0.14 and 0.07 um of its wider diffusion.
-variable rows {
-    n1 {nmos up {
-        0.30  {{xgpu_1 0.2 sx vss qp} {xgpt_1 0.2 gn qp gp} {xgpt_2 0.2 gn gp qp} {xgpu_2 0.2 sx qp vss}}
-        3.30  {{xgnu_2 0.2 sy vss qn} {xgnt_2 0.2 gp qn gn} {xgnt_1 0.2 gp gn qn} {xgnu_1 0.2 sy qn vss}}
-    }}
-    n2 {nmos down {
-        0.975 {{xb2n 0.15 gpb gpc vss} {xe3n 0.15 mb vss ex} {xe4n 0.15 gpc ex vss}}
-        3.195 {{xf4n 0.15 gnc vss ey} {xf3n 0.15 m2 ey vss} {xb4n 0.15 gnb vss gnc}}
-    }}
-    n3 {nmos up {
-        0.15  {{xi1n_1 0.15 m vss mb} {xi1n_2 0.15 m mb vss}}
-        1.80  {{xex_1 0.2 ex f sx} {xex_2 0.2 ex sx f} {xey_2 0.2 ey f sy} {xey_1 0.2 ey sy f}}
-        4.59  {{xi2n_2 0.15 mb vss m2} {xi2n_1 0.15 mb m2 vss}}
-    }}
-    p1 {pmos down {
-        0.135 {{xgpa_1 0.5 sx avdd gp} {xgpa_2 0.5 sx gp avdd}}
-        1.665 {{xgpb_1 0.3 gn avdd gp} {xgpb_2 0.3 gn gp avdd}}
-        3.195 {{xgnb_2 0.3 gp avdd gn} {xgnb_1 0.3 gp gn avdd}}
-        4.725 {{xgna_2 0.5 sy avdd gn} {xgna_1 0.5 sy gn avdd}}
-    }}
-    p2 {pmos up {
-        0.18  {{xcx 0.15 ckb sx sx} {xpx 0.3 ck sx avdd} {xrx_1 0.15 gn avdd sx} {xrx_2 0.15 gn sx avdd}
-               {xpf 0.15 ck avdd f}}
-        3.48  {{xry_2 0.15 gp avdd sy} {xry_1 0.15 gp sy avdd} {xpy 0.3 ck avdd sy} {xcy 0.15 ckb sy sy}}
-    }}
-    p3 {pmos down {
-        0.135 {{xe1p_1 0.3 gpc avdd ex1} {xe2p_1 0.3 mb ex1 ex} {xe2p_2 0.3 mb ex ex1} {xe1p_2 0.3 gpc ex1 avdd}}
-        2.685 {{xtp 0.3 ck m d}}
-        3.705 {{xf1p_2 0.3 gnc avdd ey1} {xf2p_2 0.3 m2 ey1 ey} {xf2p_1 0.3 m2 ey ey1} {xf1p_1 0.3 gnc ey1 avdd}}
-    }}
-    p4 {pmos up {
-        0.30  {{xb2p 0.2 gpb gpc avdd} {xi1p_1 0.2 m avdd mb} {xi1p_2 0.2 m mb avdd} {xb1p 0.2 gp avdd gpb}}
-        3.30  {{xb3p 0.2 gn gnb avdd} {xi2p_2 0.2 mb avdd m2} {xi2p_1 0.2 mb m2 avdd} {xb4p 0.2 gnb avdd gnc}}
-    }}
-    n4 {nmos down {
-        0.60  {{xb1n 0.15 gp gpb vss} {xft_1 0.2 ck vss f}}
-        2.685 {{xtn 0.3 ckb m d}}
-        4.14  {{xft_2 0.2 ck f vss} {xb3n 0.15 gn vss gnb}}
-    }}
-}
-# ---- bands ----
-# The bands between the rows, bottom to top: lower side, upper side and line, then the
-# Metal2 tracks. A side is {row gates|contacts}. A line is a rail or {net height tap}, and
-# an avdd line adds the column of its descent to the strap. A track is {net track column}
-# with track 0 on the row's own pads, counted away from the row, and the column is the
-# descent of a Metal5 or Metal4 net ("-" for the others). A supply band lists the lower
-# row's tracks, then the upper row's. The two rows of a gate band share one list, counted
-# up from the lower row, and the upper row's pads lie on its highest track.
-variable bands {
-    {}            {n1 contacts} rail0
-        {}
-        {gp 0 c4   gn 0 r4   qp 1 c1   qn 1 r1}
-    {n1 gates}    {n2 gates}    {}
-        {sx 0 -    sy 0 -    gp 1 r4   gpb 1 c1  gn 2 c4   m2 2 -
-         mb 3 -    gnb 3 r1  gpc 4 -   gnc 4 -}
-        {}
-    {n2 contacts} {n3 contacts} {vss 0.30 ptap}
-        {gpc 0 -   ex 0 c4   ey 0 r4   gnc 0 -}
-        {sx 0 -    m2 0 -    mb 1 -    sy 1 -    f 2 c4}
-    {n3 gates}    {p1 gates}    {}
-        {m 0 c4    ey 0 r4   mb 1 -    ex 2 r4   gn 3 c4   sy 3 -
-         sx 4 -    gp 4 r4}
-        {}
-    {p1 contacts} {p2 contacts} {avdd 0.30 ntap c4}
-        {gp 0 c1   gn 0 r1}
-        {f 0 r4    sx 1 -    sy 1 -}
-    {p2 gates}    {p3 gates}    {}
-        {ckb 0 -   gp 1 r4   ck 2 -    gn 3 c4   mb 4 -    m2 4 -
-         gpc 5 -   gnc 5 -}
-        {}
-    {p3 contacts} {p4 contacts} {avdd 0.30 ntap r4}
-        {ex1 0 c1  m 0 c4    ey 0 r4   d 1 -     ey1 1 r1  ex 2 c4}
-        {gpb 0 c1  m2 0 -    gnc 0 -   gpc 1 -   mb 1 -    gnb 1 r1}
-    {p4 gates}    {n4 gates}    {}
-        {gpb 0 c1  m 0 c4    gnb 0 r1  mb 1 -    gp 2 c1   gn 2 r1
-         ckb 4 -   ck 5 -}
-        {}
-    {n4 contacts} {}            railtop
-        {f 0 c4    gnb 0 r1  gpb 1 c1  m 1 r4    d 2 -}
-        {}
-}
-
-# ---- building a tile ----
-variable Hd {}
-variable avdd_y {}
-proc terms_at {lay row part yc} {
-    upvar $lay L
     set out {}
-    foreach t [lindex $L($row) [expr {$part eq "gates" ? 0 : 1}]] {
-        lassign $t kind net x dy
-        lappend out [list $kind $net $x [expr {$yc + $dy}]]
+    dict for {r list} $spans {
+        set ends {}
+        set own [lmap s $list {
+            set net [lindex $s 0]
+            set up [expr {$r % 4 == 2 && [dict exists $shared [expr {$r - 1}]]}]
+            set low [expr {$r % 4 == 1 && [dict exists $shared $r]}]
+            if {($up && [lsearch -index 0 [dict get $shared [expr {$r - 1}]] $net] >= 0) ||
+                ($low && [lsearch -index 0 [dict get $shared $r] $net] >= 0)} {
+                if {$up} { dict lappend out $r [list $net -1 0 0] }
+                continue
+            }
+            set s
+        }]
+        foreach s [lsort -real -index 1 $own] {
+            lassign $s net a b
+            set t 0
+            while {$t < [llength $ends] && [lindex $ends $t] + 0.21 > $a} { incr t }
+            if {$t == [llength $ends]} { lappend ends $b } else { lset ends $t $b }
+            dict lappend out $r [list $net $t $a $b]
+        }
+        if {[dict exists $shared $r] && $r % 4 == 1} {
+            foreach s [dict get $shared $r] { dict lappend out $r [list [lindex $s 0] [llength $ends] {*}[lrange $s 1 2]] }
+        }
     }
     return $out
 }
-# track-0 line of a row side, relative to the row's contact line
-proc side_off {side part G} {
-    if {$part eq "contacts"} { return 0.0 }
-    return [expr {$side eq "up" ? $G : -$G}]
+# gate track t from the poly contacts; a shared track keeps 0.03 um more, so that the upper
+# row's stubs clear the lower row's pads on track 0
+proc gate_off {trk r t} {
+    variable pitch
+    set extra [expr {[dict exists $trk [expr {$r + 1}]] && [lsearch -index 1 [dict get $trk [expr {$r + 1}]] -1] >= 0 && $t == [ntracks $trk $r] - 1 ? 0.03 : 0.0}]
+    return [expr {0.075 + $t * $pitch + $extra}]
 }
-proc highest {tracks} {
-    set k 0
-    foreach {net track col} $tracks { set k [expr {max($k, $track)}] }
-    return $k
-}
-proc supply_line {net h tap y} {
-    variable draw
-    variable width
-    set a [expr {$y - $h / 2}]
-    set b [expr {$y + $h / 2}]
-    if {$net eq "avdd" && $tap eq "ntap" && [llength $::steer_driver::avdd_y] == 0} {
-        # the row's avdd rail: full width
-        lappend draw [list metal1 0 $a $width $b]
-        set ::steer_driver::avdd_y [list [r5 $a] [r5 $b]]
-    } else {
-        lappend draw [list metal1 0.10 $a [expr {$width - 0.10}] $b]
-    }
-    set d [expr {$tap eq "ptap" ? "psd" : "nsd"}]
-    set c [expr {$tap eq "ptap" ? "psc" : "nsc"}]
-    lappend draw [list $d 0.105 $a [expr {$width - 0.105}] $b]
-    lappend draw [list $c 0.30 [expr {$y - 0.08}] [expr {$width - 0.30}] [expr {$y + 0.08}]]
-}
-# avdd line to its Metal5 strap: a descent with a via1 on the line
-proc line_descent {net col y} {
-    variable draw
-    variable columns
-    set xc [lindex [dict get $columns $col] 2]
-    descend $net $col $y
-    lappend draw [list metal2 [expr {$xc - 0.36}] [expr {$y - 0.1}] [expr {$xc + 0.36}] [expr {$y + 0.1}]]
-    cut via1 $xc $y
+proc ntracks {trk r} {
+    if {![dict exists $trk $r]} { return 0 }
+    return [expr {1 + [tcl::mathfunc::max -1 {*}[lmap t [dict get $trk $r] {lindex $t 1}]]}]
 }
 
-proc build_driver {cell with_xtp} {
-    variable rows
-    variable bands
+# ---- rows in y ----
+# Returns per row {yc hw ...}, the rails {net y1 y2}, the well edge in each channel and the
+# height. Sd track t lies t pitches past the diffusion contacts.
+proc stack {rows trk} {
     variable pitch
-    variable width
-    variable straps
-    variable draw
-    variable Hd
-    variable avdd_y
-    set draw {}
-    set avdd_y {}
-    # devices first: the generator loads cells of its own
-    dict for {name spec} $rows {
-        lassign $spec type side chains
-        set L($name) [row_layout $type $side $chains]
-        set widths {}
-        foreach {x0 chain} $chains { foreach f $chain { lappend widths [lindex $f 1] } }
-        set G($name) [gate_reach $widths]
-        set S($name) $side
-        set P($name) [expr {$type eq "nmos" ? "vss" : "avdd"}]
-        set maxw($name) [tcl::mathfunc::max {*}$widths]
-    }
-    load $cell
-    set skip [expr {$with_xtp ? {} : {xtp}}]
-    set ysupply {}
-    foreach {lo hi line below above} $bands {
-        if {$line eq ""} {
-            # gate band: the upper row's pads on the highest track
-            lassign $lo row part
-            set y0 [expr {$yc($row) + [side_off $S($row) $part $G($row)]}]
-            set sides [list [list [terms_at L $row $part $yc($row)] 1 {}]]
-            lassign $hi row part
-            set yc($row) [expr {$y0 + $pitch * [highest $below] - [side_off $S($row) $part $G($row)]}]
-            lappend sides [list [terms_at L $row $part $yc($row)] -1 {}]
-            draw_tracks $sides $below $y0 1
+    variable rail_h
+    set rails [list [list [supply [lindex $rows 0 0]] 0.0 $rail_h]]
+    set place {}
+    set edges {}
+    set n [llength $rows]
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lindex $rows $k] type contacts gates
+        set hw [expr {max(0.15, [tcl::mathfunc::max {*}[lmap g $gates {lindex $g 2}]] / 2.0)}]
+        set up [expr {$k % 2 == 0}]
+        set ts [ntracks $trk [expr {2 * $k + ($up ? 0 : 1)}]]
+        set tg [ntracks $trk [expr {2 * $k + ($up ? 1 : 0)}]]
+        # reach from yc of the sd metal, the poly contacts, the outer gate track, the gate metal
+        set sd_metal [expr {$ts ? max(($ts - 1) * $pitch + 0.105, 0.225) : 0.08}]
+        set pad [expr {$hw + 0.22}]
+        set region [expr {2 * $k + ($up ? 1 : 0)}]
+        set track [expr {$tg ? $pad + [gate_off $trk $region [expr {$tg - 1}]] : $pad}]
+        set metal [expr {$tg ? max($track + 0.105, $pad + 0.24) : $pad + 0.08}]
+        if {$up} {
+            set rail_top [lindex $rails end 2]
+            set yc [expr {max($rail_top + 0.18 + $sd_metal, $rail_top + 0.32 + $hw)}]
+            lappend place [list $yc $hw $track $metal $pad]
+            if {$k == $n - 1} { set height [expr {$yc + max($metal, $pad + 0.15) + 0.15}] }
             continue
         }
-        # supply band: the lower row's tracks, the line, the upper row's tracks
-        if {$lo ne ""} {
-            lassign $lo row part
-            set lorow $row
-            set y0 [expr {$yc($row) + [side_off $S($row) $part $G($row)]}]
-            set lterms [terms_at L $row $part $yc($row)]
-            draw_tracks [list [list $lterms 1 $P($row)]] $below $y0 1
-            # a lone track lies on the pads
-            set K [expr {[highest $below] + 1}]
-            set top [expr {$y0 + $pitch * ($K - 1) + ($K == 1 ? 0.10 : 0.0)}]
+        # gate channel: tracks a pitch apart, Metal1 and poly contacts clear
+        lassign [lindex $place end] lyc lhw ltrack lmetal lpad
+        set yc [expr {max($lyc + $ltrack + $pitch + $track, $lyc + $lmetal + 0.18 + $metal, $lyc + $lpad + 0.48 + $pad)}]
+        lappend place [list $yc $hw $track $metal $pad]
+        dict set edges [expr {$k - 1}] [expr {($lyc + $lhw + $yc - $hw) / 2}]
+        # rail channel: one rail, or one a side with the well edge between them
+        set r0 [expr {max($yc + $sd_metal + 0.18, $yc + $hw + 0.32)}]
+        lappend rails [list [supply $type] $r0 [expr {$r0 + $rail_h}]]
+        dict set edges $k [expr {$r0 + $rail_h / 2}]
+        if {$k == $n - 1} {
+            set height [expr {$r0 + $rail_h}]
+        } elseif {[set next [lindex $rows [expr {$k + 1}] 0]] ne $type} {
+            set r1 [expr {$r0 + $rail_h + 0.62}]
+            lappend rails [list [supply $next] $r1 [expr {$r1 + $rail_h}]]
+            dict set edges $k [expr {$r0 + $rail_h + 0.31}]
         }
-        switch -- [lindex $line 0] {
-            rail0 {
-                set ysupply 0.10
-                lappend draw [list metal1 0 0 $width 0.20]
-                set base 0.485
-            }
-            railtop {
-                variable Hd [r5 [expr {$top + 0.485}]]
-                lappend draw [list metal1 0 [expr {$Hd - 0.20}] $width $Hd]
-                stubs $lterms vss [expr {$Hd - 0.10}]
-                break
-            }
-            default {
-                lassign $line net h tap col
-                # taps keep 0.33 um from the channels (pSD about a gate, poly endcaps)
-                set ysupply [expr {max($top + 0.285 + $h / 2, $yc($lorow) + $maxw($lorow) / 2 + 0.33 + $h / 2)}]
-                supply_line $net $h $tap $ysupply
-                stubs $lterms $net $ysupply
-                if {$col ne ""} { line_descent $net $col $ysupply }
-                if {$net eq "vss"} { set yvss $ysupply }
-                set base [expr {$ysupply + $h / 2 + 0.285}]
-            }
-        }
-        # upper side: its row as low as its own tracks allow
-        lassign $hi row part
-        set ymin [expr {[lindex $line 2] ne "" ? $ysupply + [lindex $line 1] / 2 + 0.33 + $maxw($row) / 2 : -1}]
-        set J [expr {[highest $above] + 1}]
-        set y0 [expr {max($ymin, $base + ($J == 1 ? 0.10 : 0.0) + $pitch * ($J - 1))}]
-        set yc($row) [expr {$y0 - [side_off $S($row) $part $G($row)]}]
-        set terms [terms_at L $row $part $yc($row)]
-        draw_tracks [list [list $terms -1 $P($row)]] $above $y0 -1
-        stubs $terms $P($row) $ysupply
     }
-    # rows
-    dict for {name spec} $rows {
-        place_cells [lindex $L($name) 2] $yc($name) $skip
-    }
-    # vss line to the bottom rail through the gap at the centre of rows n2 and n1
-    lappend draw [list metal1 3.01 $yc(n1) 3.17 $yc(n2)]
-    lappend draw [list metal1 2.60 [expr {$yc(n1) - 0.08}] 3.58 [expr {$yc(n1) + 0.08}]]
-    lappend draw [list metal1 2.735 [expr {$yc(n2) - 0.08}] 3.445 $yvss]
-    # nwell band: halfway between the rows on either side of it
-    set nlo [expr {(($yc(n3) + 0.15) + ($yc(p1) - $maxw(p1) / 2.0)) / 2.0}]
-    set nhi [expr {(($yc(p4) + 0.15) + ($yc(n4) - 0.15)) / 2.0}]
-    # past the tile's sides by 0.21 um: 0.31 um about the outermost pmos, merged with the
-    # neighbour's band in the row
-    lappend draw [list nwell -0.21 $nlo [expr {$width + 0.21}] $nhi]
-    # straps, full height
-    dict for {net s} $straps {
-        lassign $s layer x1 x2
-        lappend draw [list $layer $x1 0 $x2 $Hd]
-    }
-    paint_all
-    variable nwell_y [list [r5 $nlo] [r5 $nhi]]
-    variable row_y
-    foreach n [array names yc] { dict set row_y $n [r5 $yc($n)] }
+    return [list $place $rails $edges $height]
 }
 
-
-# ---- decoupling tile ----
-# The driver tile's frame (rails, avdd rail and its taps, nwell band, ck/ckb/d straps) with
-# MOS capacitors: nmos under avdd gates below and above the band, pmos under vss gates in
-# it. Two Metal2 risers carry avdd to the nmos gates and vss to the pmos gates.
-variable cap_l 1.0
-proc cap_row {type side yc w n} {
-    variable cap_l
-    variable width
-    set d [device $type $w $side $cap_l]
-    set off [dict get $d off]
-    set span [expr {0.30 + $n * 2 * $off}]
-    set xc [expr {($width - $span) / 2 + 0.15}]
-    set sds [list $xc]
-    set gates {}
-    for {set i 1} {$i <= $n} {incr i} {
-        set xg [expr {$xc + $off}]
-        set xc [expr {$xg + $off}]
-        lappend gates $xg
-        lappend sds $xc
-        set y [r5 [expr {$yc - [dict get $d cy]}]]
-        box values [r5 $xg] $y [r5 $xg] $y
-        getcell [dict get $d cell] child 0 0 parent [r5 $xg] $y
-        identify x${type}cap_[expr {int($yc * 100)}]_$i
-    }
-    return [list $sds $gates [expr {$yc - [dict get $d cy] + [dict get $d gy]}]]
-}
-proc build_decap {cell} {
-    variable width
-    variable Hd
-    variable avdd_y
-    variable nwell_y
-    variable straps
-    variable draw
-    set draw {}
-    lassign $avdd_y a1 a2
-    lassign $nwell_y n1 n2
-    set ya [expr {($a1 + $a2) / 2}]
-    # capacitor rows: channel between the facing supply and 0.8 um short of the well edge
-    set rows [list \
-        nmos up   1.10                    [expr {$n1 - 0.31 - 0.55}]   vss \
-        pmos down [expr {$n1 + 0.31 + 0.55}] [expr {$a1 - 0.55}]      avdd \
-        pmos up   [expr {$a2 + 0.55}]     [expr {$n2 - 0.31 - 0.55}]   avdd \
-        nmos down [expr {$n2 + 0.31 + 0.55}] [expr {$Hd - 1.10}]      vss]
-    set made {}
-    foreach {type side lo hi sd} $rows {
-        set w [expr {floor(($hi - $lo) / 0.05) * 0.05}]
-        if {$w < 0.5} { continue }
-        lappend made [list $type $side [expr {($lo + $hi) / 2}] $w $sd]
-        device $type $w $side $::steer_driver::cap_l
-    }
+# ---- one cell ----
+proc build {cell n width ports} {
+    variable rows
+    variable pitch
+    variable rail_h
+    set specs [expr {$n == 1 ? $rows : [lreverse $rows]}]
+    set all {}
+    foreach spec $specs { lappend all {*}[fold [lindex $spec 0] [lrange $spec 1 end] $n $width] }
+    set taps [taps $all]
+    variable jogs {}
+    set nreg [expr {2 * [llength $all]}]
+    set cols [columns $taps $nreg $width $ports]
+    set trk [tracks $taps $cols $width]
+    lassign [stack $all $trk] place rails edges height
     load $cell
-    foreach m $made {
-        lassign $m type side yc w sd
-        lassign [cap_row $type $side $yc $w 4] sds gates yg
-        # source and drain columns to their supply, gates on one bar
-        set ys [expr {$sd eq "avdd" ? $ya : ($side eq "up" ? 0.10 : $Hd - 0.10)}]
-        foreach x $sds {
-            lappend draw [list metal1 [expr {$x - 0.08}] [expr {min($yc, $ys)}] [expr {$x + 0.08}] [expr {max($yc, $ys)}]]
+    box values 0 0 0 0
+
+    # devices
+    set k 0
+    foreach row $all {
+        lassign $row type contacts gates
+        lassign [lindex $place $k] yc hw
+        set s [expr {$k % 2 == 0 ? 1 : -1}]
+        set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+        # each finger's diffusion runs 0.23 um past its gate, the contacts' pads join them
+        foreach g $gates {
+            lassign $g x net w
+            rect $diff [expr {$x - 0.295}] [expr {$yc - $w / 2}] [expr {$x + 0.295}] [expr {$yc + $w / 2}]
         }
-        lappend draw [list metal1 [expr {[lindex $gates 0] - 0.13}] [expr {$yg - 0.08}] [expr {[lindex $gates end] + 0.13}] [expr {$yg + 0.08}]]
-        # riser: avdd at x 1.6 to the nmos gates, vss at 4.4 to the pmos gates
-        set xr [expr {$type eq "nmos" ? 1.60 : 4.40}]
-        lappend draw [list via1 [expr {$xr - 0.1}] [expr {$yg - 0.1}] [expr {$xr + 0.1}] [expr {$yg + 0.1}]]
-        lappend draw [list metal1 [expr {$xr - 0.145}] [expr {$yg - 0.105}] [expr {$xr + 0.145}] [expr {$yg + 0.105}]]
+        foreach c $contacts {
+            set x [lindex $c 0]
+            rect $diff [expr {$x - 0.15}] [expr {$yc - 0.15}] [expr {$x + 0.15}] [expr {$yc + 0.15}]
+            rect ${diff}c [expr {$x - 0.08}] [expr {$yc - 0.08}] [expr {$x + 0.08}] [expr {$yc + 0.08}]
+            rect metal1 [expr {$x - 0.13}] [expr {$yc - 0.08}] [expr {$x + 0.13}] [expr {$yc + 0.08}]
+        }
+        set yp [expr {$yc + $s * ($hw + 0.22)}]
+        set prev {}
+        foreach g $gates {
+            lassign $g x net w
+            set yf [expr {$yc - $s * ($w / 2 + 0.18)}]
+            rect poly [expr {$x - 0.065}] [expr {min($yf, $yp)}] [expr {$x + 0.065}] [expr {max($yf, $yp)}]
+            rect poly [expr {$x - 0.15}] [expr {$yp - 0.15}] [expr {$x + 0.15}] [expr {$yp + 0.15}]
+            rect pc [expr {$x - 0.08}] [expr {$yp - 0.08}] [expr {$x + 0.08}] [expr {$yp + 0.08}]
+            set x1 [expr {$prev ne "" && [lindex $prev 1] eq $net ? [lindex $prev 0] : $x}]
+            rect metal1 [expr {$x1 - 0.13}] [expr {$yp - 0.08}] [expr {$x + 0.13}] [expr {$yp + 0.08}]
+            set prev $g
+        }
+        dict set rowinfo $k [list $yc $yp $s]
+        incr k
     }
-    # risers and their ends: avdd from its rail, vss from both edge rails
-    lappend draw [list metal2 1.50 0.60 1.70 [expr {$Hd - 0.60}]]
-    lappend draw [list via1 1.50 [expr {$ya - 0.1}] 1.70 [expr {$ya + 0.1}]]
-    lappend draw [list metal2 4.30 0.15 4.50 [expr {$Hd - 0.15}]]
-    foreach y [list 0.30 [expr {$Hd - 0.30}]] {
-        lappend draw [list metal1 4.20 [expr {$y - 0.16}] 4.60 [expr {$y + 0.16}]]
-        lappend draw [list via1 4.30 [expr {$y - 0.1}] 4.50 [expr {$y + 0.1}]]
+
+    # nwell over every pmos row, to the channels' well edges
+    set last [expr {[llength $all] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        if {[lindex $all $k 0] ne "p"} { continue }
+        set lo [expr {$k == 0 ? 0 : [dict get $edges [expr {$k - 1}]]}]
+        set hi [expr {$k == $last ? $height : [dict get $edges $k]}]
+        rect nwell 0 $lo $width $hi
     }
-    # frame: rails, avdd rail over its taps, substrate taps at both edges, nwell, straps
-    lappend draw [list metal1 0 0 $width 0.20]
-    lappend draw [list metal1 0 [expr {$Hd - 0.20}] $width $Hd]
-    lappend draw [list metal1 0 $a1 $width $a2]
-    lappend draw [list nsd 0.105 $a1 [expr {$width - 0.105}] $a2]
-    lappend draw [list nsc 0.30 [expr {$ya - 0.08}] [expr {$width - 0.30}] [expr {$ya + 0.08}]]
-    foreach y [list 0.60 [expr {$Hd - 0.60}]] {
-        lappend draw [list psd 0.105 [expr {$y - 0.15}] [expr {$width - 0.105}] [expr {$y + 0.15}]]
-        lappend draw [list psc 0.30 [expr {$y - 0.08}] [expr {$width - 0.30}] [expr {$y + 0.08}]]
-        lappend draw [list metal1 0.10 [expr {$y - 0.15}] [expr {$width - 0.10}] [expr {$y + 0.15}]]
+
+    # rails, tapped except at the edges
+    foreach r $rails {
+        lassign $r net y1 y2
+        rect metal1 0 $y1 $width $y2
+        if {$y1 < 0.01 || $y2 > $height - 0.01} { continue }
+        set tap [expr {$net eq "vss" ? "psd" : "nsd"}]
+        # an n tap keeps 0.24 um inside the well's side edges
+        set inset [expr {$net eq "vss" ? 0.105 : 0.25}]
+        rect $tap $inset $y1 [expr {$width - $inset}] $y2
+        rect [string index $tap 0]sc [expr {$inset + 0.2}] [expr {($y1 + $y2) / 2 - 0.08}] [expr {$width - $inset - 0.2}] [expr {($y1 + $y2) / 2 + 0.08}]
     }
-    lappend draw [list nwell -0.21 $n1 [expr {$width + 0.21}] $n2]
-    foreach net {ck ckb d} {
-        lassign [dict get $straps $net] layer x1 x2
-        lappend draw [list $layer $x1 0 $x2 $Hd]
+
+    # tracks; a shared track serves the upper row's taps too
+    dict for {r list} $trk {
+        set k [expr {$r / 2}]
+        lassign [dict get $rowinfo $k] yc yp s
+        set sd [expr {($r % 2 == 0) == ($k % 2 == 0)}]
+        foreach tr $list {
+            lassign $tr net t a b
+            if {$t < 0} { continue }
+            set y [expr {$sd ? $yc - $s * $pitch * $t : $yp + $s * [gate_off $trk $r $t]}]
+            rect metal2 $a [expr {$y - 0.1}] $b [expr {$y + 0.1}]
+            dict set ty $net $r $y
+        }
     }
-    paint_all
+    dict for {r list} $trk {
+        foreach tr $list {
+            if {[lindex $tr 1] < 0} { dict set ty [lindex $tr 0] $r [dict get $ty [lindex $tr 0] [expr {$r - 1}]] }
+        }
+    }
+
+    # taps
+    dict for {net list} $taps {
+        foreach t $list {
+            lassign $t x kind k r
+            lassign [dict get $rowinfo $k] yc yp s
+            set y0 [expr {$kind eq "sd" ? $yc : $yp}]
+            set dir [expr {$kind eq "sd" ? -$s : $s}]
+            if {$net in {avdd vss}} {
+                # straight to the nearest rail
+                set best {}
+                foreach rl $rails {
+                    lassign $rl rn y1 y2
+                    set ym [expr {($y1 + $y2) / 2}]
+                    if {$rn eq $net && ($ym - $y0) * $dir > 0 && ($best eq "" || abs($ym - $y0) < abs($best - $y0))} { set best $ym }
+                }
+                rect metal1 [expr {$x - 0.08}] [expr {min($y0, $best)}] [expr {$x + 0.08}] [expr {max($y0, $best)}]
+                continue
+            }
+            if {![dict exists $trk $r]} { continue }
+            set tr [lsearch -inline -index 0 [dict get $trk $r] $net]
+            if {$tr eq ""} { continue }
+            set t [lindex $tr 1]
+            if {$kind eq "g"} {
+                # a pad of 0.09 um2 on the poly contact, the via on its outer half
+                set y [dict get $ty $net $r]
+                set ya [expr {$y0 - $dir * 0.08}]
+                set yb [expr {$y0 + $dir * max(0.24, abs($y - $y0) + 0.105)}]
+                rect metal1 [expr {$x - 0.15}] [expr {min($ya, $yb)}] [expr {$x + 0.15}] [expr {max($ya, $yb)}]
+            } else {
+                set y [expr {$y0 + $dir * $pitch * $t}]
+                set yb [expr {$y + $dir * ($t ? 0.105 : 0.225)}]
+                rect metal1 [expr {$x - 0.08}] [expr {min($y0, $y)}] [expr {$x + 0.08}] [expr {max($y0, $y)}]
+                rect metal1 [expr {$x - 0.145}] [expr {min($y - $dir * 0.105, $yb)}] [expr {$x + 0.145}] [expr {max($y - $dir * 0.105, $yb)}]
+            }
+            rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+    # columns, and the supplies' vias to every rail
+    foreach r $rails {
+        lassign $r net y1 y2
+        set x [lindex [dict get $cols $net] 0 2]
+        set y [expr {($y1 + $y2) / 2}]
+        dict set ty $net rail$y1 $y
+        set x1 [expr {min(max($x - 0.36, 0.105), $width - 0.825)}]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal2 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.72}] [expr {$y + 0.1}]
+    }
+    dict for {net parts} $cols {
+        foreach c $parts {
+            lassign $c lo hi x cw
+            set ys {}
+            dict for {r y} [dict get $ty $net] {
+                if {![string is integer $r] || ($lo <= $r && $r <= $hi)} { lappend ys $y }
+            }
+            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
+            set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+            set port [dict exists $ports $net]
+            if {$port && $lo < 0} { set y1 0 }
+            if {$port && $hi >= $nreg} { set y2 $height }
+            rect metal3 [expr {$x - $cw / 2}] $y1 [expr {$x + $cw / 2}] $y2
+            foreach y $ys { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+            if {$port && ($lo < 0 || $hi >= $nreg)} {
+                set ye [expr {$lo < 0 ? 0 : $height - 0.30}]
+                dict set pins $net [list metal3 [expr {$x - $cw / 2}] $ye [expr {$x + $cw / 2}] [expr {$ye + 0.30}]]
+            }
+        }
+    }
+    foreach net {avdd vss} {
+        set r [lsearch -inline -index 0 $rails $net]
+        dict set pins $net [list metal1 0 [lindex $r 1] 0.5 [lindex $r 2]]
+    }
+    set i 1
+    foreach net {d ck ckb gp gn avdd vss} {
+        lassign [dict get $pins $net] layer x1 y1 x2 y2
+        box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+        label $net c $layer
+        port make $i
+        incr i
+    }
+    select clear
+    return [list height $height rails $rails pins $pins rows [llength $all]]
 }
 
 }
 
-# ---- the tiles ----
-steer_driver::build_driver driver_tile 1
-steer_driver::build_driver driver_tile_b 0
-steer_driver::build_decap decap_tile
-set driver_avdd_y $steer_driver::avdd_y
+# ---- the cells ----
+# ports: net {edge {x1 x2}}
+set drv_lsb_info [drv::build drv_lsb 1 6.18 {
+    gp {top {1.49 1.79}} gn {top {4.39 4.69}}
+    ck {bottom {0.30 5.88}} ckb {bottom {0.30 5.88}} d {bottom {0.30 5.88}}
+}]
+set drv_msb_info [drv::build drv_msb 16 12.36 {
+    gp {top {7.67 7.97}} gn {top {10.57 10.87}}
+    ck {top {0.50 6.00}} ckb {top {0.50 6.00}} d {bottom {0.30 12.06}}
+}]
+
+# full-width rails of each cell, {net y1 y2 ...}, for the row
+namespace eval steer_driver {
+    variable lsb_rails [concat {*}[dict get $::drv_lsb_info rails]]
+    variable msb_rails [concat {*}[dict get $::drv_msb_info rails]]
+}

@@ -102,10 +102,4 @@ xdm15 t30 ck ckb gpm15 gnm15 avdd vss dac_driver n=16
 xsm15 tm15 gpm15 gnm15 outp outn vss dac_switch n=16
 xnm15 gpm15 gnm15 outp outn dac_neut_msb
 
-* decoupling in the spare tiles of the LSB columns: 15 columns of 15 tiles, each with four
-* NMOS fingers of 4.40 um and four of 0.75 um (gate on avdd) and four PMOS fingers of 5.65 um
-* (gate on vss), all 1 um long: about 85 pF between avdd and vss beside the drivers
-xdcn vss avdd vss vss sg13_lv_nmos w=4.4u l=1u ng=1 m=900
-xdco vss avdd vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=900
-xdcp avdd vss avdd avdd sg13_lv_pmos w=5.65u l=1u ng=1 m=900
 .ends dac_steer
