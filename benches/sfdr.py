@@ -53,6 +53,10 @@ TONE_BIN = 29
 TONE_COUNT = 64
 TONE_PHASE = 0.3
 TONE_LEAD_IN = 20
+# one code after the record, its first: the drivers' data inputs take the next code during a
+# period, and their feedthrough made the record's last period differ from the lead-in's by
+# 1.10 LSB at ff_cold when nothing followed it (0.08 LSB in its mean)
+TONE_LEAD_OUT = 1
 
 # 3/256 record, in a run of its own after a lead-in of its own last codes (its periods match
 # the record's within 0.013 LSB from the second one on). Its slow codes take a 50 ps step
@@ -79,10 +83,10 @@ def warm_up_codes():
 
 
 def tone_codes(tone_bin=TONE_BIN):
-    """The near-Nyquist record with its lead-in: its last TONE_LEAD_IN codes, then its
-    TONE_COUNT codes."""
+    """The near-Nyquist record with its lead-in and lead-out: its last TONE_LEAD_IN codes, its
+    TONE_COUNT codes, then its first TONE_LEAD_OUT codes."""
     codes = sine_codes(TONE_COUNT, tone_bin, TONE_PHASE)
-    return codes[-TONE_LEAD_IN:] + codes
+    return codes[-TONE_LEAD_IN:] + codes + codes[:TONE_LEAD_OUT]
 
 
 def record_codes(signal_bin=SIGNAL_BIN):

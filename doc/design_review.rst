@@ -5,7 +5,8 @@ The plan was reviewed by reading three times: before design work (DR-1 to DR-11)
 on the plan alone (R2-1), and at the first landing with its measured figures at hand (DR-12 to
 DR-16). A fourth reading covered the work beyond the specification, near-Nyquist linearity
 and the drawn steering row, with the third landing's figures at hand (DR-17 to DR-21);
-DR-22 was found while the row was drawn. No
+DR-22 was found while the row was drawn, and a fifth reading of the revised row plan gave
+DR-23 to DR-26 (its DR-27 belongs to the power-down mode, not built yet). No
 circuit was simulated for the review itself. Each case below is a way the converter
 or its checks could fail, how bad that would be, what was changed (or why nothing was), and the
 test or run in this project that answers it. Figures are from the schematic unless a row says
@@ -234,10 +235,46 @@ more. No limit was eased for any of them.
        tile against 2.5 and 0.6 fF of gates: 2.2 and 1.85 pF on the row, where dac_clkbuf was
        sized for 0.41 pF. The output buses add 190 fF a side (node 1.03 pF at tt against 0.9).
      - high
-     - Not mended: on the extracted row no slice switches, and a clock buffer sized up for the
-       wiring adds about 8 mW to a power row that allows 5.5 mW more. Odd columns are
-       mirrored (ck beside ck, ckb beside ckb), which took the ck-to-ckb coupling from 0.96 to
-       0.25 pF. The chain benches keep the schematic row until the tile carries its clock on
-       short wiring; attempts in doc/failures.md.
+     - The row is redrawn: LSB drivers under their pairs, a tier of MSB drivers twice the
+       pitch wide with dac_clkbuf at its centre, ck and ckb on two Metal4 spines between them
+       (1.13 pF on ck in all). Every slice now switches on the extraction, but the first-cut
+       driver cells carry too much internal wiring (DR-24), so the chain benches keep the
+       schematic row with estimated wiring; attempts in doc/failures.md.
      - steer ``crossing_spread_ps`` on the extracted row (signoff/dac_steer.toml), pending;
        the wiring figures from the extraction of ``make layout``.
+   * - DR-23. A clocked part of the MSB driver that does not grow with n breaks LSB/MSB
+       tracking: with the master, precharge and foot at 2 copies the MSB path's effort is 8
+       times the LSB path's, 22 to 38 ps of skew at ss_hot.
+     - high
+     - Every stage keeps its n copies; the clock load is met by drawing, with dac_clkbuf
+       resized for 1.0 pF on ck (x2 72/108 um, x1 32/48 um, ckb inverter 32/48 um).
+     - driver bench at five corners with the estimated wiring (spice/dac_steer_wiring.spice):
+       skew 0.7 to 1.1 ps, buffer 55.7 (ff_cold) to 110.0 ps (ss_cold) against 100.6 to 100.8
+       ps before at the slow corners, ckb 1.9 to 8.5 ps behind ck, clock power 2.1 to 3.3 mW,
+       clk port input RC 14.6 to 16.5 ps. Skew on the extracted row: the steer bench, 212 ps
+       between LSB and MSB slices on the first-cut drivers (pending).
+   * - DR-24. A wiring budget of a third of each node's device load lets MSB nodes run 5 to 10
+       ps late, so the skew and the carry glitch grow.
+     - medium
+     - Each internal node's wiring share matched between the LSB and MSB drivers within 5
+       points, the same diffusion sharing in both; estimated loads in the same share a copy.
+     - analysis/row_wiring.py on the extraction at tt: missed on the first-cut cells (MSB
+       shares 18 to 385 points below the LSB ones, LSB shares 149 to 739 %); glitch areas at
+       ss_hot with the estimated wiring 118/-117 LSB ps at 127/128 (110/-113 without).
+   * - DR-25. The output node has no room for the drawn buses: 896 of its 900 fF at ss_hot
+       before any bus, and the first drawing's buses added 190 fF a side.
+     - high
+     - Buses at most 25 fF a side; the 37 ps of ss_hot headroom split before drawing (buffer
+       10, driver wiring 10, buses 15 ps); estimated loads first; overruns taken off the node.
+     - steps and sfdr at ss_hot and ss_cold with the estimated wiring: settling 0.776 and 0.723
+       ns (0.713 and 0.680 before), no code error, sfdr 62.56 and 62.38 dBc, near Nyquist
+       42.53 and 43.34 dBc. Extracted switch band: 65 fF a side, missed; node with it in
+       section 8 of the datasheet.
+   * - DR-26. CI has no room for an unmerged extracted row, and every kept coupling capacitor
+       grows the matrix.
+     - medium
+     - Fingers merged to the schematic's devices, coupling under 0.05 fF grounded at both
+       ends, CPU per chain nanosecond measured at tt before the layout key goes in.
+     - merged extraction: 1,298 devices against the schematic row's 1,298, 5,584 capacitors
+       (16,573 fingers, 8,106 capacitors before); steps at tt on the extracted row against
+       the schematic row (datasheet section 8).

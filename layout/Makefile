@@ -52,7 +52,7 @@ $(OUT)/dac_load.gds: dac_load.tcl write_cell.tcl
 # layout picture for the documentation
 png: $(OUT)/dac_array.gds $(OUT)/dac_steer.gds
 	$(PYTHON_EXE) plot_layout.py $(OUT)/dac_array.gds ../doc/dac_array_layout.png
-	$(PYTHON_EXE) plot_layout.py $(OUT)/dac_steer.gds ../doc/dac_steer_layout.png 520 900
+	$(PYTHON_EXE) plot_layout.py $(OUT)/dac_steer.gds ../doc/dac_steer_layout.png 800 600
 
 clean:
 	rm -rf $(OUT)

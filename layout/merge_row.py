@@ -73,6 +73,11 @@ def merge(devices):
             area[finger["s"]] += number(finger["params"]["as"])
             perimeter[finger["d"]] += number(finger["params"]["pd"])
             perimeter[finger["s"]] += number(finger["params"]["ps"])
+        if drain == source:
+            # a device with both ends on one net (the LSB neutralisation) holds that net's
+            # diffusion once: Magic gives it to one end, and both ends would count it twice
+            area = {drain: area[drain] / 2.0}
+            perimeter = {drain: perimeter[drain] / 2.0}
         width = sum(number(finger["params"]["w"]) for finger in fingers)
         extra = " ".join(f"{key}={value}" for key, value in fingers[0]["params"].items()
                          if key not in ("w", "l", "ad", "as", "pd", "ps", "ng", "m"))

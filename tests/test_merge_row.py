@@ -18,6 +18,7 @@ X2 gpm1 sx avdd avdd sg13_lv_pmos ad=0.1p pd=1.4u as=0.2p ps=2u w=0.5u l=0.13u
 X3 outp gpm1 tm1 vss sg13_lv_nmos ad=0.3p pd=2u as=0.2p ps=1.5u w=0.75u l=0.2u
 X4 outn gnm1 tm1 vss sg13_lv_nmos ad=0.3p pd=2u as=0.2p ps=1.5u w=0.75u l=0.2u
 X5 outn gpm1 cap_cmim w=1.65u l=1.65u
+X6 outp gnl1 outp vss sg13_lv_nmos ad=0.1p pd=1.4u as=2p ps=30u w=0.23u l=0.13u
 C0 outp outn 3e-17
 C1 outp outn 2e-16
 C2 gpm1 vss 1e-15
@@ -47,8 +48,21 @@ def test_parallel_fingers_become_one_device(tmp_path):
     # drain areas 0.1 + 0.1 + 0.1 (X1 has its drain on avdd), source 0.2 * 3
     assert float(params["ad"]) == pytest.approx(0.3e-12)
     assert float(params["as"]) == pytest.approx(0.6e-12)
-    assert sum("sg13_lv_nmos" in line for line in lines) == 2
+    assert sum("sg13_lv_nmos" in line for line in lines) == 3
     assert sum("cap_cmim" in line for line in lines) == 1
+
+
+def test_device_on_one_net_counts_its_diffusion_once(tmp_path):
+    result, target = run(tmp_path, EXTRACTED)
+    assert result.returncode == 0, result.stderr
+    line = [line for line in target.read_text().splitlines() if " gnl1 " in line]
+    assert len(line) == 1
+    params = dict(item.split("=") for item in line[0].split()[6:])
+    # 0.1 + 2 um2 and 1.4 + 30 um of the net, half on each end
+    assert float(params["ad"]) == pytest.approx(1.05e-12)
+    assert float(params["as"]) == pytest.approx(1.05e-12)
+    assert float(params["pd"]) == pytest.approx(15.7e-6)
+    assert float(params["ps"]) == pytest.approx(15.7e-6)
 
 
 def test_small_coupling_goes_to_ground_at_both_ends(tmp_path):

@@ -9,9 +9,10 @@ high-crossing-point driver, so both switches of a pair are never off together: a
 slave evaluates only when its output must change, and a cross-coupled NAND pair raises one
 gate before it lets the other fall (crossing at 91 to 94% of the swing). The unit-source
 array and the output loads are drawn (layout/dac_array.tcl, layout/dac_load.tcl) and every
-bench simulates their extracted netlists; the steering row (clock buffer, drivers and switch
-pairs) is drawn too (layout/dac_steer.tcl) and passes DRC and LVS, but the benches still
-simulate it from its schematic, because its extraction does not yet work (below). A
+bench simulates their extracted netlists. The steering row (clock buffer, drivers and switch
+pairs) is drawn too (layout/dac_steer.tcl), passes DRC and LVS and switches on its
+extraction, but its first-cut driver cells carry too much wiring, so the chain benches
+simulate it from its schematic with the wiring that the drawing aims at (below). A
 real-number SystemVerilog model (model/dac_model.sv), fitted at each corner from the circuit's
 own runs, serves system simulation; doc/datasheet.md is the datasheet. The architecture is
 ported from 'Design of 8-bit 2 GHz Current-Steering DAC' to 130 nm: the clock drops from 2 GS/s

@@ -393,41 +393,68 @@ made by layout/plot_layout.py.
 
 The array's 30 drain buses each drop on Metal2 to its bottom edge, one strap end at the centre
 of each column of the steering row, so the row abuts the array there with no wiring between
-them. dac_steer is drawn by layout/dac_steer.tcl from the tiles of layout/steer_driver.tcl
-(driver and decoupling tiles), layout/steer_switch.tcl (switch band) and layout/dac_clkbuf.tcl.
-It is 30 columns at a 6.18 um pitch, one slice a column, in the thermometer order of
-layout/row_order.tcl: thermometer neighbours at one distance either side of the centre, MSB and
-LSB pairs alternating outward. Each column holds its switch block under the tail pin and 16
-driver-band tiles of 18.4 um below it. An MSB column stacks 16 driver tiles that share every net
-on full-height straps, so that LVS matches them to the schematic's one n = 16 driver (4 of them
-carry the master gate's PMOS, the schematic's sqrt(16) copies); an LSB column has one driver
-tile under its switch block and 15 tiles of MOS decoupling. Odd columns are mirrored, so that
-a column's ck strap runs beside its neighbour's ck strap and ckb beside ckb. Below the band run
-the ck and ckb spines (Metal4, 2 um), fed at the centre by dac_clkbuf, and the data straps
-cross them on Metal5 to the t pins at the bottom edge. The outputs run on two TopMetal1 buses, 4
-um wide for 4 mA, across the switch band. When the row is drawn, the script reads the array's
-GDS back and stops unless every tail pin meets its strap end on the same layer and at the same
-place. The row has zero DRC errors and matches its schematic in LVS (signoff/dac_steer.toml).
+them. dac_steer is drawn by layout/dac_steer.tcl from the cells of layout/steer_switch.tcl
+(switch band), layout/steer_driver.tcl (drv_lsb and drv_msb, one procedure with n as its
+argument) and layout/dac_clkbuf.tcl. From the array's edge down it holds four bands.
 
-The row's extraction is not yet what the chain benches simulate. It carries 2.2 pF of wiring
-on ck and 1.85 pF on ckb, five times the load that dac_clkbuf was sized for, and on it no slice
-switches (section 12, doc/failures.md). The output buses add 190 fF to each output.
+- The switch band: 30 columns at the array's 6.18 um strap pitch in the thermometer order of
+  layout/row_order.tcl (thermometer neighbours at one distance either side of the centre, MSB
+  and LSB pairs alternating outward), each column 9.92 um tall with its pair, its
+  neutralisation and a segment of each TopMetal1 output bus. The outp half of a cell is the
+  outn half turned by 180 degrees.
+- The LSB drivers, each drv_lsb (6.18 x 25.47 um) under its own pair, gp and gn straight up.
+- The ck and ckb spines on Metal4 (2 and 1.2 um), fed at the centre, and under them a channel
+  of two Metal2 tracks.
+- A tier of 16 slots 12.36 um wide: 15 drv_msb (111.25 um tall) and, at the centre with 1 um
+  gaps, dac_clkbuf (12.36 x 26.86 um). An MSB driver sits beside its pair's column (left half
+  to its left, right half mirrored to its right) and reaches it through the channel, 6 to 11
+  um along Metal2.
+
+The LSB data lines cross the tier on Metal5 to the t pins at the bottom edge; an MSB driver's
+data pin is on that edge. When the row is drawn, the script reads the array's GDS back and
+stops unless every tail pin meets its strap end. The row has zero DRC errors and matches its
+schematic in LVS, and a planted open ck tap is caught (signoff/dac_steer.toml).
+
+The drivers are n copies of each device as adjacent fingers of one diffusion, but in this first
+cut each device is a chain of its own, and every terminal rises to Metal2 tracks joined by
+Metal3 columns, so the cells carry far more wiring than the circuit can take. On the extraction
+every slice switches, with the LSB drivers 212 ps behind the MSB ones at tt (crossing_spread
+214 ps against 5), so the chain benches still simulate the schematic row, with the wiring
+estimate of spice/dac_steer_wiring.spice (the budgets that the drawing aims at) on its nets.
 
 ![dac_steer layout](dac_steer_layout.png)
 
-The table gives the row's pins. Places are in the row's own um, with the top edge at y = 0 and
-column k spanning x = 6.18 k to 6.18 (k + 1).
+The table gives the row's budgets against its extraction at tt (Magic, capacitance only, the
+netlist that layout/merge_row.py writes), read by analysis/row_wiring.py from the build of
+`make layout`. A node's device capacitance there is an estimate from the drawn devices (gate
+area at 10 fF/um2 with 0.3 fF/um of overlap a side, junctions at 1 fF/um2 and 0.1 fF/um).
+
+| budget | limit | extracted row | state |
+|---|---|---|---|
+| ck, whole load | <= 1.0 pF | 1.13 pF (0.47 wiring, 0.65 gates) | missed |
+| ckb wiring | <= its gates | 377 fF against 315 fF | missed |
+| driver nodes, MSB wiring share against LSB | within 5 points | MSB 18 to 385 points below (LSB 149 to 739 %, MSB 92 to 354 %) | missed |
+| output bus, a side (outp-outn counted twice) | <= 25 fF | 64.9 fF outp, 66.7 fF outn | missed |
+| each output's coupling to gate and tail nets | <= 10 fF | 34.6 fF outp, 36.5 fF outn | missed |
+| output node a side, every corner | <= 0.9 pF | 797 (ff_cold) to 932 fF (ss_cold) with the 25 fF estimate, 839 to 974 fF with the extracted bus (driver bench's operating point) | missed at ss_hot and ss_cold |
+| ck spine delay over the slices | <= 2 ps | 1.1 ps, by hand (no resistance is extracted) | met, by hand |
+| area, devices and wiring | <= 32,600 um2 | 32,262 um2 (207.8 x 155.3 um, no decoupling) | met |
+| simulated devices against the schematic row | within 5 % | 1,298 and 1,298 (16,573 fingers), 5,584 capacitors | met |
+
+The table gives the row's pins. Places are in the row's own um, with the top edge at y = 0,
+column k spanning x = 6.18 k to 6.18 (k + 1), and the tier 199.76 um wide.
 
 | pin | layer | place |
 |---|---|---|
 | tl1..tl15, tm1..tm15 | Metal2 | top edge, at the centre of the slice's column, 0.3 um wide |
-| t1..t30 | Metal5 | bottom edge, 0.3 um wide, 2.94 to 3.24 um into the slice's column |
-| clk | Metal2 | bottom edge, under the centre of the row |
-| outp, outn | TopMetal1 | buses across the full width, labelled at the centre for the loads |
+| t1..t15 | Metal5 | bottom edge, 0.4 um wide, 4.29 to 4.69 um into the LSB slice's column |
+| t16..t30 | Metal3 | bottom edge, 0.2 um wide, at the data pin of the MSB driver |
+| clk | Metal3 | bottom edge, under dac_clkbuf at the centre of the tier |
+| outp, outn | TopMetal1 | buses across the switch band, labelled at x = 92.7 um for the loads |
 | avdd, vss | Metal2 | buses along the left and right sides, labelled at the bottom left |
 
-The row's bounding box is 193.4 x 323.7 um (62,607 um2, from signoff's figure), the
-supply buses included. dac_load is drawn by layout/dac_load.tcl as six rsil strips of 2 x 27.56
+The row's bounding box is 207.8 x 155.3 um (32,262 um2, from signoff's figure), the supply
+buses included; the first drawing was 193.4 x 323.7 um. dac_load is drawn by layout/dac_load.tcl as six rsil strips of 2 x 27.56
 um at a 2.5 um pitch, in the order dummy, outp, outn, outn, outp, dummy, with the dummies on
 vss and substrate taps down both sides: 16.5 x 34.4 um. Its extraction is what every bench
 simulates.

@@ -67,3 +67,10 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | CI time | CI took 261.4 CPU-minutes in the run of a02a614, over its 240 | the driver bench ran at a 1 ps step limit (its tran's default with a 1 ps output step), the latch bench at 2 ps, the ramp at 20 ps, and the 3/256 record at 20 ps and reltol 1e-3 | each tried by hand at tt against the run of a02a614 and kept: driver 5 ps (62 s against 174 s, every figure within 0.2 ps), latch 5 ps (76 s against 97 s, within 0.25 ps), ramp 40 ps (965 s against 1,131 s, 0.03257 against 0.03248 LSB), 3/256 record 50 ps (1,077 s against 1,195 s, 62.545 against 62.503 dBc, model error 0.296 against 0.255 dB) and then reltol 5e-3 (693 s; 62.455 dBc, model error 0.207 dB, period means within 0.16 LSB, 0.06 rms, of reltol 1e-3), its lead-in 4 codes instead of 8. Tried and not kept: the warm-up moved into the 50 ps run (the skew read -10.77 ps against -1.95 at 10 ps at tt), 10 ps in the driver and latch benches (3% and 5% less CPU), 20 ps in the steps bench (2% less at ss_hot, trtol 1 sets its steps) |
 | dac_steer | on the extracted row no slice's gates crossed in the steer bench at tt: ck reached half supply 150 ps after clk (67 ps on the schematic row) and ckb peaked at 1.03 V | the driver tile carries every net of the driver on a full-height strap, so an MSB column's ck and ckb straps run 295 um past the tile's internal tracks: 2.2 pF of wiring on ck and 1.85 pF on ckb (8.6 and 7.3 fF a tile against 2.5 and 0.6 fF of gates), where dac_clkbuf was sized for 0.41 pF; 0.96 pF of it was ck beside ckb, the straps of neighbouring columns 0.5 um apart | attempt 1: odd columns mirrored, so that ck runs beside ck and ckb beside ckb: ck-to-ckb coupling 0.25 pF, ck 2.21 pF in all, kept (DRC and LVS clean). Attempt 2: ck and ckb straps 0.3 um wide instead of 0.5 (extracted in a copy of the tree): ck 2.08 pF, not kept. Attempt 3: dac_clkbuf's stages three to eight times wider, run by hand on the extraction: ck at half supply 112 ps after clk, ckb 20 ps behind, the MSB slices still did not switch and the LSB slices crossed half a cycle late (not traced further); at about 4 pF of clock wiring and a larger buffer, the clock alone would add about 8 mW to the power row (8.45 mW of 14). Not mended: the chain benches keep the schematic row, and dac_steer's crossing_spread row stands in signoff/pending; the tile must carry its clock on short wiring first |
 | dac_steer | the drawn output buses add 190 fF to each output (the schematic estimate was 10 fF): 65 fF to the MSB tails and 34 fF to the MSB gates of its own side, 30 fF to the other output | the drain risers and via stacks of the switch band run beside the tail strap and the gate straps under the TopMetal1 buses | not mended; the output node would be 1.03 pF at tt against its 0.9 pF budget |
+| row wiring estimate | with 0.5 fF a copy on every internal node of the drivers, ck-to-crossing grew by 16 ps at tt (driver bench), past the 10 ps that the ss_hot settling headroom leaves for the drivers' wiring; with 0.3 fF a copy on the master nodes m, mb and m2 the latch's setup at the clk port read 148 ps at ss_cold against the 130 ps that the logic's output constraints allow | the master nodes are charged through the n-copy transmission gate within the low phase, and the latch's setup follows their time constant | the estimate (spice/dac_steer_wiring.spice) aims at 0.3 fF a copy on the other nodes and 0.15 fF on the master nodes: 122 ps at ss_cold |
+| dac_steer | attempt 4 (the row redrawn as compact copies, first cut): on the extraction every slice now switches, but LSB drivers cross 529 ps after clk and MSB drivers 317 ps at tt, a crossing spread of 214 ps against 5 (steer bench) | the driver cells draw each device as its own finger chain, take every terminal up to Metal2 tracks and join the tracks through Metal3 columns: in drv_lsb every internal node carries 1.5 to 7 times its device capacitance in wiring (sx 13.5 fF against 5.2 fF of devices, m 6.2 against 1.4), in drv_msb 0.9 to 3.5 times, so the LSB path is the slower one; ck carries 473 fF of wiring (0.65 pF of gates) and ckb 377 fF, a third of it in the MSB cells' gate bars | DRC and LVS clean and kept as the drawn row of signoff/dac_steer.toml, crossing_spread pending; the chain benches keep the schematic row with the estimated wiring. Next: the driver cells drawn dense (complementary gates on shared poly, local nets on Metal1) |
+| dac_steer | switch band redrawn (9.92 um tall, outp band the outn band turned by 180 degrees): 65 fF of wiring on each output (outp-outn coupling counted twice) against 25, and 35 fF of each output's coupling to gate and tail nets against 10 | each drain strip picks up about 85 aF from its own contacts beside the poly and the tail source bar, 22 fF over 255 units; the MSB neutralisation MIM's bottom-plate margin lies under the other bus | variants tried on a strip of four columns and not kept: vss shields under the buses (+0.30 fF to vss a column, -0.05 to -0.08 fF to gates and tails), wider drain gaps, Metal1 drain bars, the bus at the band's middle, a bus widened over the MIM (each worse), sources moved away (-0.08 fF for 0.9 um of height), a 1.4 um spacer between the bands (-0.05 to -0.08 fF) |
+| dac_steer | LVS of the first assembly: ck merged with MSB gate nets, and five MSB neutralisation MIMs in parallel with others | each MSB driver's ck pin lies under the column of the neighbouring MSB pair, whose gn rises there from the jog channel on Metal3; the buffer's ckb pin likewise under MSB 1's gp | the risers first jog on Metal2 just above the tier to a free place |
+| dac_steer | in the same assembly the LSB data lines were shorted to vss | the pin lookup (findlabel) leaves Magic's box where it was when a label is not found, so the lines were placed by the previous cell's box, over the drivers' supply columns | the lookup starts from an empty box and stops on a missing pin |
+| layout/merge_row.py | each output carried its whole drain diffusion twice on one LSB neutralisation device (ad = as = 22.6 um2) | Magic gives a node's diffusion to one device end; on a device with both ends on one net the merge wrote it to the drain and again to the source | such a device carries the net's area once, half on each end (tests/test_merge_row.py) |
+| sfdr bench | the near-Nyquist figure withheld at ff_cold: the lead-in's last period differed from the record's last by 1.10 LSB | the lead-in's periods 1 to 18 match the record's within 0.1 LSB; only the last differs, by 0.08 LSB in its mean: during a period the drivers' data inputs take the next code, and after the record's last code none followed, so its period lacked the data feedthrough that the lead-in's last period has | one code after the record (its first), as a lead-out |
