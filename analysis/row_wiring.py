@@ -12,9 +12,14 @@ rounded; the share is wiring over that estimate.
 
 usage: row_wiring.py NETLIST
 """
+import os
 import re
 import sys
 from collections import defaultdict
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
+
+from merge_row import NetlistError, number  # noqa: E402
 
 COX = 10e-15 / 1e-12          # F/m2, lv gate at its operating point, rounded
 COV = 0.3e-15 / 1e-6          # F/m a side, gate-drain and gate-source overlap
@@ -23,21 +28,6 @@ CJSW = 0.1e-15 / 1e-6         # F/m
 NODES = ["m", "mb", "m2", "sx", "sy", "ex", "ey", "f", "gpb", "gpc", "gnb", "gnc"]
 GATE = re.compile(r"^g[pn][lm]\d+$")
 TAIL = re.compile(r"^t[lm]\d+$")
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def number(text):
-    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    try:
-        if text[-1] in scale:
-            return float(text[:-1]) * scale[text[-1]]
-        return float(text)
-    except (ValueError, IndexError) as error:
-        raise NetlistError(f"unreadable number {text!r}") from error
 
 
 def read(text):
