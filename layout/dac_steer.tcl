@@ -199,12 +199,45 @@ proc rise {x_pin x_up net} {
     }
     via3_pair $x_up $yc
 }
-# in the left half the ck pin lies under the gn of the pair to the left
+# Metal3 that crosses the spine band: the pairs' gates rising from the jog tracks, the LSB
+# drivers' drops and the MSB drivers' gate stubs; a riser keeps 0.51 um (width and space)
+# from each, and one too close moves to the nearest free place
+set taken {}
 foreach entry $tier {
     lassign $entry name x0 mirrored
+    set xc [expr {[lsearch -exact $row_order $name] * $P}]
+    lappend taken [expr {$xc + $x_gp}] [expr {$xc + $x_gn}]
+    foreach net {gp gn} { lappend taken [expr {$mirrored ? $x0 + $slot - $msb_x($net) : $x0 + $msb_x($net)}] }
+}
+set k 0
+foreach name $row_order {
+    if {[string index $name 1] eq "l"} {
+        foreach net {ck ckb} { lappend taken [expr {$k * $P + $lsb_x($net)}] }
+    }
+    incr k
+}
+proc clear_of {x taken} {
+    foreach t $taken { if {abs($x - $t) < 0.51} { return 0 } }
+    return 1
+}
+proc free_x {x taken lo hi} {
+    for {set d 0.0} {$d < 6.0} {set d [expr {$d + 0.05}]} {
+        foreach c [list [expr {$x + $d}] [expr {$x - $d}]] {
+            if {$c >= $lo && $c <= $hi && [clear_of $c $taken]} { return $c }
+        }
+    }
+    error "dac_steer: no free place for a riser near $x"
+}
+foreach entry $tier {
+    lassign $entry name x0 mirrored
+    set ups {}
     foreach net {ck ckb} {
         set x [expr {$mirrored ? $x0 + $slot - $msb_x($net) : $x0 + $msb_x($net)}]
-        set x_up [expr {!$mirrored && $net eq "ck" ? $x0 + 6.50 : $x}]
+        set x_up $x
+        if {![clear_of $x [concat $taken $ups]]} {
+            set x_up [free_x $x [concat $taken $ups [list $x]] [expr {$x0 + 0.5}] [expr {$x0 + $slot - 0.5}]]
+        }
+        lappend ups $x_up
         rise $x $x_up $net
     }
 }
@@ -263,7 +296,7 @@ foreach bus [list $x_vss $x_avdd] {
     rect metal2 [expr {$width - $b}] $y_bot [expr {$width - $a}] 0
 }
 # LSB band: its rails carried across the MSB columns and out to the buses
-foreach {net y1 y2} $steer_driver::lsb_rails {
+foreach {net y1 y2} $drv::lsb_rails {
     set k 0
     foreach name [concat $row_order {end}] {
         if {$name eq "end" || [string index $name 1] eq "m"} {
@@ -276,7 +309,7 @@ foreach {net y1 y2} $steer_driver::lsb_rails {
     side_rail $net [expr {$y_lsb + $y1}] [expr {$y_lsb + $y2}]
 }
 # tier: the drivers' rails join from cell to cell; the outermost ones run out to the buses
-foreach {net y1 y2} $steer_driver::msb_rails {
+foreach {net y1 y2} $drv::msb_rails {
     side_rail $net [expr {$y_bot + $y1}] [expr {$y_bot + $y2}]
 }
 # switch band: its vss rail (steer_switch.tcl, the cells' bottom edge)
@@ -310,7 +343,7 @@ foreach net {avdd vss} {
 }
 foreach {net x_gap} [list vss [expr {7 * $slot}] avdd [expr {$x_buffer + $slot}]] {
     set yb [dict get $buffer_rails $net]
-    set yd [nearest_rail $steer_driver::msb_rails $net $y_bot [expr {([lindex $yb 0] + [lindex $yb 1]) / 2.0}]]
+    set yd [nearest_rail $drv::msb_rails $net $y_bot [expr {([lindex $yb 0] + [lindex $yb 1]) / 2.0}]]
     if {$net eq "vss"} { gap_strap $net $x_gap $yd $yb } else { gap_strap $net $x_gap $yb $yd }
 }
 
