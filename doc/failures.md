@@ -69,8 +69,9 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | dac_steer | the drawn output buses add 190 fF to each output (the schematic estimate was 10 fF): 65 fF to the MSB tails and 34 fF to the MSB gates of its own side, 30 fF to the other output | the drain risers and via stacks of the switch band run beside the tail strap and the gate straps under the TopMetal1 buses | not mended; the output node would be 1.03 pF at tt against its 0.9 pF budget |
 | row wiring estimate | with 0.5 fF a copy on every internal node of the drivers, ck-to-crossing grew by 16 ps at tt (driver bench), past the 10 ps that the ss_hot settling headroom leaves for the drivers' wiring; with 0.3 fF a copy on the master nodes m, mb and m2 the latch's setup at the clk port read 148 ps at ss_cold against the 130 ps that the logic's output constraints allow | the master nodes are charged through the n-copy transmission gate within the low phase, and the latch's setup follows their time constant | the estimate (spice/dac_steer_wiring.spice) aims at 0.3 fF a copy on the other nodes and 0.15 fF on the master nodes: 122 ps at ss_cold |
 | dac_steer | attempt 4 (the row redrawn as compact copies, first cut): on the extraction every slice now switches, but LSB drivers cross 529 ps after clk and MSB drivers 317 ps at tt, a crossing spread of 214 ps against 5 (steer bench) | the driver cells draw each device as its own finger chain, take every terminal up to Metal2 tracks and join the tracks through Metal3 columns: in drv_lsb every internal node carries 1.5 to 7 times its device capacitance in wiring (sx 13.5 fF against 5.2 fF of devices, m 6.2 against 1.4), in drv_msb 0.9 to 3.5 times, so the LSB path is the slower one; ck carries 473 fF of wiring (0.65 pF of gates) and ckb 377 fF, a third of it in the MSB cells' gate bars | DRC and LVS clean and kept as the drawn row of signoff/dac_steer.toml, crossing_spread pending; the chain benches keep the schematic row with the estimated wiring. Next: the driver cells drawn dense (complementary gates on shared poly, local nets on Metal1) |
+| dac_steer | attempt 5: the driver cells drawn dense (PMOS over NMOS rows with the complementary pairs on shared poly, diffusion shared between neighbours, local nets on Metal1 channel tracks, only the nets that leave a pair on Metal2): drv_lsb 6.18 x 12.50 um, drv_msb 12.36 x 102.54 um; LSB slices cross 322 ps after clk and MSB slices 256 to 260 ps at tt, crossing spread 69 ps | the LSB nodes still carry more wiring for their devices than the MSB nodes (ex 227 % against 124 %, ey 194 against 149 %, m 89 against 49 %), mostly spines side by side at minimum spacing (ex beside sx 1.2 fF); in drv_msb the master rows sit at the bottom and ck and ckb run 71 to 77 um up to their pins, 574 fF of wiring on the row's ck and 541 fF on ckb | kept (DRC and LVS clean); crossing_spread stays pending |
 | dac_steer | switch band redrawn (9.92 um tall, outp band the outn band turned by 180 degrees): 65 fF of wiring on each output (outp-outn coupling counted twice) against 25, and 35 fF of each output's coupling to gate and tail nets against 10 | each drain strip picks up about 85 aF from its own contacts beside the poly and the tail source bar, 22 fF over 255 units; the MSB neutralisation MIM's bottom-plate margin lies under the other bus | variants tried on a strip of four columns and not kept: vss shields under the buses (+0.30 fF to vss a column, -0.05 to -0.08 fF to gates and tails), wider drain gaps, Metal1 drain bars, the bus at the band's middle, a bus widened over the MIM (each worse), sources moved away (-0.08 fF for 0.9 um of height), a 1.4 um spacer between the bands (-0.05 to -0.08 fF) |
 | dac_steer | LVS of the first assembly: ck merged with MSB gate nets, and five MSB neutralisation MIMs in parallel with others | each MSB driver's ck pin lies under the column of the neighbouring MSB pair, whose gn rises there from the jog channel on Metal3; the buffer's ckb pin likewise under MSB 1's gp | the risers first jog on Metal2 just above the tier to a free place |
 | dac_steer | in the same assembly the LSB data lines were shorted to vss | the pin lookup (findlabel) leaves Magic's box where it was when a label is not found, so the lines were placed by the previous cell's box, over the drivers' supply columns | the lookup starts from an empty box and stops on a missing pin |
 | layout/merge_row.py | each output carried its whole drain diffusion twice on one LSB neutralisation device (ad = as = 22.6 um2) | Magic gives a node's diffusion to one device end; on a device with both ends on one net the merge wrote it to the drain and again to the source | such a device carries the net's area once, half on each end (tests/test_merge_row.py) |
-| sfdr bench | the near-Nyquist figure withheld at ff_cold: the lead-in's last period differed from the record's last by 1.10 LSB | the lead-in's periods 1 to 18 match the record's within 0.1 LSB; only the last differs, by 0.08 LSB in its mean: during a period the drivers' data inputs take the next code, and after the record's last code none followed, so its period lacked the data feedthrough that the lead-in's last period has | one code after the record (its first), as a lead-out |
+| sfdr bench | the near-Nyquist figure withheld at ff_cold: the lead-in's last period differed from the record's last by 1.10 LSB | the lead-in's periods 1 to 18 match the record's within 0.1 LSB; only the last differs, by 0.08 LSB in its mean: during a period the drivers' data inputs take the next code, and after the record's last code none followed, so its period lacked the data feedthrough that the lead-in's last period has | one code after the record (its first), as a lead-out: at ff_cold the two periods then agree within 0.003 LSB and the figure prints, 47.65 dBc (`signoff sim signoff/dac.toml sfdr --corner ff_cold -D record=tone`, schematic row with the estimated wiring) |
