@@ -161,9 +161,9 @@ set y_cb [expr {$y_tier - ($cby2 - $cby1)}]
 
 # ---- ck and ckb spines ----
 # Resistance, by hand (the extraction is capacitance only): Metal4 at 88 mohm/sq, a half
-# spine 100 um at 2 um is 4.4 ohm into about 0.5 pF of gates and wire, distributed RC about
-# 1.1 ps at its far end; ckb at 1.2 um is 7.3 ohm into 0.15 pF, 0.6 ps. Drops are a few um
-# of Metal3.
+# spine of 100 um at 2 um is 4.4 ohm into half of ck's 1.23 pF, a distributed RC of 1.4 ps at
+# its far end; ckb at 1.2 um is 7.3 ohm into half of 0.86 pF, 1.6 ps. Drops are a few um of
+# Metal3.
 rect metal4 0 [lindex $y_ck 0] $width [lindex $y_ck 1]
 rect metal4 0 [lindex $y_ckb 0] $width [lindex $y_ckb 1]
 set yc_ck  [expr {([lindex $y_ck 0] + [lindex $y_ck 1]) / 2.0}]

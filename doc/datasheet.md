@@ -442,7 +442,7 @@ area at 10 fF/um2 with 0.3 fF/um of overlap a side, junctions at 1 fF/um2 and 0.
 | output bus, a side (outp-outn counted twice) | <= 25 fF | 64.9 fF outp, 66.5 fF outn | missed |
 | each output's coupling to gate and tail nets | <= 10 fF | 34.6 fF outp, 36.4 fF outn | missed |
 | output node a side, every corner | <= 0.9 pF | 797 (ff_cold) to 932 fF (ss_cold) with the 25 fF estimate, 839 to 974 fF with the extracted bus (driver bench's operating point) | missed at ss_hot and ss_cold |
-| ck spine delay over the slices | <= 2 ps | 1.1 ps, by hand (no resistance is extracted) | met, by hand |
+| ck spine delay over the slices | <= 2 ps | 1.4 ps (ckb 1.6 ps), by hand from the spines' resistance and the extracted load (no resistance is extracted) | met, by hand |
 | area, devices and wiring | <= 32,600 um2 | 27,758 um2 (207.8 x 133.6 um, no decoupling) | met |
 | simulated devices against the schematic row | within 5 % | 1,298 and 1,298 (11,218 fingers), 4,236 capacitors | met |
 | CPU a chain nanosecond, steps at tt | | 6.85 s extracted row, 6.98 s schematic row | |
