@@ -259,8 +259,11 @@ more. No limit was eased for any of them.
      - Each internal node's wiring share matched between the LSB and MSB drivers within 5
        points, the same diffusion sharing in both; estimated loads in the same share a copy.
      - analysis/row_wiring.py on the extraction at tt: missed on the first-cut cells (MSB
-       shares 18 to 385 points below the LSB ones, LSB shares 149 to 739 %); glitch areas at
-       ss_hot with the estimated wiring 118/-117 LSB ps at 127/128 (110/-113 without).
+       shares 18 to 385 points below the LSB ones, LSB shares 149 to 739 %) and on the dense
+       ones (-103 to +61 points). Glitch areas at 127/128 at ss_hot: 118/-117 LSB ps on the
+       schematic row with the estimated wiring (110/-113 without it), 1,956 LSB ps on the
+       extracted row with the dense cells (steps in a copy of the tree with the row's layout
+       key; 1,115 at tt), where LSB slices cross 62 to 66 ps after the MSB ones.
    * - DR-25. The output node has no room for the drawn buses: 896 of its 900 fF at ss_hot
        before any bus, and the first drawing's buses added 190 fF a side.
      - high
@@ -275,6 +278,9 @@ more. No limit was eased for any of them.
      - medium
      - Fingers merged to the schematic's devices, coupling under 0.05 fF grounded at both
        ends, CPU per chain nanosecond measured at tt before the layout key goes in.
-     - merged extraction: 1,298 devices against the schematic row's 1,298, 5,584 capacitors
-       (16,573 fingers, 8,106 capacitors before); steps at tt on the extracted row against
-       the schematic row (datasheet section 8).
+     - merged extraction: 1,298 devices against the schematic row's 1,298, 4,236 capacitors
+       (11,218 fingers, 6,700 capacitors before merging, dense cells). Steps at tt: 414.7 s
+       of CPU for its 60.5 ns on the extracted row, 6.85 s a chain ns, against 422.0 s (6.98
+       s) on the schematic row with the estimated wiring, both on one loaded machine; the
+       extracted row does not settle (clock ripple over 0.5 LSB in a held code at tt, 7 code
+       errors at ss_hot), so its layout key stays out of signoff/dac.toml.

@@ -423,7 +423,8 @@ devices in drv_lsb than in drv_msb. On the extraction every slice switches, with
 crossing about 62 to 66 ps after the MSB ones at tt (crossing_spread 69 ps against 5). One steps
 run at tt on the extracted row (layout key of dac_steer added in a copy of the tree) counts no
 code error, but the output carries clock ripple over 0.5 LSB in a held code (settle_ns 3.70
-against 0.9) and the 127 to 128 carry makes 1,115 LSB ps. So the chain benches still simulate
+against 0.9) and the 127 to 128 carry makes 1,115 LSB ps; at ss_hot it counts 7 code errors
+and 1,956 LSB ps. So the chain benches still simulate
 the schematic row, with the wiring estimate of spice/dac_steer_wiring.spice (the budgets that
 the drawing aims at) on its nets.
 
