@@ -16,25 +16,40 @@ For a step latched at edge te, with settled levels before (last 0.3 ns before te
 
     A     = area delay: ideal step time with the output's area over [te, te + 2 T]
     tau   = (t90 - t10) / ln 9, from the 10 % and 90 % crossings after te
-    P     = -min s(t) before the 50 % crossing, the wrong-way excursion per unit of step
+    P     = -min s(t) before the 50 % crossing, the wrong-way peak per unit of step
+    tp    = time of that peak after te (vertex of a parabola through the samples within 15 ps)
+    th    = time after te at which s(t) falls through -P / 2 on the way to the peak
 
 The model's step of toggled weight u (16 a segment and 1 an LSB unit that change, |d| when
-every switch moves one way) starts at te + delay + delay_slope u and settles first order with
-tau. With it starts a wrong-way pulse of area kick x the step, decaying with the same tau, so
-its excursion is kick / tau and its area delay is delay + delay_slope u + tau + kick. The
-ladder steps (u from 16 to 240, both directions) give, for each direction on its own,
+every switch moves one way) about level m (the mean of its two codes less 127.5) starts at
+te + delay + delay_slope u + delay_level m and settles first order with tau. The switches'
+overlap charge throws vout the wrong way earlier, while their gates move: a raised-cosine
+pulse of width W centred at te + kick_time, of area (kick + kick_slope u) x the step. Its peak
+is 2 / W of its area and its half-way point on the leading side is W / 4 ahead of the peak,
+so each step gives
 
-    tau                    = mean of the steps' tau
-    kick                   = mean of P tau
-    delay + delay_slope u  = line through A - tau - kick
+    W = 4 (tp - th),    K = P W / 2 (the pulse's area per unit of step)
 
-Means and line are weighted by u squared: a time error x on a step of u codes makes a
-period-mean error of u x / T, and that error sets the spurs. A carry's glitch is its net area
-against an ideal step at the model's own area delay of a one-code step of the same direction
-(analysis/glitch.py), the area that the model's step does not already hold. Everything is in
-volts of vout = outn - outp.
+and the model's area delay is delay + delay_slope u + delay_level m + tau + kick + kick_slope u.
+The warm-up's steps (the ladder's u from 16 to 240 about mid-scale, both directions, and the
+steps of 112 to 120 codes about codes 70 and 180) give, for each direction on its own,
+
+    tau                                    = mean of the steps' tau
+    kick_time, kick_width                  = means of tp and W
+    kick + kick_slope u                    = line through K
+    delay + delay_slope u + delay_level m  = plane through A - tau - K
+
+Means, line and plane are weighted by u squared: a time error x on a step of u codes makes a
+period-mean error of u x / T, and that error sets the spurs. Steps that span less than
+LEVEL_SPAN codes of level give a line in u and delay_level 0. A direction whose steps show no
+wrong-way peak of NO_PULSE or more gets no pulse (all four pulse parameters 0); one whose
+steps disagree on it is refused. A carry's glitch is its net area against an ideal step at the
+model's own area delay of the same carry (a segment and 15 units about code 16c - 0.5) in the
+same direction (analysis/glitch.py), the area that the model's step does not already hold.
+Everything is in volts of vout = outn - outp.
 """
 import math
+from dataclasses import dataclass
 
 import numpy
 
@@ -51,6 +66,10 @@ CARRIES = (1, 8, 15)        # carry c: 16c - 1 <-> 16c
 FULL_SCALE = 255
 HEIGHT_TOLERANCE = 0.05     # a step's settled height against its codes, besides one LSB
 LADDER_SIZES = 2            # sizes a direction needs for its slope
+PEAK_SPAN_S = 15e-12        # samples this near the lowest one place the wrong-way peak
+NO_PULSE = 0.005            # wrong-way peak, per unit of step, below which a step has no pulse
+LEVEL_SPAN = 64             # codes of level that the steps must span for the delay's level slope
+MID_SCALE = 127.5
 PS = 1e-12
 
 
@@ -98,10 +117,56 @@ def crossing(times, fraction, level, start):
     return times[k - 1] + share * (times[k] - times[k - 1])
 
 
+@dataclass(frozen=True)
+class StepShape:
+    area_delay: float       # s after the edge
+    tau: float              # s
+    peak: float             # wrong-way peak per unit of step, 0 if none
+    peak_time: float        # s after the edge, nan without a pulse
+    width: float            # pulse width W, s, nan without a pulse
+
+    @property
+    def pulse_area(self):
+        """K, the pulse's area per unit of step (s)."""
+        return self.peak * self.width / 2 if self.peak > 0 else 0.0
+
+
+def wrong_way_peak(times, fraction, edge, t50):
+    """(P, tp, th) of the wrong-way move between edge and t50; (0, nan, nan) below NO_PULSE."""
+    leading = numpy.nonzero((times >= edge) & (times < t50))[0]
+    if leading.size == 0 or -fraction[leading].min() < NO_PULSE:
+        return 0.0, math.nan, math.nan
+    lowest = leading[numpy.argmin(fraction[leading])]
+
+    # vertex of a parabola through the samples about the lowest one, or that sample if the
+    # parabola does not hold its vertex
+    near = numpy.nonzero(numpy.abs(times - times[lowest]) <= PEAK_SPAN_S)[0]
+    if near.size < 3:
+        near = numpy.arange(lowest - 1, lowest + 2)
+    offset = times[near] - times[lowest]
+    curve, slope, level = numpy.polyfit(offset / PS, fraction[near], 2)
+    vertex = -slope / (2 * curve) * PS if curve > 0 else math.inf
+    if abs(vertex) <= numpy.abs(offset).max():
+        peak = -(level + slope * vertex / PS + curve * (vertex / PS) ** 2)
+        peak_time = times[lowest] + vertex
+    else:
+        peak, peak_time = -float(fraction[lowest]), times[lowest]
+
+    # leading half-way point, searched back from the peak
+    above = numpy.nonzero((times >= edge) & (times <= peak_time) & (fraction > -peak / 2))[0]
+    if above.size == 0:
+        raise MeasurementError(f"step at {edge:.4g} s: the wrong-way move is past half its peak at the edge")
+    k = above[-1]
+    share = (-peak / 2 - fraction[k]) / (fraction[k + 1] - fraction[k])
+    half_time = times[k] + share * (times[k + 1] - times[k])
+    return float(peak), float(peak_time - edge), float(half_time - edge)
+
+
 def step_shape(times, values, edge, period, before, after):
-    """(area delay A, tau, excursion P) of a step latched at edge between settled levels."""
+    """StepShape of a step latched at edge between settled levels."""
     window = HOLD_PERIODS * period
     area_delay = step_delay(times, values, edge, window, before, after)
+    times = numpy.asarray(times, dtype=float)
     fraction = (numpy.asarray(values, dtype=float) - before) / (after - before)
     t10 = crossing(times, fraction, 0.1, edge)
     t50 = crossing(times, fraction, 0.5, edge)
@@ -109,10 +174,8 @@ def step_shape(times, values, edge, period, before, after):
     tau = (t90 - t10) / math.log(9)
     if not tau > 0:
         raise MeasurementError(f"step at {edge:.4g} s: no rise between its 10 % and 90 % crossings")
-    times = numpy.asarray(times, dtype=float)
-    leading = (times >= edge) & (times < t50)
-    excursion = max(0.0, -float(fraction[leading].min())) if leading.any() else 0.0
-    return area_delay, tau, excursion
+    peak, peak_time, half_time = wrong_way_peak(times, fraction, edge, t50)
+    return StepShape(area_delay, tau, peak, peak_time, 4 * (peak_time - half_time))
 
 
 def checked_levels(times, values, step, period, lsb_v):
@@ -135,38 +198,76 @@ def toggled_weight(old, new):
         + abs(new % UNITS_PER_SEGMENT - old % UNITS_PER_SEGMENT)
 
 
+def line(weights, values):
+    """(intercept, slope) of values against the toggled weight, weighted by its square."""
+    slope, intercept = numpy.polyfit(weights, values, 1, w=weights)
+    return float(intercept), float(slope)
+
+
+def plane(weights, levels, values):
+    """(intercept, slope, level slope) of values against the toggled weight and the level, weighted
+    by the weight's square; the level slope is 0 unless the steps span LEVEL_SPAN codes of level."""
+    if numpy.ptp(levels) < LEVEL_SPAN:
+        return line(weights, values) + (0.0,)
+    basis = numpy.column_stack((numpy.ones_like(weights), weights, levels)) * weights[:, None]
+    solution, _, _, _ = numpy.linalg.lstsq(basis, values * weights, rcond=None)
+    return tuple(float(value) for value in solution)
+
+
+def pulse_parameters(way, weights, shapes):
+    """kick, kick_slope, kick_time and kick_width of one direction's steps."""
+    with_pulse = [shape.peak >= NO_PULSE for shape in shapes]
+    if not any(with_pulse):
+        return {f"kick_{way}_s": 0.0, f"kick_slope_{way}_s": 0.0, f"kick_time_{way}_s": 0.0,
+                f"kick_width_{way}_s": 0.0}
+    if not all(with_pulse):
+        raise MeasurementError(f"ladder: {sum(with_pulse)} of {len(shapes)} {way} steps move the wrong way first")
+    spur_weight = weights ** 2
+    centre = float(numpy.average([shape.peak_time for shape in shapes], weights=spur_weight))
+    width = float(numpy.average([shape.width for shape in shapes], weights=spur_weight))
+    if not (width > 0 and centre - width / 2 > 0):
+        raise MeasurementError(f"ladder: the {way} pulse of {width / PS:.1f} ps centred {centre / PS:.1f} ps after "
+                               f"the edge does not start after it")
+    kick, kick_slope = line(weights, numpy.array([shape.pulse_area for shape in shapes]))
+    return {f"kick_{way}_s": kick, f"kick_slope_{way}_s": kick_slope, f"kick_time_{way}_s": centre,
+            f"kick_width_{way}_s": width}
+
+
 def settling_parameters(times, values, steps, period, lsb_v):
-    """Delay, delay slope, tau and kick of each direction from steps =
+    """Delay, delay slope, tau and pulse of each direction from steps =
     [(latching edge s, code before, code after)]."""
     found = {"up": [], "down": []}
     for step in steps:
         before, after = checked_levels(times, values, step, period, lsb_v)
         edge, old, new = step
-        found["up" if new > old else "down"].append((toggled_weight(old, new),)
-                                                    + step_shape(times, values, edge, period, before, after))
+        found["up" if new > old else "down"].append((toggled_weight(old, new), (old + new) / 2 - MID_SCALE,
+                                                    step_shape(times, values, edge, period, before, after)))
     params = {}
     for way, rows in found.items():
-        sizes = len({row[0] for row in rows})
+        sizes = len({size for size, _, _ in rows})
         if sizes < LADDER_SIZES:
             raise MeasurementError(f"ladder: {len(rows)} {way} steps of {sizes} sizes, need {LADDER_SIZES} sizes")
-        weights, area_delay, tau, excursion = numpy.array(rows, dtype=float).T
-        spur_weight = weights ** 2
-        mean_tau = float(numpy.average(tau, weights=spur_weight))
-        kick = float(numpy.average(excursion * tau, weights=spur_weight))
-        slope, delay = numpy.polyfit(weights, area_delay - mean_tau - kick, 1, w=weights)
-        for size in (1, FULL_SCALE):
-            if not delay + slope * size > 0:
-                raise MeasurementError(f"ladder: the {way} fit gives a delay of {(delay + slope * size) / PS:.1f} ps "
-                                       f"at a {size}-code step")
-        params.update({f"delay_{way}_s": float(delay), f"delay_slope_{way}_s": float(slope),
-                       f"tau_{way}_s": mean_tau, f"kick_{way}_s": kick})
+        weights = numpy.array([size for size, _, _ in rows], dtype=float)
+        levels = numpy.array([level for _, level, _ in rows], dtype=float)
+        shapes = [shape for _, _, shape in rows]
+        mean_tau = float(numpy.average([shape.tau for shape in shapes], weights=weights ** 2))
+        params[f"tau_{way}_s"] = mean_tau
+        params.update(pulse_parameters(way, weights, shapes))
+        start = numpy.array([shape.area_delay - mean_tau - shape.pulse_area for shape in shapes])
+        delay, slope, level_slope = plane(weights, levels, start)
+        for size, level in ((1, 0.5 - MID_SCALE), (1, MID_SCALE - 0.5), (FULL_SCALE, 0.0)):
+            if not delay + slope * size + level_slope * level > 0:
+                raise MeasurementError(f"ladder: the {way} fit gives a delay of "
+                                       f"{(delay + slope * size + level_slope * level) / PS:.1f} ps "
+                                       f"at a {size}-code step about code {level + MID_SCALE:.1f}")
+        params.update({f"delay_{way}_s": delay, f"delay_slope_{way}_s": slope, f"delay_level_{way}_s": level_slope})
     return params
 
 
-def model_area_delay(params, way, size):
-    """Area delay of the model's step of toggled weight size."""
-    return (params[f"delay_{way}_s"] + params[f"delay_slope_{way}_s"] * size + params[f"tau_{way}_s"]
-            + params[f"kick_{way}_s"])
+def model_area_delay(params, way, size, level=0.0):
+    """Area delay of the model's step of toggled weight size whose codes' mean is level above mid-scale."""
+    return (params[f"delay_{way}_s"] + params[f"delay_slope_{way}_s"] * size + params[f"delay_level_{way}_s"] * level
+            + params[f"tau_{way}_s"] + params[f"kick_{way}_s"] + params[f"kick_slope_{way}_s"] * size)
 
 
 def carry_glitch(times, values, edge, period, area_delay):
@@ -188,7 +289,7 @@ def dynamic_parameters(times, values, edges, period, lsb_v, steps):
     params = settling_parameters(times, values, steps, period, lsb_v)
     for c in CARRIES:
         for way in ("up", "down"):
-            area_delay = model_area_delay(params, way, 1)
+            area_delay = model_area_delay(params, way, toggled_weight(16 * c - 1, 16 * c), 16 * c - 0.5 - MID_SCALE)
             params[f"glitch_{way}_{c}_vs"] = carry_glitch(times, values, edges[f"{way}_{c}"], period, area_delay)
     return params
 
@@ -199,7 +300,8 @@ ORDER = (["avdd_v", "r_load_ohm", "v_ref_v"]
          + [f"i_{kind}_{k}" for kind in ("lsb", "seg") for k in range(1, SEGMENTS + 1)]
          + [f"g_{kind}_{k}" for kind in ("lsb", "seg") for k in range(1, SEGMENTS + 1)]
          + [f"{name}_{way}_s" for way in ("up", "down")
-            for name in ("delay", "delay_slope", "tau", "kick")]
+            for name in ("delay", "delay_slope", "delay_level", "tau", "kick", "kick_slope", "kick_time",
+                         "kick_width")]
          + [f"glitch_{way}_{c}_vs" for way in ("up", "down") for c in CARRIES])
 
 

@@ -42,6 +42,9 @@ WARM_UP = [128, 15, 16, 15, 127, 128, 127, 239, 240, 239,
            128, 143, 128, 144, 128]
 EVENTS = {19: "up", 20: "down", 2: "up_1", 3: "down_1", 5: "up_8", 6: "down_8", 8: "up_15", 9: "down_15"}
 LADDER = range(11, 21)
+# the model's fit also takes the steps of 112 to 120 codes off mid-scale (128/15, 15/127,
+# 127/239, 239/120, 8/128), from which its delay's level slope comes
+FIT_STEPS = [1, 4, 7, 10] + list(LADDER) + [21]
 SKEW = {22: "lsb_up", 23: "lsb_down", 24: "msb_up", 25: "msb_down"}
 
 # near-Nyquist record: 64 codes at 29/64 of the clock, after a lead-in of its own last codes,
@@ -235,7 +238,7 @@ def report(folder, corner, vdd, record, tone_bin):
     seg = [params[f"i_seg_{k}"] for k in range(1, 16)]
     lsb_v = 2 * params["r_load_ohm"] * (sum(lsb) + sum(seg)) / 255
     params.update(model_fit.dynamic_parameters(wave["time"], wave["vout"], event_edges(), PERIOD_S, lsb_v,
-                                                warm_up_steps(LADDER)))
+                                                warm_up_steps(FIT_STEPS)))
     params_path = os.path.join(folder, "model.params")
     model_fit.write_params(params_path, params, [
         f"dac_model parameters, corner {corner}: written by benches/sfdr.py (analysis/model_fit.py)",
@@ -280,8 +283,12 @@ def report(folder, corner, vdd, record, tone_bin):
     for way in ("up", "down"):
         print(f"fit_delay_{way}_ps = {params[f'delay_{way}_s'] / PS:.2f}")
         print(f"fit_delay_slope_{way}_ps = {params[f'delay_slope_{way}_s'] / PS:.4f}")
+        print(f"fit_delay_level_{way}_ps = {params[f'delay_level_{way}_s'] / PS:.4f}")
         print(f"fit_tau_{way}_ps = {params[f'tau_{way}_s'] / PS:.2f}")
         print(f"fit_kick_{way}_ps = {params[f'kick_{way}_s'] / PS:.2f}")
+        print(f"fit_kick_slope_{way}_ps = {params[f'kick_slope_{way}_s'] / PS:.4f}")
+        print(f"fit_kick_time_{way}_ps = {params[f'kick_time_{way}_s'] / PS:.2f}")
+        print(f"fit_kick_width_{way}_ps = {params[f'kick_width_{way}_s'] / PS:.2f}")
         for c in model_fit.CARRIES:
             print(f"fit_glitch_{way}_{c}_lsbps = {params[f'glitch_{way}_{c}_vs'] / lsb_v / PS:.2f}")
     print(f"cpu_s = {own_cpu_seconds():.2f}")

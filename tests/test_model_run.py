@@ -95,24 +95,66 @@ def test_delay_follows_the_toggled_weight(folder, ideal, up, down):
         assert means[index] == pytest.approx(expected, abs=2e-6)
 
 
+@pytest.mark.parametrize("up, down", [(0.1e-12, -0.08e-12), (-0.08e-12, 0.1e-12)])
+def test_delay_follows_the_level(folder, ideal, up, down):
+    ideal["delay_level_up_s"], ideal["delay_level_down_s"] = up, down
+    ideal["delay_slope_up_s"] = -0.05e-12
+    codes = held([0, 64, 0, 191, 255, 191], 4)
+    wave = model_run.run_record(ideal, codes, folder, "level")
+    means = model_run.period_means(wave, 0, len(codes))
+    for index, old, new, size in ((4, 0, 64, 64), (8, 64, 0, 64), (12, 0, 191, 191), (16, 191, 255, 64),
+                                  (20, 255, 191, 64)):
+        way = "up" if new > old else "down"
+        level = (old + new) / 2 - 127.5
+        delay = (ideal[f"delay_{way}_s"] + ideal[f"delay_slope_{way}_s"] * size
+                 + ideal[f"delay_level_{way}_s"] * level)
+        delay = math.floor(delay / 1e-12 + 0.5) * 1e-12
+        weight = settled_weight(delay, ideal[f"tau_{way}_s"])
+        expected = ideal_vout(new) - (ideal_vout(new) - ideal_vout(old)) * weight
+        assert means[index] == pytest.approx(expected, abs=2e-6)
+
+
+PULSES = {"kick_slope_up_s": 0.0, "kick_time_up_s": 150e-12, "kick_width_up_s": 100e-12,
+          "kick_slope_down_s": 0.0, "kick_time_down_s": 120e-12, "kick_width_down_s": 60e-12}
+
+
 @pytest.mark.parametrize("kick_up, kick_down", [(20e-12, 5e-12), (5e-12, 20e-12)])
 def test_kick_moves_vout_against_its_step(folder, ideal, kick_up, kick_down):
     codes = held([0, 200, 72], 4)
     plain = model_run.period_means(model_run.run_record(ideal, codes, folder, "kick_plain"), 0, len(codes))
+    ideal.update(PULSES)
     ideal["kick_up_s"], ideal["kick_down_s"] = kick_up, kick_down
+    ideal["kick_slope_up_s"], ideal["kick_slope_down_s"] = -0.02e-12, 0.03e-12
     wave = model_run.run_record(ideal, codes, folder, "kick")
     shift = numpy.array(model_run.period_means(wave, 0, len(codes))) - numpy.array(plain)
     rise, fall = ideal_vout(200) - ideal_vout(0), ideal_vout(72) - ideal_vout(200)
-    assert shift[4] == pytest.approx(-kick_up * rise / PERIOD_S, rel=1e-3)
-    assert shift[8] == pytest.approx(-kick_down * fall / PERIOD_S, rel=1e-3)
+    area_up, area_down = kick_up - 0.02e-12 * 200, kick_down + 0.03e-12 * 128
+    assert shift[4] == pytest.approx(-area_up * rise / PERIOD_S, rel=1e-3)
+    assert shift[8] == pytest.approx(-area_down * fall / PERIOD_S, rel=1e-3)
     # period 0 holds the step from the reset code
     assert numpy.delete(shift, [0, 4, 8]) == pytest.approx(0, abs=1e-6)
 
-    # the pulse starts with the step, at kick / tau of it
-    edge = (5.5 + 4 + 2) * 1e-9
-    start = edge + ideal["delay_up_s"]
-    low = numpy.interp(start, wave["time"], wave["vout"])
-    assert low - ideal_vout(0) == pytest.approx(-kick_up / ideal["tau_up_s"] * rise, rel=0.03)
+    # a raised cosine, 2 / width of its area at its peak, and over before the step starts
+    for edge, area, change, way in (((5.5 + 4 + 2) * 1e-9, area_up, rise, "up"),
+                                    ((5.5 + 8 + 2) * 1e-9, area_down, fall, "down")):
+        centre, width = ideal[f"kick_time_{way}_s"], ideal[f"kick_width_{way}_s"]
+        old = numpy.interp(edge, wave["time"], wave["vout"])
+        at = [numpy.interp(edge + t, wave["time"], wave["vout"]) - old
+              for t in (centre - width / 2 - 1e-12, centre - width / 4, centre, centre + width / 2 + 1e-12)]
+        assert at[0] == pytest.approx(0, abs=1e-9)
+        assert at[1] == pytest.approx(-area / width * change, rel=0.01)
+        assert at[2] == pytest.approx(-2 * area / width * change, rel=1e-3)
+        assert at[3] == pytest.approx(0, abs=1e-9)
+
+
+def test_an_ideal_file_may_leave_out_the_level_and_the_pulse(folder, ideal, tmp_path):
+    shape = [f"{name}_{way}_s" for name in ("delay_level", "kick_slope", "kick_time", "kick_width")
+             for way in ("up", "down")]
+    path = tmp_path / "no_shape.params"
+    path.write_text("".join(f"{name} {value!r}\n" for name, value in ideal.items() if name not in shape))
+    codes = held([0, 200, 72], 4)
+    plain = model_run.period_means(model_run.run_record(model_run.IDEAL_PARAMS, codes, folder, "ideal"), 0, len(codes))
+    assert model_run.period_means(model_run.run_record(str(path), codes, folder, "no_shape"), 0, len(codes)) == plain
 
 
 def test_no_change_before_the_delay(folder, ideal):
@@ -194,12 +236,25 @@ def params_text(values, drop=None, extra=""):
     ("kick_up_s", "", "missing parameter kick_up_s"),
     ("tau_down_s", "tau_down_s -1e-12\n", "tau_down_s must be positive"),
     ("delay_slope_up_s", "delay_slope_up_s -1e-12\n", "delay_up_s below the 1 ps step .255-code step"),
+    ("delay_level_down_s", "delay_level_down_s 2e-12\n", "delay_down_s below the 1 ps step .1-code step at 0.5"),
+    ("kick_up_s", "kick_up_s 1e-11\n", "kick_width_up_s below the 1 ps step"),
+    ("kick_slope_down_s", "kick_slope_down_s 1e-14\n", "kick_width_down_s below the 1 ps step"),
+    ("kick_time_up_s", "", "missing parameter kick_time_up_s"),
 ])
 def test_bad_params_fail(folder, ideal, tmp_path, drop, extra, message):
     path = tmp_path / "bad.params"
     path.write_text(params_text(ideal, drop, extra))
     with pytest.raises(MeasurementError, match=message):
         model_run.run_record(str(path), [128, 0], folder, "bad_params")
+
+
+def test_a_pulse_before_the_latching_step_fails(folder, ideal, tmp_path):
+    ideal.update(PULSES)
+    ideal["kick_up_s"], ideal["kick_time_up_s"] = 10e-12, 40e-12
+    path = tmp_path / "early.params"
+    path.write_text(params_text(ideal))
+    with pytest.raises(MeasurementError, match="the up pulse starts within"):
+        model_run.run_record(str(path), [128, 0], folder, "early_pulse")
 
 
 def test_missing_params_file_fails(folder, tmp_path):
