@@ -503,28 +503,35 @@ gives outp, outn and vout = outn - outp. Its equations are as follows.
   outn). With I_k(V) = i_k + g_k (V - v_ref), the level is
   V = (avdd - R sum(i_k - g_k v_ref)) / (1 + R sum g_k).
 - A step is characterised by its toggled weight u, the weight of the switches that change
-  (16 a segment and 1 an LSB unit). A code latched at the clk edge te moves nothing until
-  te + delay + delay_slope u, and then each node relaxes to its new level first order with tau.
-  The up set of parameters is used when the code rose and the down set when it fell.
-- The switches' overlap charge is modelled as a wrong-way pulse on vout that starts with the
-  step. Its area is kick times the step in volts, so it is linear in the step, and it decays
-  with the same tau. Its peak is kick / tau of the step, and the step's area delay is
-  delay + delay_slope u + tau + kick.
+  (16 a segment and 1 an LSB unit), and its level m, the mean of its two codes less 127.5. A
+  code latched at the clk edge te moves nothing until te + delay + delay_slope u +
+  delay_level m, and then each node relaxes to its new level first order with tau. The up set
+  of parameters is used when the code rose and the down set when it fell.
+- The switches' overlap charge is modelled as a wrong-way pulse on vout while the gates move,
+  ahead of the current's own transition: a raised cosine of width kick_width centred
+  kick_time after te, of area (kick + kick_slope u) times the step in volts. Its peak is
+  2 / kick_width of its area, and the step's area delay is delay + delay_slope u +
+  delay_level m + tau + kick + kick_slope u.
 - At a major carry (16c - 1 to 16c and back, a step of one code), a rollover glitch of area A_c
   is added on vout, linear in c between the carries c = 1, 8 and 15.
 
 Its parameters are read from a file (+params=FILE). At each corner the sfdr bench fits them from
 its own runs. The 15 unit and 15 segment currents and their output conductances come from an
 operating-point run of the array (extracted), switches and bias, with outp at avdd and 0.25 V
-lower, and the load from a run of dac_load. The step parameters come from the warm-up of the
-same whole-chain run, each code held two periods. Its ladder of steps keeps the low nibble at
-8 (120, 136, 104, 152, 72, 184, 40, 216, 8, 248, 8), so that u runs from 16 to 240 in both
-directions. For each direction, tau is the mean of the steps' 10 % to 90 % times over ln 9, kick
-is the mean of their wrong-way excursion times tau, and delay and delay_slope are the line
-through the area delay less tau and kick. Every mean and the line are weighted by u squared,
-because a time error on a step of u codes makes a period-mean error in proportion to u. The
-carry glitches are the net areas of the carries 15/16, 127/128 and 239/240 against the model's
-own one-code step. No parameter is typed in or carried between corners.
+lower, and the load from a run of dac_load. The step parameters come from the warm-up of the same whole-chain run, each code held two
+periods: its ladder (120, 136, 104, 152, 72, 184, 40, 216, 8, 248, 8; u from 16 to 240 about
+mid-scale, both directions) and its steps of 112 to 120 codes about codes 70 and 180 (128/15,
+15/127, 127/239, 239/120, 8/128). For each direction, tau is the mean of the steps' 10 % to
+90 % times over ln 9. On each step the pulse's peak P (per unit of step) and its time tp come
+from a parabola through the samples within 15 ps of the lowest one, and its width is four
+times the lead of tp over the point where the output first falls through -P/2; its area is
+P times the width over 2. kick_time and kick_width are the means of tp and the width, kick and
+kick_slope the line through the areas, and delay, delay_slope and delay_level the plane
+through the area delay less tau and the pulse's area. Every mean, line and plane is weighted
+by u squared, because a time error on a step of u codes makes a period-mean error in
+proportion to u. Steps that span less than 64 codes of level give delay_level 0. The carry
+glitches are the net areas of the carries 15/16, 127/128 and 239/240 against the model's own
+step of the same carry (u = 31, at its level). No parameter is typed in or carried between corners.
 
 The step parameters fitted at tt are given in the table below. They come from the sfdr bench
 at tt in the .ci/run of 289c6e7, the run named at the model-sweep target of the Makefile.

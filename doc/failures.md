@@ -75,3 +75,4 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | dac_steer | in the same assembly the LSB data lines were shorted to vss | the pin lookup (findlabel) leaves Magic's box where it was when a label is not found, so the lines were placed by the previous cell's box, over the drivers' supply columns | the lookup starts from an empty box and stops on a missing pin |
 | layout/merge_row.py | each output carried its whole drain diffusion twice on one LSB neutralisation device (ad = as = 22.6 um2) | Magic gives a node's diffusion to one device end; on a device with both ends on one net the merge wrote it to the drain and again to the source | such a device carries the net's area once, half on each end (tests/test_merge_row.py) |
 | sfdr bench | the near-Nyquist figure withheld at ff_cold: the lead-in's last period differed from the record's last by 1.10 LSB | the lead-in's periods 1 to 18 match the record's within 0.1 LSB; only the last differs, by 0.08 LSB in its mean: during a period the drivers' data inputs take the next code, and after the record's last code none followed, so its period lacked the data feedthrough that the lead-in's last period has | one code after the record (its first), as a lead-out: at ff_cold the two periods then agree within 0.003 LSB and the figure prints, 47.65 dBc (`signoff sim signoff/dac.toml sfdr --corner ff_cold -D record=tone`, schematic row with the estimated wiring) |
+| model | at a tone between 3/256 and 29/64 the model's continuous-spectrum SFDR at ss_hot read 8.6 dB above the transistors' while their period means agreed within 1.3 dB; on 13/64 and 21/64 at tt and ss_hot and 29/64 at tt its continuous figure was up to 4.55 dB off (rms 2.35 dB) | the model's wrong-way pulse started with the current's transition and decayed with its tau, while the transistors' throw peaks about 85 ps earlier and is about 100 ps wide; the delay also follows the step's level (+0.058 and -0.037 ps a code up and down at tt), which the ladder about mid-scale could not see, so the third harmonic's image came out 40 to 55 degrees off in phase | a raised-cosine pulse with its own time, width and size slope, and a delay term in the step's level, fitted from the warm-up (its off-centre steps added): worst error 1.66 dB, rms 1.11 dB over the same five records, replayed on their waveforms (`python3 benches/sfdr.py --replay` in each run's folder); the main step is still one pole after a delay, and a ramp before the pole, tried in an emulation, moved the SFDR 1 to 2 dB the other way |
