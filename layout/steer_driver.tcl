@@ -19,6 +19,8 @@ variable far_pad 0.66           ;# rail to diffusion across an outer gate pad
 # slots alternating contact and gate from the left edge. A contact slot holds its net,
 # - for none or ~net for a junction left uncontacted; a gate slot device:net:w or -.
 # outer: gates contacted outside the pair, beyond the n row, {slot dx}.
+# tracks: a fixed channel order, net track. Pair c keeps track 1 free between gn and gp,
+# which swing apart and coupled 0.61 fF on neighbouring tracks.
 variable lsb_pairs {
     {name a flip 0 outer {{11 0} {13 0}}
      p {d xtp:ck:0.3 m - mb xi1p:m:0.4 avdd xpf:ck:0.15 f - sx xcx:ckb:0.15 sx
@@ -30,7 +32,7 @@ variable lsb_pairs {
         ey xf2p:m2:0.6 ~ey1 xf1p:gnc:0.6 avdd xb4p:gnb:0.2 gnc}
      n {gpc xb2n:gpb:0.15 vss xe4n:gpc:0.15 ex xe3n:mb:0.15 vss - m2 xi2n:mb:0.3 vss -
         vss xf3n:m2:0.15 ey xf4n:gnc:0.15 vss xb4n:gnb:0.15 gnc}}
-    {name c flip 0 outer {}
+    {name c flip 0 outer {} tracks {gn 0 gp 2 sx 3 sy 4}
      p {gpb xb1p:gp:0.2 avdd xgpa:sx:1.0 gp xgpb:gn:0.6 avdd xrx:gn:0.3 sx - sy
         xry:gp:0.3 avdd xgnb:gp:0.6 gn xgna:sy:1.0 avdd xb3p:gn:0.2 gnb}
      n {gpb xb1n:gp:0.15 vss xgpu:sx:0.4 ~qp xgpt:gn:0.4 gp - - - - - gn xgnt:gp:0.4 ~qn
@@ -42,20 +44,23 @@ variable lsb_pairs {
 # via {cn|cp pair slot ?tall?}, the net's channel trunk {ch pair}, an outer gate pad {on
 # pair slot} or the pin {pin bottom|top ?m3?}. A tall contact pad grows away from the
 # channel rather than sideways; an m3 pin runs on Metal3 from the trunk to the edge.
+# sx and sy are marked m3: they cross pair b on Metal3, since on Metal2 they ran the
+# cell's height at minimum space beside ex and ey (1.2 to 1.3 fF each) and were the
+# slowest nodes of the LSB path.
 # Shapes are kept as {layer net x1 y1 x2 y2} and checked before they are painted.
 variable lsb_spines {
     {d   0.65 {{cn a 0 tall} {cp a 0 tall} {pin bottom}}}
     {m   1.07 {{ch a} {cp a 2 tall}}}
     {mb  1.64 {{cn a 4} {cp a 4} {ch b}}}
-    {f   2.78 {{ch a} {cp a 8}}}
+    {f   2.64 {{ch a} {cp a 8}}}
     {ck  2.21 {{ch a} {pin bottom}}}
     {ckb 5.45 {{ch a} {pin bottom}}}
-    {sx  3.35 {{cn a 10} {cp a 10} {ch c}}}
+    {sx  3.21 {{cn a 10} {cp a 10} {ch c}} m3}
     {ex  3.76 {{on a 11} {ch b}}}
-    {ey  4.60 {{on a 13} {ch b} {cn b 14}}}
-    {sy  5.01 {{ch a} {cp a 16} {ch c}}}
+    {ey  4.42 {{on a 13} {ch b} {cn b 14}}}
+    {sy  5.01 {{ch a} {cp a 16} {ch c}} m3}
     {ex  2.21 {{ch b} {cp b 6}}}
-    {m2  2.78 {{ch b} {cp b 8}}}
+    {m2  2.72 {{ch b} {cp b 8}}}
     {gpb 0.63 {{cn c 0} {cp c 0} {on b 1}}}
     {gnb 5.50 {{cn c 18} {cp c 18} {on b 17}}}
     {gp  1.64 {{ch c} {cp c 4} {pin top}}}
@@ -168,7 +173,7 @@ proc span {terms} {
     set xs [lmap t $terms {lindex $t 1}]
     return [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
 }
-proc route_channel {nets fixed geo ntracks} {
+proc route_channel {nets fixed geo ntracks {prefer {}}} {
     set items [lsort -real -decreasing -index 0 [lmap {n t} $nets {list [span $t] $n $t}]]
     # orders tried: longest trunk first, then shuffles from a fixed seed
     expr {srand(11)}
@@ -179,7 +184,9 @@ proc route_channel {nets fixed geo ntracks} {
         foreach item $items {
             lassign $item len net terms
             set done 0
-            for {set t 0} {$t < $ntracks} {incr t} {
+            set first [expr {[dict exists $prefer $net] ? [dict get $prefer $net] : 0}]
+            set last [expr {[dict exists $prefer $net] ? $first + 1 : $ntracks}]
+            for {set t $first} {$t < $last} {incr t} {
                 set s [net_shapes $net $terms $t $geo]
                 if {![llength [clash $s $placed]]} {
                     lappend placed {*}$s
@@ -191,6 +198,7 @@ proc route_channel {nets fixed geo ntracks} {
             if {!$done} { set ok 0; break }
         }
         if {$ok} { return [list $tracks [lrange $placed [llength $fixed] end]] }
+        if {[llength $prefer]} { break }
         set items [lmap i [lsort -real -index 0 [lmap i $items {list [expr {rand()}] $i}]] {lindex $i 1}]
     }
     return -code error "no tracks"
@@ -303,7 +311,10 @@ proc frame_try {pr nets passing wn wp nfar ntop} {
     variable track
     set ptoks [dict get $pr p]
     set ntoks [dict get $pr n]
-    for {set ntracks 2} {$ntracks <= 7} {incr ntracks} {
+    # a pair's own track order, where given, fixes its channel
+    set prefer [expr {[dict exists $pr tracks] ? [dict get $pr tracks] : {}}]
+    set low [expr {[llength $prefer] ? [tcl::mathfunc::max {*}[dict values $prefer]] + 1 : 2}]
+    for {set ntracks $low} {$ntracks <= 7} {incr ntracks} {
         set pbot [expr {$ntop + 2 * $clear + ($ntracks - 1) * $track}]
         set h [expr {$pbot + $wp + $far}]
         set geo [dict create ycn [expr {$ntop - 0.15}] ycp [expr {$pbot + 0.15}] ntop $ntop pbot $pbot \
@@ -320,7 +331,7 @@ proc frame_try {pr nets passing wn wp nfar ntop} {
                 lappend fixed [list poly [lindex $gn 1] [expr {$x - 0.065}] $ntop [expr {$x + 0.065}] [expr {$ntop + 0.18}]]
             }
         }
-        if {![catch {route_channel $nets $fixed $geo $ntracks} res]} {
+        if {![catch {route_channel $nets $fixed $geo $ntracks $prefer} res]} {
             lassign $res tracks routed
             dict set geo tracks $tracks
             return [list $geo $routed]
@@ -522,7 +533,29 @@ proc build {cell width pairs spines {drops 0} {moved {}}} {
             lappend shapes [list metal3 $net [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] $height]
             dict set pins $net [list [expr {$x - 0.15}] [expr {$height - 0.30}] [expr {$x + 0.15}] $height]
         }
-        lappend shapes [list metal2 $net [expr {$x - 0.10}] [expr {$ya - 0.145}] [expr {$x + 0.10}] [expr {$yb + 0.145}]]
+        if {[lindex $sp 3] ne "m3"} {
+            lappend shapes [list metal2 $net [expr {$x - 0.10}] [expr {$ya - 0.145}] [expr {$x + 0.10}] [expr {$yb + 0.145}]]
+            continue
+        }
+        # the longest stretch between anchors runs on Metal3, clear of the Metal2 spines
+        set ys [lsort -real $ys]
+        set gap 0
+        for {set i 1} {$i < [llength $ys]} {incr i} {
+            if {[lindex $ys $i] - [lindex $ys [expr {$i - 1}]] > $gap} {
+                set gap [expr {[lindex $ys $i] - [lindex $ys [expr {$i - 1}]]}]
+                set y1 [lindex $ys [expr {$i - 1}]]
+                set y2 [lindex $ys $i]
+            }
+        }
+        # 0.144 um2 of Metal2 at least (M2.d)
+        foreach {a b} [list [expr {$ya - 0.145}] [expr {$y1 + 0.23}] [expr {$y2 - 0.23}] [expr {$yb + 0.145}]] {
+            if {$b - $a < 0.72} { set a [expr {($a + $b) / 2 - 0.36}]; set b [expr {$a + 0.72}] }
+            lappend shapes [list metal2 $net [expr {$x - 0.10}] $a [expr {$x + 0.10}] $b]
+        }
+        foreach y [list $y1 $y2] {
+            lappend shapes [list via2 $net [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]]
+        }
+        lappend shapes [list metal3 $net [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]]
     }
 
     # rails and taps; the well over every p row and the rails between them
