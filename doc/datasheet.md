@@ -402,7 +402,7 @@ argument) and layout/dac_clkbuf.tcl. From the array's edge down it holds four ba
   and LSB pairs alternating outward), each column 9.92 um tall with its pair, its
   neutralisation and a segment of each TopMetal1 output bus. The outp half of a cell is the
   outn half turned by 180 degrees.
-- The LSB drivers, each drv_lsb (6.18 x 12.50 um) under its own pair, gp and gn straight up.
+- The LSB drivers, each drv_lsb (6.18 x 12.90 um) under its own pair, gp and gn straight up.
 - The ck and ckb spines on Metal4 (2 and 1.2 um), fed at the centre, and under them a channel
   of two Metal2 tracks.
 - A tier of 16 slots 12.36 um wide: 15 drv_msb (102.54 um tall) and, at the centre with 1 um
@@ -417,11 +417,13 @@ schematic in LVS, and a planted open ck tap is caught (signoff/dac_steer.toml).
 
 Each driver cell holds its n copies of a device as adjacent fingers of one diffusion, in pairs
 of a PMOS row over an NMOS row with the complementary devices on shared poly and local nets on
-Metal1; drv_lsb is three such pairs (6.18 x 12.50 um) and drv_msb the same pairs folded into 30
-(12.36 x 102.54 um). They still carry more wiring than the circuit can take, and more for its
-devices in drv_lsb than in drv_msb. On the extraction every slice switches, with the LSB slices
-crossing about 62 to 66 ps after the MSB ones at tt (crossing_spread 69 ps against 5). One steps
-run at tt on the extracted row (layout key of dac_steer added in a copy of the tree) counts no
+Metal1; drv_lsb is three such pairs (6.18 x 12.90 um) and drv_msb the same pairs folded into 30
+(12.36 x 102.54 um). They still carry more wiring than the circuit can take. On the extraction
+every slice switches, with the LSB slices crossing 292 to 306 ps after clk and the MSB ones 256
+to 261 ps at tt (crossing_spread 45.68 ps against 5); each LSB gate carries 5.1 fF of wiring
+against 3.1 fF a copy of an MSB gate, 2.7 fF of it between drv_lsb and its pair. One steps run
+at tt on the extracted row of the cells' previous pass (69 ps of spread; layout key of dac_steer
+added in a copy of the tree) counts no
 code error, but the output carries clock ripple over 0.5 LSB in a held code (settle_ns 3.70
 against 0.9) and the 127 to 128 carry makes 1,115 LSB ps; at ss_hot it counts 7 code errors
 and 1,956 LSB ps. So the chain benches still simulate
@@ -437,16 +439,16 @@ area at 10 fF/um2 with 0.3 fF/um of overlap a side, junctions at 1 fF/um2 and 0.
 
 | budget | limit | extracted row | state |
 |---|---|---|---|
-| ck, whole load | <= 1.0 pF | 1.23 pF (0.57 wiring, 0.65 gates) | missed |
+| ck, whole load | <= 1.0 pF | 1.23 pF (0.58 wiring, 0.65 gates) | missed |
 | ckb wiring | <= its gates | 541 fF against 315 fF | missed |
-| driver nodes, MSB wiring share against LSB | within 5 points | -103 (ex) to +61 (f) points; LSB 38 to 227 %, MSB 37 to 203 % | missed |
+| driver nodes, MSB wiring share against LSB | within 5 points | -68 (ex) to +31 (f, gpc) points; met only on sy (+3) ; LSB 38 to 192 %, MSB 37 to 203 % | missed |
 | output bus, a side (outp-outn counted twice) | <= 25 fF | 64.9 fF outp, 66.5 fF outn | missed |
 | each output's coupling to gate and tail nets | <= 10 fF | 34.6 fF outp, 36.4 fF outn | missed |
 | output node a side, every corner | <= 0.9 pF | 797 (ff_cold) to 932 fF (ss_cold) with the 25 fF estimate, 839 to 974 fF with the extracted bus (driver bench's operating point) | missed at ss_hot and ss_cold |
 | ck spine delay over the slices | <= 2 ps | 1.4 ps (ckb 1.6 ps), by hand from the spines' resistance and the extracted load (no resistance is extracted) | met, by hand |
-| area, devices and wiring | <= 32,600 um2 | 27,758 um2 (207.8 x 133.6 um, no decoupling) | met |
-| simulated devices against the schematic row | within 5 % | 1,298 and 1,298 (11,218 fingers), 4,236 capacitors | met |
-| CPU a chain nanosecond, steps at tt | | 6.85 s extracted row, 6.98 s schematic row | |
+| area, devices and wiring | <= 32,600 um2 | 27,842 um2 (207.8 x 134.0 um, no decoupling) | met |
+| simulated devices against the schematic row | within 5 % | 1,298 and 1,298 (11,218 fingers), 4,234 capacitors | met |
+| CPU a chain nanosecond, steps at tt | | 6.85 s extracted row (previous pass of the cells), 6.98 s schematic row | |
 
 The table gives the row's pins. Places are in the row's own um, with the top edge at y = 0,
 column k spanning x = 6.18 k to 6.18 (k + 1), and the tier 199.76 um wide.
@@ -460,7 +462,7 @@ column k spanning x = 6.18 k to 6.18 (k + 1), and the tier 199.76 um wide.
 | outp, outn | TopMetal1 | buses across the switch band, labelled at x = 92.7 um for the loads |
 | avdd, vss | Metal2 | buses along the left and right sides, labelled at the bottom left |
 
-The row's bounding box is 207.8 x 133.6 um (27,758 um2), the supply buses included; the first
+The row's bounding box is 207.8 x 134.0 um (27,842 um2), the supply buses included; the first
 drawing was 193.4 x 323.7 um. dac_load is drawn by layout/dac_load.tcl as six rsil strips of 2 x 27.56
 um at a 2.5 um pitch, in the order dummy, outp, outn, outn, outp, dummy, with the dummies on
 vss and substrate taps down both sides: 16.5 x 34.4 um. Its extraction is what every bench

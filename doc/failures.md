@@ -70,6 +70,7 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | row wiring estimate | with 0.5 fF a copy on every internal node of the drivers, ck-to-crossing grew by 16 ps at tt (driver bench), past the 10 ps that the ss_hot settling headroom leaves for the drivers' wiring; with 0.3 fF a copy on the master nodes m, mb and m2 the latch's setup at the clk port read 148 ps at ss_cold against the 130 ps that the logic's output constraints allow | the master nodes are charged through the n-copy transmission gate within the low phase, and the latch's setup follows their time constant | the estimate (spice/dac_steer_wiring.spice) aims at 0.3 fF a copy on the other nodes and 0.15 fF on the master nodes: 122 ps at ss_cold |
 | dac_steer | attempt 4 (the row redrawn as compact copies, first cut): on the extraction every slice now switches, but LSB drivers cross 529 ps after clk and MSB drivers 317 ps at tt, a crossing spread of 214 ps against 5 (steer bench) | the driver cells draw each device as its own finger chain, take every terminal up to Metal2 tracks and join the tracks through Metal3 columns: in drv_lsb every internal node carries 1.5 to 7 times its device capacitance in wiring (sx 13.5 fF against 5.2 fF of devices, m 6.2 against 1.4), in drv_msb 0.9 to 3.5 times, so the LSB path is the slower one; ck carries 473 fF of wiring (0.65 pF of gates) and ckb 377 fF, a third of it in the MSB cells' gate bars | DRC and LVS clean and kept as the drawn row of signoff/dac_steer.toml, crossing_spread pending; the chain benches keep the schematic row with the estimated wiring. Next: the driver cells drawn dense (complementary gates on shared poly, local nets on Metal1) |
 | dac_steer | attempt 5: the driver cells drawn dense (PMOS over NMOS rows with the complementary pairs on shared poly, diffusion shared between neighbours, local nets on Metal1 channel tracks, only the nets that leave a pair on Metal2): drv_lsb 6.18 x 12.50 um, drv_msb 12.36 x 102.54 um; LSB slices cross 322 ps after clk and MSB slices 256 to 260 ps at tt, crossing spread 69 ps | the LSB nodes still carry more wiring for their devices than the MSB nodes (ex 227 % against 124 %, ey 194 against 149 %, m 89 against 49 %), mostly spines side by side at minimum spacing (ex beside sx 1.2 fF); in drv_msb the master rows sit at the bottom and ck and ckb run 71 to 77 um up to their pins, 574 fF of wiring on the row's ck and 541 fF on ckb | kept (DRC and LVS clean); crossing_spread stays pending |
+| dac_steer | attempt 6: drv_lsb's spines spaced apart, sx and sy across pair b on Metal3 instead of the cell's height on Metal2 beside ex and ey, and pair c's channel in a fixed order (gp-gn coupling 0.61 to 0.36 fF): crossing spread 59.7, 47.9 and then 45.7 ps at tt, LSB slices at 292 to 306 ps and MSB slices at 256 to 261 ps; drv_lsb 6.18 x 12.90 um | the rest lies outside drv_lsb and in the devices: in the row each LSB gate carries 5.1 fF against 3.1 fF a copy of an MSB gate, 2.7 fF of it in the gap crossing and the switch band (0.8 fF to the neighbouring MSB pair's gate); with every LSB node's wiring scaled in the extracted netlist to an MSB copy's the spread was still 25.9 ps, since the LSB diffusions are not shared (sx junctions 2.77 against 2.50 fF a copy) | kept; tried and not kept: ex and ey on Metal3 too (ex 2.67 to 3.14 fF), a jogged sx trunk sharing sy's track (sy rose); crossing_spread stays pending with these three attempts |
 | dac_steer | switch band redrawn (9.92 um tall, outp band the outn band turned by 180 degrees): 65 fF of wiring on each output (outp-outn coupling counted twice) against 25, and 35 fF of each output's coupling to gate and tail nets against 10 | each drain strip picks up about 85 aF from its own contacts beside the poly and the tail source bar, 22 fF over 255 units; the MSB neutralisation MIM's bottom-plate margin lies under the other bus | variants tried on a strip of four columns and not kept: vss shields under the buses (+0.30 fF to vss a column, -0.05 to -0.08 fF to gates and tails), wider drain gaps, Metal1 drain bars, the bus at the band's middle, a bus widened over the MIM (each worse), sources moved away (-0.08 fF for 0.9 um of height), a 1.4 um spacer between the bands (-0.05 to -0.08 fF) |
 | dac_steer | LVS of the first assembly: ck merged with MSB gate nets, and five MSB neutralisation MIMs in parallel with others | each MSB driver's ck pin lies under the column of the neighbouring MSB pair, whose gn rises there from the jog channel on Metal3; the buffer's ckb pin likewise under MSB 1's gp | the risers first jog on Metal2 just above the tier to a free place |
 | dac_steer | in the same assembly the LSB data lines were shorted to vss | the pin lookup (findlabel) leaves Magic's box where it was when a label is not found, so the lines were placed by the previous cell's box, over the drivers' supply columns | the lookup starts from an empty box and stops on a missing pin |
