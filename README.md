@@ -134,26 +134,25 @@ figure is withheld. The model reads 2.2 to 3.7 dB below the transistors where th
 stands. The analog supply takes 15.42 mW at ff_cold during the near-Nyquist record, the tone
 that costs most, against 12.35 mW at tt.
 
-Against the CI run of 289c6e7 the chain's figures moved a little, because the schematic row
-lost its estimated wiring (60 fF on each clock net and 10 fF on each output, which a drawn
-block's schematic can't hold) and the loads became two matched drawn rsil pairs: settling 0.713
-ns at ss_hot (0.720), power 8.25 mW (8.45), SFDR at 3/256 62.06 to 62.60 dBc (62.29 to 62.58).
-The driver and latch benches keep the 60 fF a clock net as bench loads, the wiring the row is
-sized for; without it the latch's port setup read 130.8 ps at ss_cold (CI run of 0571913)
-against its 130.
+The chain, driver and latch benches carry the steering row's estimated wiring
+(spice/dac_steer_wiring.spice, attached by hierarchical name, since the row's schematic is
+matched against its drawing): 0.36 pF on ck and 0.15 pF on ckb, 25 fF of bus a side, 0.3 fF a
+copy on the drivers' internal nodes (0.15 fF on the master nodes, whose wiring sets the latch's
+setup), the wiring that the drawing aims at. dac_clkbuf is resized for 1.0 pF on ck. Against
+the CI run of 351f131, which carried no row wiring, settling at ss_hot moved from 0.713 to
+{{settle_ss_hot}} ns and the power row from 8.25 to {{power}} mW.
 
-The steering row (dac_steer) and the loads are drawn. The row is 30 columns at the array's
-6.18 um strap pitch, one slice a column, abutting the array's new strap edge, where the script
-checks every tail pin against its strap; an MSB column is 16 driver tiles that share every net,
-so LVS matches them to the schematic's one n = 16 driver. dac_steer and dac_load have no DRC
-error and match their schematics in LVS; the row's extraction has 19,227 fingers, merged into
-1,300 simulated devices and 6,478 capacitors (coupling under 0.05 fF moved to ground at both
-ends). It does not yet work: its clock wiring is 2.2 pF on ck and 1.85 pF on ckb, about five
-times what dac_clkbuf drives, and on it no slice switches, so the crossing-spread row of
-signoff/dac_steer.toml (at most 5 ps) is not measured and the chain benches keep the schematic
-row. A buffer sized for that wiring would take the power row past 14 mW; the driver tile must
-carry its clock on short wiring first (doc/failures.md, DR-22 of doc/design_review.rst). The
-drawn output buses would add 190 fF to each output.
+The steering row is drawn anew as compact copies (layout/dac_steer.tcl): a switch band at the
+array's strap pitch, each LSB driver under its own pair, the ck and ckb spines, and a tier of
+MSB drivers twice the pitch wide with dac_clkbuf at its centre, 207.8 x 134.0 um (27,842 um2,
+against 62,607 um2 for the first drawing). It has no DRC error, matches its schematic in LVS,
+and on its extraction every slice switches, but the LSB slices cross 292 to 306 ps after clk
+and the MSB ones 256 to 261 ps at tt: crossing_spread is 45.68 ps against 5, after three
+recorded attempts, and stands in signoff/pending. The drawing misses most of its wiring
+budgets (doc/datasheet.md, section 8): 1.23 pF on ck against 1.0, 65 fF of bus a side against
+25. On the extracted row the steps chain counts 7 code errors at ss_hot, so the chain benches
+keep the schematic row with the estimated wiring (doc/failures.md, DR-22 to DR-26 of
+doc/design_review.rst).
 
 Two timing budgets of the architecture (not rows) are missed at the slow corners in the driver
 bench: dac_clkbuf takes 100.6 ps at ss_hot and 100.8 ps at ss_cold against 100 ps, and latch

@@ -52,7 +52,7 @@ what it holds. dac_top and dac_core are the levels above the leaf blocks.
 | dac_top | d0..d7 rst_n clk vref outp outn avdd dvdd vss | dac_logic_cosim, dac_core and dac_load with both tops on avdd |
 | dac_logic_cosim | clk rst_n d0..d7 q0..q29 dvdd vss | the synthesised dac_logic in Icarus through d_cosim, with threshold bridges at dvdd/2 in and 50 ps bridges out into 30 sg13g2_buf_2 at transistor level. q0..q14 are the LSB thermometer and q15..q29 the MSB thermometer. |
 | dac_core | t1..t30 clk vref outp outn avdd vss | dac_vi, dac_bias, dac_array and dac_steer. dac_vi's i1 output is the vcas node. |
-| dac_steer | t1..t30 clk tl1..tl15 tm1..tm15 outp outn avdd vss | dac_clkbuf, 30 dac_driver, 30 dac_switch, 15 dac_neut_lsb, 15 dac_neut_msb and the MOS decoupling of the drawn row's spare tiles (about 85 pF from avdd to vss). t1..t15 drive the LSB units and t16..t30 the segments, in thermometer order. |
+| dac_steer | t1..t30 clk tl1..tl15 tm1..tm15 outp outn avdd vss | dac_clkbuf, 30 dac_driver, 30 dac_switch, 15 dac_neut_lsb and 15 dac_neut_msb. t1..t15 drive the LSB units and t16..t30 the segments, in thermometer order. |
 | dac_vi | vref fb x rtn i1 i2 avdd vss | constant-gm bias with start-up, a two-stage Miller op-amp with a PMOS input pair, PMOS pass device M4 with a cascode and the rppd resistor R from x to rtn. The PMOS copies M7 (i1) and M8 (i2, cascoded) share M4's gate. fb is joined to x and rtn to vss one level up. |
 | dac_bias | vcas vcs avdd vss | the diode M5 on vcas, fed by i1, and 5 pF of decoupling on vcas and on vcs |
 | dac_array | tl1..tl15 tm1..tm15 vcas vcs vss | 15 LSB units, 15 dac_seg and 16 replica units in diode connection on vcs, fed by i2 (the replica sits here only, DR-1) |
@@ -101,9 +101,13 @@ following d and gn its complement. The driver is built in four stages.
 
 dac_clkbuf drives one ck net and one ckb net to all 30 drivers. ckb must switch with ck, because
 the drivers' master gate shuts at the ck rise, before the data change about 50 ps later, and
-opens only once the slave has shut at the ck fall. ck carries about 316 um of driver gate and
-ckb about 153 um. The schematic row carries no wiring on either; the drawn row puts 2.2 pF
-of wiring on ck and 1.85 pF on ckb (section 8), which this buffer cannot drive.
+opens only once the slave has shut at the ck fall. ck carries about 316 um of driver gate
+(0.65 pF) and ckb about 153 um. The buffer is sized for 1.0 pF on ck: a first stage of 32/48 um
+(NMOS/PMOS), a ck stage of 72/108 um, and on the ckb path an always-on transmission gate of 12/18
+um standing for the first stage's delay and a ckb inverter of 32/48 um. The benches carry the
+row's estimated wiring (spice/dac_steer_wiring.spice): 0.36 pF on ck and 0.15 pF on ckb, the
+budgets that the drawing aims at. The drawn row puts 0.58 pF of wiring on ck and 0.54 pF on
+ckb (section 8).
 
 In dac_logic_cosim the kit's Verilog cells have no delay. The logic's outputs are delayed by the
 output flop's clk-to-Q in the fast Liberty, 106 ps (the earliest arrival, DR-4), at every corner,
