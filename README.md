@@ -44,12 +44,12 @@ The table below gives each row's worst figure over the five corners (tt; ss_hot,
 at 85 C; ss_cold, ss and 1.08 V at -40 C; ff_cold, ff and 1.32 V at -40 C; ff_hot, ff and 1.08 V
 at 85 C), with its corner. Every analog figure comes from ngspice on the schematic blocks with
 the extracted dac_array and dac_load (Magic, capacitance only); the steering row is simulated
-from its schematic, with no wiring on the clock or output nets. The model's figures come from
+from its schematic with the wiring estimate that its drawing aims at (below). The model's figures come from
 the real-number model fitted by the sfdr bench at each corner, the logic's from Icarus and the
 stock OpenROAD flow. All come from one run: `bash .ci/run` (`signoff run` of signoff/dac.toml,
-signoff/dac_array.toml and signoff/dac_steer.toml) on a clean clone of commit 351f131, empty
-HOME. Linearity rows hold 16 fixed-seed mismatch samples a corner. The two near-Nyquist rows
-are missed and stand in signoff/pending, so signoff/dac.toml ends SIGNOFF OPEN;
+signoff/dac_array.toml and signoff/dac_steer.toml) on a clean clone of commit fdca9a7, empty
+HOME. Linearity rows hold 16 fixed-seed mismatch samples a corner. The row sfdr_nyquist is
+missed and stands in signoff/pending, so signoff/dac.toml ends SIGNOFF OPEN;
 signoff/dac_array.toml ends SIGNOFF PASS, and signoff/dac_steer.toml SIGNOFF OPEN with its
 crossing-spread row pending.
 
@@ -58,41 +58,42 @@ crossing-spread row pending.
 | dnl | <= 0.5 LSB | 0.129 LSB | ss_cold | met | CI, linearity, 80 samples |
 | inl | <= 0.75 LSB | 0.218 LSB | ss_cold | met | CI, linearity, 80 samples |
 | fullscale | -3 to +3 % | +1.54 % | ff_hot | met | CI, linearity, 80 samples |
-| settling | <= 0.9 ns | 0.713 ns (0.445 to 0.680 ns at the others) | ss_hot | met | CI, steps |
+| settling | <= 0.9 ns | 0.777 ns (0.472 to 0.724 ns at the others) | ss_hot | met | CI, steps |
 | function | 0 codes | 0 codes at every corner | all | met | CI, steps |
-| function_typical | <= 0.5 LSB | 0.0545 LSB | tt | met | CI, ramp |
-| sfdr | >= 45 dBc | 62.06 dBc (62.33 to 62.60 at the others) | ff_hot | met | CI, sfdr |
-| power | <= 14 mW | 8.25 mW | tt | met | CI, sfdr |
+| function_typical | <= 0.5 LSB | 0.0719 LSB | tt | met | CI, ramp |
+| sfdr | >= 45 dBc | 62.26 dBc (62.38 to 62.56 at the others) | ff_cold | met | CI, sfdr |
+| power | <= 14 mW | 9.46 mW | tt | met | CI, sfdr |
 | phase_margin | >= 55 deg | 82.95 deg | ff_hot | met | CI, loop |
 | startup | <= 2 us | 0.165 us | ss_hot | met | CI, startup |
-| model_agreement | <= 3 dB | 0.368 dB (0.017 to 0.332 at the others) | tt | met | CI, sfdr (model) |
+| model_agreement | <= 3 dB | 0.234 dB (0.001 to 0.231 at the others) | tt | met | CI, sfdr (model) |
 | logic_bench | 0 checks | 0 | none | met | CI, logic |
 | logic_reset | 0 outputs | 0 (synthesised and routed) | none | met | CI, reset |
 | logic_setup_slack | >= 0 ns | 0.0289 ns | slow Liberty | met | CI, flow |
 | logic_hold_slack | >= 0 ns | 0.1551 ns | fast Liberty | met | CI, flow |
 | logic_route | 0 violations | 0 | none | met | CI, flow |
-| tail_minimum (project) | >= 0.25 V | 0.426 V | ss_cold | met | CI, steps |
-| cascode_margin (project) | >= 0 mV | 84.8 mV | ss_hot | met | CI, steps |
-| driver_skew (project) | <= 10 ps | 0.306 ps | ff_hot | met | CI, driver |
-| latch_port_setup (project) | <= 130 ps | 118.2 ps | ss_cold | met | CI, latch |
-| latch_port_hold (project) | <= 60 ps | 46.78 ps | ss_cold | met | CI, latch |
+| tail_minimum (project) | >= 0.25 V | 0.424 V | ss_cold | met | CI, steps |
+| cascode_margin (project) | >= 0 mV | 83.9 mV | ss_hot | met | CI, steps |
+| driver_skew (project) | <= 10 ps | 1.065 ps (schematic row with estimated wiring; 31 to 50 ps between LSB and MSB slices on the extracted row) | ff_hot | met | CI, driver |
+| latch_port_setup (project) | <= 130 ps | 121.6 ps | ss_cold | met | CI, latch |
+| latch_port_hold (project) | <= 60 ps | 55.49 ps | ss_hot | met | CI, latch |
 | segment_spread (dac_array, project) | <= 3 % | 1.0e-12 % (no mismatch) | tt | met | CI, array |
-| crossing_spread (dac_steer, project) | <= 5 ps | not measured: on the extracted row no slice switches | tt | missed, pending | CI, steer |
-| sfdr_nyquist (project) | >= 50 dBc | 42.06 dBc (42.30 ss_cold, 42.93 ff_hot, 45.04 tt); withheld at ff_cold | ss_hot | missed, pending | CI, sfdr |
-| model_error_nyquist (project) | <= 3 dB | 3.67 dB (3.38 ss_hot, 3.24 ff_hot, 2.23 ss_cold); withheld at ff_cold | tt | missed, pending | CI, sfdr (model) |
-| sfdr_nyquist_model (stretch) | >= 42 dBc | 30.89 dBc (up to 47.36; transistors 42.06 to 47.45 at 29/64) | ss_hot | missed | CI, sfdr (model) |
-| settling_fast (stretch) | <= 0.6 ns | 0.713 ns (met only at ff_cold, 0.445 ns) | ss_hot | missed | CI, steps |
-| fullscale_current (reported) | | 4.019 mA at tt | | | CI, linearity |
+| crossing_spread (dac_steer, project) | <= 5 ps | 45.68 ps on the extracted row (three recorded attempts) | tt | missed, pending | CI, steer |
+| sfdr_nyquist (project) | >= 50 dBc | 42.51 dBc (43.35 ss_cold, 43.15 ff_hot, 45.43 tt, 47.65 ff_cold) | ss_hot | missed, pending | CI, sfdr |
+| model_error_nyquist (project) | <= 3 dB | 1.73 dB (1.01 to 1.56 at the others) | ss_hot | met | CI, sfdr (model) |
+| sfdr_nyquist_model (stretch) | >= 42 dBc | 30.75 dBc (up to 50.81 at ff_cold; transistors 42.51 to 47.65 at 29/64) | ss_hot | missed | CI, sfdr (model) |
+| settling_fast (stretch) | <= 0.6 ns | 0.777 ns (met only at ff_cold, 0.472 ns) | ss_hot | missed | CI, steps |
+| fullscale_current (reported) | | 4.020 mA at tt (model fit) | | | CI, sfdr |
 | logic_power (reported) | | 4.32 mW, typical Liberty, activity 0.5 | | | CI, flow |
 
-The model's SFDR at 3/256 agrees with the transistors' 62.57, 62.60, 62.33, 62.36 and 62.06 dBc
-(tt, ss_hot, ss_cold, ff_cold, ff_hot) within 0.37 dB. The model's fit, the long records on it
+The model's SFDR at 3/256 agrees with the transistors' 62.46, 62.56, 62.38, 62.26 and 62.47 dBc
+(tt, ss_hot, ss_cold, ff_cold, ff_hot) within 0.24 dB. The model's fit, the long records on it
 and what it leaves out are in doc/datasheet.md, section 10. The latch rows hold the driver
 latch's setup and hold, referred to the clk port through dac_clkbuf at the same corner, to the
 output delays that flow/constraint.sdc gives the logic.
 
 The sfdr bench also runs a near-Nyquist record, 64 codes at 29/64 of the clock (453 MHz) after
-a lead-in of its own last 20 codes, in a chain run of its own at XSPICE's trtol of 1, and prints the SFDR of the continuous output spectrum in
+a lead-in of its own last 20 codes and followed by its first code, in a chain run of its own
+at XSPICE's trtol of 1, and prints the SFDR of the continuous output spectrum in
 the first Nyquist zone. Its figures are withheld unless the lead-in's last period matches the
 record's last period within 0.5 LSB. The table below gives that record and the step figures of
 the warm-up at each corner, from the same CI run (schematic blocks with the extracted array and loads; the
@@ -100,39 +101,38 @@ model rows from the model fitted in the same run).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.043 | 42.061 | 42.296 | 47.454 (withheld) | 42.929 |
-| period means (dBc) | 41.831 | 31.673 | 32.827 | 47.828 (withheld) | 38.901 |
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.426 | 42.513 | 43.352 | 47.652 | 43.154 |
+| period means (dBc) | 41.468 | 30.235 | 31.989 | 47.608 | 38.312 |
 | ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
-| lead-in against record, last period (LSB), limit 0.5 | 0.077 | 0.114 | 0.292 | 1.097 | 0.350 |
-| model, continuous spectrum (dBc) | 41.369 | 45.441 | 40.064 | 42.971 | 39.685 |
-| model, period means (dBc) | 41.330 | 30.525 | 31.923 | 47.454 | 38.408 |
-| model error (dB), row model_error_nyquist <= 3 | 3.674 | 3.380 | 2.232 | - | 3.244 |
-| avdd power over the record (mW) | 12.3540 | 9.8029 | 9.8519 | 15.4179 | 10.2515 |
-| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.471 | 5.367 | 4.961 | 2.257 | 4.479 |
-| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 7.71 | 13.86 | 12.01 | 4.29 | 9.44 |
-| LSB-to-MSB skew at the output (ps) | -2.300 | -4.704 | -4.424 | -0.791 | -1.006 |
-| wrong-way excursion of the 240-code steps (LSB) | 65.35 | 52.97 | 79.02 | 87.47 | 53.93 |
-| 3/256, period means (dBc), row sfdr | 62.567 | 62.601 | 62.332 | 62.358 | 62.059 |
-| 3/256, continuous spectrum (dBc) | 61.894 | 61.836 | 61.523 | 61.862 | 61.165 |
-| 3/256, model error (dB), row model_agreement | 0.368 | 0.244 | 0.017 | 0.332 | 0.184 |
-| model at 115/256 (dBc), stretch row >= 42 | 41.242 | 30.894 | 32.171 | 47.359 | 38.156 |
-| avdd power, 3/256 record (mW) | 8.2521 | 6.6017 | 6.6523 | 10.2180 | 6.7953 |
-| CPU of the bench (s) | 1582.72 | 1430.68 | 1523.43 | 1624.48 | 1495.96 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.103 | 0.028 | 0.040 | 0.003 | 0.012 |
+| model, continuous spectrum (dBc) | 46.990 | 40.786 | 42.288 | 46.455 | 44.160 |
+| model, period means (dBc) | 41.579 | 30.107 | 32.119 | 50.065 | 38.532 |
+| model error (dB), row model_error_nyquist <= 3 | 1.564 | 1.727 | 1.064 | 1.197 | 1.006 |
+| avdd power over the record (mW) | 13.8755 | 11.0215 | 11.0694 | 17.2719 | 11.4907 |
+| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.455 | 5.239 | 4.796 | 1.731 | 4.428 |
+| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 8.08 | 13.82 | 11.74 | 4.12 | 9.74 |
+| LSB-to-MSB skew at the output (ps) | -3.163 | -5.575 | -4.911 | -1.170 | -1.826 |
+| wrong-way excursion of the 240-code steps (LSB) | 59.50 | 47.72 | 71.98 | 85.68 | 50.03 |
+| 3/256, period means (dBc), row sfdr | 62.461 | 62.559 | 62.376 | 62.259 | 62.469 |
+| 3/256, continuous spectrum (dBc) | 61.772 | 61.847 | 61.564 | 61.741 | 61.348 |
+| 3/256, model error (dB), row model_agreement | 0.234 | 0.194 | 0.001 | 0.191 | 0.231 |
+| model at 115/256 (dBc), stretch row >= 42 | 41.487 | 30.748 | 32.520 | 50.811 | 38.691 |
+| avdd power, 3/256 record (mW) | 9.4577 | 7.5551 | 7.6170 | 11.7140 | 7.7696 |
+| CPU of the bench (s) | 2305.68 | 2077.13 | 2135.33 | 2279.14 | 2174.39 |
 
-The converter misses 50 dBc near Nyquist by 2.5 (ff_cold, withheld) to 7.9 dB (ss_hot). The
-third harmonic (its image at bin 23) is set by the nonlinear part of a step's period-mean error,
-2.3 to 5.4 LSB at full scale against a 1 LSB budget. Cause runs at tt (doc/failures.md) put
-about half of it in the coupling between segment tails in the drawn array and the other half in
-the switches' gate-drain overlap, whose wrong-way charge moves the output node in the gate
-edges. Two changes were kept in earlier work: the array's segment quads are dealt so that drain
-tracks beside each other belong to one segment or to thermometer neighbours, and every switch
-pair carries a neutralisation capacitor from each gate to the other output, 0.27 fF a unit
-(dac_neut_msb, dac_neut_lsb); the CI run of a02a614, before them, gave 37.5 to 43.7 dBc. The
-near-Nyquist record runs on its own at XSPICE's trtol of 1 (the other chain runs take 7); its
-lead-in check passes at four corners and fails at ff_cold (1.10 LSB against 0.5), where the
-figure is withheld. The model reads 2.2 to 3.7 dB below the transistors where the figure
-stands. The analog supply takes 15.42 mW at ff_cold during the near-Nyquist record, the tone
-that costs most, against 12.35 mW at tt.
+The converter misses 50 dBc near Nyquist by 2.3 (ff_cold) to 7.5 dB (ss_hot). The third
+harmonic (its image at bin 23) is set by the nonlinear part of a step's period-mean error, 1.7
+to 5.2 LSB at full scale against a 1 LSB budget. Cause runs at tt (doc/failures.md) put about
+half of it in the coupling between segment tails in the drawn array and the other half in the
+switches' gate-drain overlap, whose wrong-way charge moves the output node in the gate edges;
+the array's quads dealt so that side-by-side drain tracks are thermometer neighbours and the
+neutralisation of every switch pair (0.27 fF a unit) are kept from earlier work. The record is
+now followed by its own first code, so that its last period sees the drivers' data feedthrough
+as the lead-in's last period does: the lead-in check passes at every corner (0.003 to 0.103 LSB;
+ff_cold failed at 1.10 LSB before). The model, whose wrong-way pulse now has its own time, width
+and size slope and whose delay follows the step's level, reads within 1.01 to 1.73 dB of the
+transistors there, so model_error_nyquist is met. The analog supply takes 17.27 mW at ff_cold
+during the near-Nyquist record, the tone that costs most, against 13.88 mW at tt.
 
 The chain, driver and latch benches carry the steering row's estimated wiring
 (spice/dac_steer_wiring.spice, attached by hierarchical name, since the row's schematic is
@@ -140,7 +140,7 @@ matched against its drawing): 0.36 pF on ck and 0.15 pF on ckb, 25 fF of bus a s
 copy on the drivers' internal nodes (0.15 fF on the master nodes, whose wiring sets the latch's
 setup), the wiring that the drawing aims at. dac_clkbuf is resized for 1.0 pF on ck. Against
 the CI run of 351f131, which carried no row wiring, settling at ss_hot moved from 0.713 to
-{{settle_ss_hot}} ns and the power row from 8.25 to {{power}} mW.
+0.777 ns and the power row from 8.25 to 9.46 mW.
 
 The steering row is drawn anew as compact copies (layout/dac_steer.tcl): a switch band at the
 array's strap pitch, each LSB driver under its own pair, the ck and ckb spines, and a tier of
@@ -155,21 +155,25 @@ keep the schematic row with the estimated wiring (doc/failures.md, DR-22 to DR-2
 doc/design_review.rst).
 
 Two timing budgets of the architecture (not rows) are missed at the slow corners in the driver
-bench: dac_clkbuf takes 100.6 ps at ss_hot and 100.8 ps at ss_cold against 100 ps, and latch
-and driver 215 to 217 ps from ck to the gp/gn crossing against 200 ps; the settling and
-function rows that these budgets serve are met. Five planted faults are caught: the wrong strap
-in the array and an open ck tap in the row by LVS, the Miller-capacitor typo by the
-phase-margin row, the off-by-one decoder by the logic bench, and a unit of segment 8 wired to
-segment 7 in schematic and layout alike (LVS-clean) by `make model-check`. signoff/pending lists
-the missed rows and the parts not built yet (the row in the chain, the drawn reference and
-core, power-down). doc/failures.md holds each failure met on the way and what was tried.
+bench: dac_clkbuf takes 109.5 ps at ss_hot and 110.0 ps at ss_cold against 100 ps (110 ps with
+the row plan's 10 ps for the larger clock load), and latch and driver 232 to 233 ps from ck to
+the gp/gn crossing against 200 ps; the settling and function rows that these budgets serve are
+met. Five planted faults are caught: the wrong strap in the array and an open ck tap in the row
+by LVS, the Miller-capacitor typo by the phase-margin row, the off-by-one decoder by the logic
+bench, and a unit of segment 8 wired to segment 7 in schematic and layout alike (LVS-clean) by
+`make model-check`. signoff/pending lists the missed rows and the parts not built yet (the row
+in the chain, the drawn reference and core, power-down). doc/failures.md holds each failure met
+on the way and what was tried.
 
-CI took 201.0 CPU-minutes in the run of 351f131, within its 240, and 3009 s of wall time on 8
-cores, over the architecture's 30-minute budget (sfdr 127.6, steps 29.4, ramp 15.1, linearity
-8.0, latch 5.7, the planted faults' own runs 5.0, driver 4.6, flow 2.3, startup 1.7, steer 0.8,
-loop 0.4, logic 0.3). A 2-core machine would need about 100 minutes against CI's 120. The run
-of 289c6e7 took 223.9 CPU-minutes on the same benches: the machine's load moves a figure by up
-to a tenth.
+CI took 284.8 CPU-minutes in the run of fdca9a7, over its 240, and 3989 s of wall time on 8
+cores (sfdr 182.9, steps 40.5, ramp 24.6, linearity 8.9, latch 8.1, the planted faults' own
+runs 6.7, driver 5.9, flow 3.1, startup 2.0, steer 1.0, loop 0.5, logic 0.5); a 2-core machine
+would need about 142 minutes against CI's 120. Part of it is the machine: benches that this
+change does not touch ran 11 % (linearity) to 35 % (flow) slower than in the run of 351f131
+(201.0 CPU-minutes). Runs side by side on one machine put the change's own cost at 12 % on the
+sfdr bench at tt (the row's estimated wiring, the larger buffer, one code after the near-Nyquist
+record) and 9 % on the steps bench at ss_hot. The CPU budget is unmet; the chain decks'
+settings and saved nodes have not been revisited for it.
 
 ## 3. Use
 

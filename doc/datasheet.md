@@ -3,12 +3,11 @@
 maesteer is an 8-bit, 1 GS/s segmented current-steering DAC for the transmit baseband of a
 sub-6 GHz radio on IHP SG13G2, built on the sg13_lv devices. It delivers 4 mA differential full
 scale into two on-chip 50 ohm rsil loads. This datasheet gives the design as it stands at
-commit 351f131, which draws the output loads and the steering row (section 8) on the circuits
-of 289c6e7. The loads' extraction is simulated in every bench; the row's is not yet, and the
-chain simulates the row from its schematic with no wiring on the clock and output nets.
-Sections 4, 7 and 8 give the CI run of 351f131; sections 5, 6 and 10 give the runs of 289c6e7
-and f71dbcd, before the loads were drawn and the estimated wiring left the schematics, which
-moved the chain's figures a little (section 4).
+commit fdca9a7, which redraws the steering row as compact copies (section 8), resizes the clock
+buffer for the drawn clock load and gives the model a pulse of its own shape (section 10). The
+loads' extraction is simulated in every bench; the row's is not yet, and the chain simulates
+the row from its schematic with the wiring estimate that the drawing aims at. Sections 4, 6,
+7, 8, 10 and 12 give the CI run of fdca9a7; section 5 gives the runs of 289c6e7 and f71dbcd.
 
 ## 1. Description
 
@@ -33,9 +32,10 @@ The figures of this datasheet come from these runs, named in each table.
 | CI f71dbcd | the same on a clean clone of commit f71dbcd (the near-Nyquist record after the warm-up, at trtol 7): the plots of section 5; every figure of CI 289c6e7 outside the near-Nyquist record, to the digit |
 | CI 289c6e7 | the same on a clean clone of commit 289c6e7: the figures of sections 5, 6 and 10 unless named otherwise |
 | CI 0571913 | the same, with signoff/dac_steer.toml, on a clean clone of commit 0571913: the latch figures without a clock-wiring load in the bench (section 12) |
-| CI 351f131 | the same on a clean clone of commit 351f131: every figure of sections 4, 7 and 8 and of README, unless named otherwise |
+| CI 351f131 | the same on a clean clone of commit 351f131: the figures quoted for comparison, before the row was redrawn and carried its estimated wiring |
+| CI fdca9a7 | the same, with signoff/dac_steer.toml, on a clean clone of commit fdca9a7: every figure of sections 4, 6, 7, 8, 10 and 12 and of README, unless named otherwise |
 | datasheet runs | the make targets and plot commands listed in section 13, one ngspice thread a run |
-| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI 289c6e7, or at tt by `make model-check` (section 10) |
+| model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI fdca9a7, or at tt by `make model-check` (section 10) |
 
 Unless a table says otherwise, a figure comes from ngspice on the schematic blocks with the
 extracted dac_array and dac_load (Magic, capacitance only). The steering row (dac_steer) is
@@ -153,32 +153,31 @@ missed there. Those runs are not part of the sign-off.
 ## 4. Results by corner
 
 The per-corner figures of the whole chain and the driver are given below, all from the .ci/run
-of 351f131 (schematic blocks with the extracted dac_array and dac_load; the steering row from
-its schematic).
+of fdca9a7 (schematic blocks with the extracted dac_array and dac_load; the steering row from
+its schematic with its estimated wiring, spice/dac_steer_wiring.spice).
 The steps and ramp benches run the whole converter (real logic, drivers, switches, bias and the
 extracted array) on a code sequence at 1 GS/s. The sfdr bench runs a coherent 256-point sine
 at fin = 3/256 fclk.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| settling to 0.5 LSB after 0 to 255 and 255 to 0 (ns) | <= 0.9 | 0.634 | 0.713 | 0.680 | 0.445 | 0.653 | steps |
-| settling, stretch (ns) | <= 0.6 | 0.634 | 0.713 | 0.680 | 0.445 | 0.653 | steps |
+| settling to 0.5 LSB after 0 to 255 and 255 to 0 (ns) | <= 0.9 | 0.655 | 0.777 | 0.724 | 0.472 | 0.682 | steps |
+| settling, stretch (ns) | <= 0.6 | 0.655 | 0.777 | 0.724 | 0.472 | 0.682 | steps |
 | code errors of the step sequence | 0 | 0 | 0 | 0 | 0 | 0 | steps |
 | SFDR at 3/256 fclk (dBc) | >= 45 | 62.57 | 62.60 | 62.33 | 62.36 | 62.06 | sfdr |
-| glitch impulse, largest of the six carries (LSB.ps) | | 338 | 538 | 413 | 182 | -504 | steps |
-| largest glitch peak of the six carries (LSB) | | 2.7 | 2.9 | 4.8 | 3.3 | 2.2 | steps |
-| clk port to switch-gate crossing (ps) | | 200.8 | 316.1 | 317.7 | 136.4 | 200.6 | driver (schematic, no array) |
-| output node, larger side (fF), budget 900 | | 859.4 | 903.1 | 902.7 | 782.0 | 789.7 | driver (operating point) |
+| glitch impulse, largest of the six carries (LSB.ps) | | 339 | 541 | 412 | 181 | -494 | steps |
+| largest glitch peak of the six carries (LSB) | | 2.6 | 2.8 | 4.5 | 3.0 | 2.2 | steps |
+| clk port to switch-gate crossing (ps) | | 215.9 | 341.3 | 343.0 | 146.2 | 215.6 | driver (schematic, no array) |
+| output node, larger side (fF), budget 900 | | 873.7 | 918.1 | 932.1 | 797.0 | 804.7 | driver (operating point) |
 
 The stretch settling of 0.6 ns is met only at ff_cold. The glitch impulse is the net area of the
 output against an ideal step placed at the full-scale step's own delay, over the carries 15/16,
-127/128 and 239/240 in both directions. The output node holds 71.3 fF (tt) to 77.9 fF (ss_hot)
-of neutralisation capacitors and devices a side; with the drawn loads' two strips a side and 10
-fF of estimated wire it is 3 fF over its budget at ss_hot and ss_cold, and the drawn row's
-output buses would add 190 fF (section 8). Against the CI run of 289c6e7, whose schematics
-carried 60 fF of estimated wiring on each clock net and 10 fF on each output, the settling moved
-from 0.720 to 0.713 ns at ss_hot and from 0.597 to 0.445 ns at ff_cold; the cause of the
-ff_cold move was not traced.
+127/128 and 239/240 in both directions. The output node holds 65.2 fF (ff_cold) to 77.9 fF
+(ss_hot) of neutralisation capacitors and devices a side; with the drawn loads' two strips a
+side and the 25 fF bus estimate it is 18 and 32 fF over its budget at ss_hot and ss_cold, and
+the drawn row's buses (66.5 fF) would add 42 fF more (section 8). Against the CI run of
+351f131, which carried no row wiring and the smaller clock buffer, the settling moved from
+0.713 to 0.777 ns at ss_hot, 0.680 to 0.724 ns at ss_cold and 0.634 to 0.655 ns at tt.
 
 The rows below are given as their worst figure over the five corners, with that corner, as in
 the CI listing. The linearity rows hold 16 fixed-seed mismatch samples at each corner.
@@ -188,22 +187,23 @@ the CI listing. The linearity rows hold 16 fixed-seed mismatch samples at each c
 | DNL, endpoint fit (LSB) | <= 0.5 | 0.129 | ss_cold | linearity, 80 samples |
 | INL, endpoint fit (LSB) | <= 0.75 | 0.218 | ss_cold | linearity, 80 samples |
 | full-scale current against 16 Irppd, no trim (%) | -3 to +3 | +1.54 | ff_hot | linearity, 80 samples |
-| every ramp step 1 +- 0.5 LSB, whole chain (LSB) | <= 0.5 | 0.054 | tt (only) | ramp |
-| analog supply power, full-scale sine (mW) | <= 14 | 8.25 | tt (only) | sfdr |
+| every ramp step 1 +- 0.5 LSB, whole chain (LSB) | <= 0.5 | 0.072 | tt (only) | ramp |
+| analog supply power, full-scale sine (mW) | <= 14 | 9.46 | tt (only) | sfdr |
 | phase margin of the V-to-I loop (deg) | >= 55 | 82.95 | ff_hot | loop |
 | start-up to 1 % of full scale after the supply ramp (us) | <= 2 | 0.165 | ss_hot | startup |
-| lowest switch tail while switching (V) | >= 0.25 | 0.426 | ss_cold | steps |
-| lowest cascode margin while switching (mV) | >= 0 | 84.8 | ss_hot | steps |
-| LSB to MSB driver skew (ps) | <= 10 | 0.305 | ff_hot | driver (schematic) |
+| lowest switch tail while switching (V) | >= 0.25 | 0.424 | ss_cold | steps |
+| lowest cascode margin while switching (mV) | >= 0 | 83.9 | ss_hot | steps |
+| LSB to MSB driver skew (ps) | <= 10 | 1.065 | ff_hot | driver (schematic, estimated wiring) |
 
 The dac_array configuration adds its own checks in the same run. The array has no DRC error,
 matches its schematic in LVS (542 devices, 33 ports), and its segment currents agree to 1.0e-12 %
 without mismatch (limit 3 %). The dac_steer configuration finds no DRC error in dac_steer and
-dac_load and matches both in LVS; its crossing-spread row is not measured (section 12), and
-the open ck tap planted in one column is caught by LVS.
+dac_load and matches both in LVS; its crossing-spread row reads 45.68 ps against 5 (section 8),
+and the open ck tap planted in one column is caught by LVS.
 
-The typical figures below come from the same CI run at tt. The plots of section 5 come from
-the run of f71dbcd.
+The typical figures below come from the CI run of 351f131 at tt, before the row's estimated
+wiring; the same rows in the run of fdca9a7 are in the tables above. The plots of section 5 come
+from the run of f71dbcd.
 
 | figure | value at tt | run |
 |---|---|---|
@@ -230,39 +230,39 @@ chain runs of the bench take 7), and a warm-up of steps that leave the low nibbl
 in the first Nyquist zone (vout resampled at 32 points a period over the 64 periods, no window,
 bins 1 to 32), and is withheld unless the lead-in's last period matches the record's last
 period within 0.5 LSB. The table below gives these figures and the 3/256 record's at each
-corner, from the .ci/run of 351f131 (schematic blocks with the extracted array and loads; model
-rows from the model fitted in the same run).
+corner, from the .ci/run of fdca9a7 (schematic blocks with the extracted array and loads, the
+row's estimated wiring; model rows from the model fitted in the same run). The record is
+followed by its own first code, so that its last period sees the same data feedthrough as the
+lead-in's last period.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.043 | 42.061 | 42.296 | 47.454 (withheld) | 42.929 |
-| period means (dBc) | 41.831 | 31.673 | 32.827 | 47.828 (withheld) | 38.901 |
+| continuous spectrum, first zone (dBc), row sfdr_nyquist >= 50 | 45.426 | 42.513 | 43.352 | 47.652 | 43.154 |
+| period means (dBc) | 41.468 | 30.235 | 31.989 | 47.608 | 38.312 |
 | ideal codes, continuous spectrum (dBc) | 55.801 | 55.801 | 55.801 | 55.801 | 55.801 |
-| lead-in against record, last period (LSB), limit 0.5 | 0.077 | 0.114 | 0.292 | 1.097 | 0.350 |
-| model, continuous spectrum (dBc) | 41.369 | 45.441 | 40.064 | 42.971 | 39.685 |
-| model, period means (dBc) | 41.330 | 30.525 | 31.923 | 47.454 | 38.408 |
-| model error (dB), row model_error_nyquist <= 3 | 3.674 | 3.380 | 2.232 | - | 3.244 |
-| avdd power over the record (mW) | 12.3540 | 9.8029 | 9.8519 | 15.4179 | 10.2515 |
-| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.471 | 5.367 | 4.961 | 2.257 | 4.479 |
-| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 7.71 | 13.86 | 12.01 | 4.29 | 9.44 |
-| LSB-to-MSB skew at the output (ps) | -2.300 | -4.704 | -4.424 | -0.791 | -1.006 |
-| wrong-way excursion of the 240-code steps (LSB) | 65.35 | 52.97 | 79.02 | 87.47 | 53.93 |
-| 3/256, period means (dBc), row sfdr | 62.567 | 62.601 | 62.332 | 62.358 | 62.059 |
-| 3/256, continuous spectrum (dBc) | 61.894 | 61.836 | 61.523 | 61.862 | 61.165 |
-| 3/256, model error (dB), row model_agreement | 0.368 | 0.244 | 0.017 | 0.332 | 0.184 |
-| model at 115/256 (dBc), stretch row >= 42 | 41.242 | 30.894 | 32.171 | 47.359 | 38.156 |
-| avdd power, 3/256 record (mW) | 8.2521 | 6.6017 | 6.6523 | 10.2180 | 6.7953 |
-| CPU of the bench (s) | 1582.72 | 1430.68 | 1523.43 | 1624.48 | 1495.96 |
+| lead-in against record, last period (LSB), limit 0.5 | 0.103 | 0.028 | 0.040 | 0.003 | 0.012 |
+| model, continuous spectrum (dBc) | 46.990 | 40.786 | 42.288 | 46.455 | 44.160 |
+| model, period means (dBc) | 41.579 | 30.107 | 32.119 | 50.065 | 38.532 |
+| model error (dB), row model_error_nyquist <= 3 | 1.564 | 1.727 | 1.064 | 1.197 | 1.006 |
+| avdd power over the record (mW) | 13.8755 | 11.0215 | 11.0694 | 17.2719 | 11.4907 |
+| nonlinear part of a step's period-mean error at full scale (LSB), budget 1 | 3.455 | 5.239 | 4.796 | 1.731 | 4.428 |
+| mid-point spread, steps of 16 to 240 codes (ps), budget 2 | 8.08 | 13.82 | 11.74 | 4.12 | 9.74 |
+| LSB-to-MSB skew at the output (ps) | -3.163 | -5.575 | -4.911 | -1.170 | -1.826 |
+| wrong-way excursion of the 240-code steps (LSB) | 59.50 | 47.72 | 71.98 | 85.68 | 50.03 |
+| 3/256, period means (dBc), row sfdr | 62.461 | 62.559 | 62.376 | 62.259 | 62.469 |
+| 3/256, continuous spectrum (dBc) | 61.772 | 61.847 | 61.564 | 61.741 | 61.348 |
+| 3/256, model error (dB), row model_agreement | 0.234 | 0.194 | 0.001 | 0.191 | 0.231 |
+| model at 115/256 (dBc), stretch row >= 42 | 41.487 | 30.748 | 32.520 | 50.811 | 38.691 |
+| avdd power, 3/256 record (mW) | 9.4577 | 7.5551 | 7.6170 | 11.7140 | 7.7696 |
+| CPU of the bench (s) | 2305.68 | 2077.13 | 2135.33 | 2279.14 | 2174.39 |
 
-The rows sfdr_nyquist (at least 50 dBc) and model_error_nyquist (at most 3 dB) are missed and
-stand in signoff/pending. Where the lead-in check fails (ff_cold here, 1.10 LSB), the bench
-prints the spectrum as sfdr_nyquist_withheld_dbc and no row figure. The budgets of the
-nonlinear part (1 LSB) and of the mid-point spread (2 ps) are missed at every corner. Against
-the .ci/run of 289c6e7 the continuous-spectrum figure moved by -0.1 to +0.3 dB where both
-stand, the lead-in check now passes at ss_cold (0.29 LSB against 0.73) and fails at ff_cold
-(1.10 against 0.66), and the model error fell from 4.12 to 3.67 dB at tt. Against the run of
-a02a614, before the array's quads were dealt anew and the switch pairs neutralised, the figure
-rose by 3.7 to 4.8 dB.
+The row sfdr_nyquist (at least 50 dBc) is missed at every corner and stands in
+signoff/pending; model_error_nyquist (at most 3 dB) is met at every corner (1.01 to 1.73 dB),
+where the CI run of 351f131 gave 2.23 to 3.67 dB with the old pulse. The lead-in check passes
+at every corner (0.003 to 0.103 LSB; ff_cold failed at 1.10 LSB before the lead-out). The
+budgets of the nonlinear part (1 LSB) and of the mid-point spread (2 ps) are missed at every
+corner. Against the .ci/run of 351f131 (no row wiring, the smaller buffer) the continuous
+figure moved by +0.2 to +1.1 dB where both stand.
 
 ## 5. Curves
 
@@ -307,26 +307,33 @@ edge at which each stage acts on the code taken at edge n.
 | n | the input register takes d[7:0] |
 | n + 1 | the output register takes the two thermometer codes |
 | n + 2 | the 30 drivers latch and the switches steer |
-| n + 2, then 0.597 to 0.720 ns | vout is within 0.5 LSB of the new code (settling, section 4) |
+| n + 2, then 0.472 to 0.777 ns | vout is within 0.5 LSB of the new code (settling, section 4) |
 
 The clock edge at the clk port reaches the switch-gate crossing through the clock buffer and
 the driver latch. The table splits that path per corner, from the driver bench (schematic, LSB
-driver) in the .ci/run of 289c6e7. The ck to crossing column is the difference of the other two.
+driver, the row's estimated wiring) in the .ci/run of fdca9a7. The ck to crossing column is the
+difference of the other two.
 
 | corner | clk port to ck (ps) | ck to crossing (ps) | clk port to crossing (ps) | crossing (% of swing) |
 |---|---|---|---|---|
-| tt | 70.2 | 130.6 | 200.8 | 91.3 |
-| ss_hot | 100.6 | 215.4 | 316.1 | 92.9 |
-| ss_cold | 100.8 | 216.8 | 317.6 | 94.2 |
-| ff_cold | 51.8 | 84.6 | 136.4 | 90.7 |
-| ff_hot | 71.1 | 129.5 | 200.6 | 91.1 |
+| tt | 75.8 | 140.1 | 215.9 | 91.2 |
+| ss_hot | 109.5 | 231.8 | 341.3 | 92.8 |
+| ss_cold | 110.0 | 233.0 | 343.0 | 94.1 |
+| ff_cold | 55.7 | 90.5 | 146.2 | 90.5 |
+| ff_hot | 76.7 | 138.9 | 215.6 | 90.9 |
 
-The architecture budgets 100 ps to the clock buffer and 200 ps to the latch and driver. Both
-are missed at ss_hot and ss_cold (section 12), while the settling and function rows that they
-serve are met.
+The architecture budgets 100 ps to the clock buffer and 200 ps to the latch and driver, and the
+revised row plan lets the buffer take 10 ps and the drivers' wiring 10 ps more at ss_hot. The
+buffer, now sized for 1.0 pF, takes 109.5 ps there (8.9 ps more than the smaller one with no
+wiring), and latch and driver 231.8 ps (16.4 ps more, with the estimated wiring); both are
+missed at ss_hot and ss_cold (section 12), while the settling and function rows that they
+serve are met. ckb follows ck by 1.9 (ff_hot) to 8.5 ps (ss_cold). The clock (buffer, ck and
+ckb) takes 2.63 mW at tt on a supply of its own in the driver bench, and the clk port's input
+is 14.6 to 16.5 ps of RC behind its 50 ohm (9 ps with the smaller buffer).
 
 The driver latch takes the thermometer lines at ck. Its setup and hold at its d input come
-from the latch bench of the .ci/run of 289c6e7 (schematic): dac_clkbuf drives 15 n=1 and 15
+from the latch bench of the .ci/run of fdca9a7 (schematic, with the row's estimated clock and
+driver wiring): dac_clkbuf drives 15 n=1 and 15
 n=16 drivers, each on a real switch pair with its neutralisation, and every driver's d changes once a cycle at its own offset from
 the clk edge (90 offsets a kind on a 7.5 ps grid, so each figure is within one grid step above
 the true limit). A setup is met when the capture is right and its crossing at most 10 % late; a
@@ -337,11 +344,11 @@ output delays that the logic's flow is given (section 11), and rows latch_port_s
 
 | corner | latch setup, worse of n=1 and n=16 (ps) | latch hold (ps) | clk port to ck (ps) | setup less clk to ck (ps) | clk to ck plus hold (ps) |
 |---|---|---|---|---|---|
-| tt | 111.8 | -29.0 | 70.4 | 41.4 | 41.36 |
-| ss_hot | 195.2 | -55.7 | 100.7 | 94.5 | 45.02 |
-| ss_cold | 218.9 | -54.1 | 100.9 | 118.1 | 46.78 |
-| ff_cold | 66.0 | -15.9 | 51.9 | 14.1 | 36.02 |
-| ff_hot | 101.8 | -32.6 | 71.3 | 30.4 | 38.69 |
+| tt | 118.8 | -36.5 | 75.9 | 42.9 | 39.34 |
+| ss_hot | 219.1 | -54.0 | 109.5 | 109.5 | 55.49 |
+| ss_cold | 231.6 | -65.1 | 110.0 | 121.6 | 44.88 |
+| ff_cold | 71.7 | -21.9 | 55.8 | 15.9 | 33.86 |
+| ff_hot | 108.5 | -36.1 | 76.8 | 31.8 | 40.66 |
 
 The n=16 latch sets the setup at every corner (its master node carries 16 copies of the
 inverter) and the n=1 latch the hold.
@@ -364,21 +371,21 @@ while clk is low.
 
 ## 7. Power
 
-The analog supply takes 8.25 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr bench,
-.ci/run of 351f131), against the specification's 14 mW. The row binds tt only; the same run
-printed 6.60 mW at ss_hot, 6.65 at ss_cold, 10.22 at ff_cold and 6.80 at ff_hot, which no row
-binds. The schematic row carries no clock wiring: the drawn row's 4 pF of clock wiring would
-add about 5.8 mW at tt (C V^2 f), and a buffer able to drive it more (section 8). The logic's power is 4.32 mW at the typical Liberty (1.2 V, 25 C) and 1 GHz with an input
-activity of 0.5, from the stock flow's routed netlist and extraction (flow bench, same run); it
-is reported and not bound, and it does not include the 30 buffers that the benches place
-between the logic and the drivers.
+The analog supply takes 9.46 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr bench,
+.ci/run of fdca9a7), against the specification's 14 mW. The row binds tt only; the same run
+printed 7.56 mW at ss_hot, 7.62 at ss_cold, 11.71 at ff_cold and 7.77 at ff_hot, which no row
+binds. Against the run of 351f131 (8.25 mW at tt) the clock buffer is sized for 1.0 pF on ck
+and the benches carry the row's estimated wiring; the clock alone (buffer, ck and ckb) takes
+2.63 mW at tt in the driver bench. The drawn row carries 1.23 pF on ck and 0.86 pF on ckb in
+all, more than that estimate (section 8). The logic's power is 4.32 mW at the typical Liberty
+(1.2 V, 25 C) and 1 GHz with an input activity of 0.5, from the stock flow's routed netlist and
+extraction (flow bench, same run); it is reported and not bound, and it does not include the 30
+buffers that the benches place between the logic and the drivers.
 
 A near-Nyquist tone costs more, since most switches toggle every cycle. During the 29/64 record
-the analog supply takes 12.35 mW at tt, 9.80 at ss_hot, 9.85 at ss_cold, 15.42 at ff_cold and
-10.25 at ff_hot (same run). The 14 mW row binds tt on the 3/256 record; the ff_cold figure at
-29/64 is above that value, and no row binds it. The neutralisation draws no current of its own;
-the LSB pairs' devices add about 0.3 fF of gate load each (12.52 mW at tt in the CI run of
-289c6e7 against 12.50 in that of a02a614).
+the analog supply takes 13.88 mW at tt, 11.02 at ss_hot, 11.07 at ss_cold, 17.27 at ff_cold and
+11.49 at ff_hot (same run). The 14 mW row binds tt on the 3/256 record; the ff_cold figure at
+29/64 is above that value, and no row binds it.
 
 ## 8. Layout
 
@@ -540,18 +547,22 @@ glitches are the net areas of the carries 15/16, 127/128 and 239/240 against the
 step of the same carry (u = 31, at its level). No parameter is typed in or carried between corners.
 
 The step parameters fitted at tt are given in the table below. They come from the sfdr bench
-at tt in the .ci/run of 289c6e7, the run named at the model-sweep target of the Makefile.
+at tt in the .ci/run of fdca9a7.
 
 | parameter | up | down |
 |---|---|---|
-| delay (ps) | 252.47 | 254.27 |
-| delay_slope (ps per unit of u) | -0.0468 | -0.0574 |
-| tau (ps) | 39.57 | 39.52 |
-| kick (ps) | 11.00 | 10.96 |
-| glitch 15/16, 127/128, 239/240 (LSB.ps) | 323, 48, -227 | 189, -52, -315 |
+| delay (ps) | 261.30 | 262.31 |
+| delay_slope (ps per unit of u) | -0.0368 | -0.0435 |
+| delay_level (ps per code) | 0.0580 | -0.0368 |
+| tau (ps) | 41.69 | 41.57 |
+| kick (ps) | 13.56 | 13.76 |
+| kick_slope (ps per unit of u) | -0.0028 | -0.0032 |
+| kick_time, kick_width (ps) | 209.0, 102.1 | 208.8, 102.2 |
+| glitch 15/16, 127/128, 239/240 (LSB.ps) | 350, 69, -220 | 191, -72, -344 |
 
-A one-segment step (u = 16) thus starts at about 251 ps and a 240-code step about 11 to 13 ps
-earlier, and the pulse's peak is 0.28 of the step (0.41 before the neutralisation). The static
+A one-segment step (u = 16) thus starts at about 261 ps and a 240-code step about 9 to 10 ps
+earlier; the pulse peaks 209 ps after the edge, about 85 ps before the current's own
+mid-point, and at a 240-code step its peak is 0.25 of the step (61 LSB). The static
 parameters at every corner, from the block runs of the same CI run, are given in the next
 table. Without mismatch every unit is alike, so one segment is given.
 
@@ -647,11 +658,12 @@ caught by the logic bench in CI's fault run.
 
 The following are missed, open or not run in the state that this datasheet describes.
 
-- The stretch settling of 0.6 ns is missed at every corner but ff_cold (0.445 ns). The worst
-  is 0.713 ns at ss_hot.
-- The clock buffer takes 100.6 ps at ss_hot and 100.8 ps at ss_cold against its 100 ps budget,
-  and the latch and driver take 215.4 and 216.8 ps from ck to the crossing against 200 ps. These
-  are budgets of the architecture, not rows, and the settling and function rows are met.
+- The stretch settling of 0.6 ns is missed at every corner but ff_cold (0.472 ns). The worst
+  is 0.777 ns at ss_hot.
+- The clock buffer takes 109.5 ps at ss_hot and 110.0 ps at ss_cold against its 100 ps budget
+  (110 ps with the row plan's 10 ps), and the latch and driver take 231.8 and 233.0 ps from ck
+  to the crossing against 200 ps. These are budgets of the architecture, not rows, and the
+  settling and function rows are met.
 - The function row was met with little room in the CI run of a02a614: the first level window
   after the 15 to 127 step sat 0.499 LSB below its code at ss_hot, against 0.5. The steps bench
   does not print that window's margin, and it has not been read again on 351f131, where the row
@@ -665,30 +677,32 @@ The following are missed, open or not run in the state that this datasheet descr
   one step above the true limit; it ran without mismatch.
 - The logic's setup slack at the slow corner is 0.0289 ns, on the q outputs.
 - CI took more than the architecture's 30 minutes of wall time on 8 cores (README, section 2).
-- The steering row is drawn but not simulated from its extraction: on the extracted row no
-  slice switches, since its clock wiring (2.2 pF on ck, 1.85 pF on ckb) is about five times
-  what dac_clkbuf drives, and a buffer sized for it would take the power row over 14 mW. Its
-  crossing-spread row (at most 5 ps over the 30 slices) stands unmet in signoff/pending. The
-  chain benches use the schematic row with no wiring on ck, ckb, outp and outn; the drawn
-  output buses would add 190 fF a side. dac_vi and dac_bias are not drawn.
-- The driver and latch benches carry 60 fF on each clock net as a bench load, the wiring the
-  row is sized for; without it the latch's port setup read 130.79 ps at ss_cold in the CI run
-  of 0571913, over its 130 ps.
+- The steering row is drawn but not simulated from its extraction in the chain benches: its
+  LSB slices cross 31 to 50 ps after its MSB slices at tt (crossing_spread 45.68 ps against 5,
+  pending after three recorded attempts), and on its extraction the steps chain counts 7 code
+  errors at ss_hot. Its wiring budgets are missed but for the spine delay, the area and the
+  device count (section 8). The chain, driver and latch benches carry the wiring estimate that
+  the drawing aims at, which the drawing exceeds. dac_vi and dac_bias are not drawn.
+- The output node is over its 0.9 pF at ss_hot (918 fF) and ss_cold (932 fF) with the 25 fF bus
+  estimate, and the drawn buses are 66.5 fF a side.
+- The latch's port hold is 55.49 ps at ss_hot against the 60 ps that its row allows, with the
+  resized clock buffer.
 - The margin of the unit source above its saturation voltage at ss_cold is open against the
   40 mV target of the design review.
 - No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent
   in a transient.
-- SFDR near Nyquist is missed: 45.0, 42.1, 42.3 and 42.9 dBc at tt, ss_hot, ss_cold and
-  ff_hot on the continuous spectrum at 29/64 against the project's 50 dBc, and withheld at
-  ff_cold (47.5 dBc), where the lead-in misses the periodicity check (1.10 LSB, section 4.1).
-  The model is 2.2 to 3.7 dB below the transistors where the figure stands, against 3 dB, and
-  the stretch row at 115/256 on the model is missed (30.9 to 47.4 dBc).
-- The nonlinear part of a step (2.3 to 5.4 LSB against 1) and the mid-point spread (4.3 to
-  13.9 ps against 2) are over their budgets at every corner.
+- SFDR near Nyquist is missed: 45.4, 42.5, 43.4, 47.7 and 43.2 dBc at tt, ss_hot, ss_cold,
+  ff_cold and ff_hot on the continuous spectrum at 29/64 against the project's 50 dBc. The
+  model is within 1.01 to 1.73 dB of the transistors there; the stretch row at 115/256 on the
+  model is missed (30.7 to 50.8 dBc).
+- CI took 284.8 CPU-minutes against its 240 (README, section 2).
+- The nonlinear part of a step (1.7 to 5.2 LSB against 1) and the mid-point spread (4.1 to
+  13.8 ps against 2) are over their budgets at every corner.
 
 ## 13. Datasheet runs
 
-The figures of sections 4, 7, 8 and 12 come from the folders of the .ci/run of 351f131, those
+The figures of sections 4, 6, 7, 8, 10 and 12 come from the folders of the .ci/run of fdca9a7
+unless a table names another run; those
 of sections 5, 6 and 10 and the plots sfdr_tt.png, step_glitch_tt.png and dnl_inl_tt.png from
 the .ci/runs of 289c6e7 and f71dbcd (clean clones, empty HOME; the plots from f71dbcd, whose
 figures outside the near-Nyquist record equal 289c6e7's), one ngspice thread a run; the data port's slack (section 6) and the model's static check (section
@@ -696,7 +710,10 @@ figures outside the near-Nyquist record equal 289c6e7's), one ngspice thread a r
 
 | command | CPU | used for |
 |---|---|---|
-| `bash .ci/run` on a clean clone of 351f131 | 201.0 CPU-minutes, 3009 s | sections 4, 7, 8 and 12, README |
+| `bash .ci/run` on a clean clone of fdca9a7 | 284.8 CPU-minutes, 3989 s | sections 4, 6, 7, 8, 10 and 12, README |
+| `bash .ci/run` on a clean clone of 351f131 | 201.0 CPU-minutes, 3009 s | figures quoted for comparison |
+| `python3 analysis/row_wiring.py build/layout/dac_steer_sim.spice` after `make layout` | | the row's budget table, section 8 |
+| `signoff sim signoff/dac.toml steps --corner tt` (and ss_hot) in a copy of the tree whose signoff/dac.toml gives dac_steer its layout key, without the estimated wiring | 415 s, 400 s | the extracted row in the chain, section 8 |
 | `bash .ci/run` on a clean clone of 0571913 | not counted (stopped at signoff/dac.toml) | section 12: the latch without a clock-wiring load |
 | `bash .ci/run` on a clean clone of 289c6e7 | 223.9 CPU-minutes, 3058 s | sections 5, 6 and 10 |
 | `bash .ci/run` on a clean clone of f71dbcd | 181.4 CPU-minutes, 2488 s | the plots of section 5 |
@@ -704,7 +721,6 @@ figures outside the near-Nyquist record equal 289c6e7's), one ngspice thread a r
 | `python3 analysis/plot_steps.py build/signoff/dac/spec/steps/tt/steps.dat tt doc/step_glitch_tt.png "schematic with the extracted dac_array"` | | step_glitch_tt.png |
 | `python3 analysis/plot_linearity.py build/signoff/dac tt doc/dnl_inl_tt.png "schematic with the extracted dac_array"` | | dnl_inl_tt.png |
 | `make -C layout png` | | dac_array_layout.png, dac_steer_layout.png |
-| the capacitors of build/extracted/dac_steer.spice summed net by net (ck, ckb, outp, outn), by hand in Python after `make layout` | | wiring figures of sections 8 and 12 |
 | `$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/layout/dac_array.gds'); b = l.top_cell().dbbox(); print(b.width(), b.height())"` | | section 8 |
 | `make model-sweep SWEEP_RUN=<the CI clone>/build/signoff/dac/spec/sfdr/tt` | 249 s | section 10, model_sfdr_fin.png |
 | `make model-static` (tree of a02a614) | not counted | section 10 |
