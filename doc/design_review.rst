@@ -251,8 +251,9 @@ more. No limit was eased for any of them.
      - driver bench at five corners with the estimated wiring (spice/dac_steer_wiring.spice):
        skew 0.7 to 1.1 ps, buffer 55.7 (ff_cold) to 110.0 ps (ss_cold) against 100.6 to 100.8
        ps before at the slow corners, ckb 1.9 to 8.5 ps behind ck, clock power 2.1 to 3.3 mW,
-       clk port input RC 14.6 to 16.5 ps. Skew on the extracted row: the steer bench, 212 ps
-       between LSB and MSB slices on the first-cut drivers (pending).
+       clk port input RC 14.6 to 16.5 ps (CI of fdca9a7). Skew on the extracted row: the steer
+       bench at tt, 212 ps between LSB and MSB slices on the first-cut driver cells, 31 to 50 ps
+       on the third pass (crossing_spread 45.68 ps, pending).
    * - DR-24. A wiring budget of a third of each node's device load lets MSB nodes run 5 to 10
        ps late, so the skew and the carry glitch grow.
      - medium
