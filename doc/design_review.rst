@@ -237,8 +237,9 @@ more. No limit was eased for any of them.
      - high
      - The row is redrawn: LSB drivers under their pairs, a tier of MSB drivers twice the
        pitch wide with dac_clkbuf at its centre, ck and ckb on two Metal4 spines between them
-       (1.13 pF on ck in all). Every slice now switches on the extraction, but the first-cut
-       driver cells carry too much internal wiring (DR-24), so the chain benches keep the
+       (1.13 pF on ck in all). Every slice now switches on the extraction, but the driver
+       cells and buses still carry too much wiring (DR-24, DR-25): on the drawn row the chain
+       fails settling at every corner and function at four, so the chain benches keep the
        schematic row with estimated wiring; attempts in doc/failures.md.
      - steer ``crossing_spread_ps`` on the extracted row (signoff/dac_steer.toml), pending;
        the wiring figures from the extraction of ``make layout``.

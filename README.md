@@ -11,8 +11,10 @@ gate before it lets the other fall (crossing at 91 to 94% of the swing). The uni
 array and the output loads are drawn (layout/dac_array.tcl, layout/dac_load.tcl) and every
 bench simulates their extracted netlists. The steering row (clock buffer, drivers and switch
 pairs) is drawn too (layout/dac_steer.tcl), passes DRC and LVS and switches on its
-extraction, but its first-cut driver cells carry too much wiring, so the chain benches
-simulate it from its schematic with the wiring that the drawing aims at (below). A
+extraction, but its driver cells and buses carry more wiring than the circuit takes: on the
+drawn row the whole converter fails the settling row at every corner and the function row at
+four. The chain benches simulate the row from its schematic with the wiring that the drawing
+aims at (below), and the settling and function rows are met there. A
 real-number SystemVerilog model (model/dac_model.sv), fitted at each corner from the circuit's
 own runs, serves system simulation; doc/datasheet.md is the datasheet. The architecture is
 ported from 'Design of 8-bit 2 GHz Current-Steering DAC' to 130 nm: the clock drops from 2 GS/s
@@ -58,8 +60,8 @@ crossing-spread row pending.
 | dnl | <= 0.5 LSB | 0.129 LSB | ss_cold | met | CI, linearity, 80 samples |
 | inl | <= 0.75 LSB | 0.218 LSB | ss_cold | met | CI, linearity, 80 samples |
 | fullscale | -3 to +3 % | +1.54 % | ff_hot | met | CI, linearity, 80 samples |
-| settling | <= 0.9 ns | 0.777 ns (0.472 to 0.724 ns at the others) | ss_hot | met | CI, steps |
-| function | 0 codes | 0 codes at every corner | all | met | CI, steps |
+| settling | <= 0.9 ns | 0.777 ns (0.472 to 0.724 ns at the others) | ss_hot | met on the schematic row with its estimated wiring; fails on the drawn row at every corner (held-code clock ripple over 0.5 LSB) | CI, steps |
+| function | 0 codes | 0 codes at every corner | all | met on the schematic row with its estimated wiring; fails on the drawn row at tt, ss_hot, ss_cold and ff_hot | CI, steps |
 | function_typical | <= 0.5 LSB | 0.0719 LSB | tt | met | CI, ramp |
 | sfdr | >= 45 dBc | 62.26 dBc (62.38 to 62.56 at the others) | ff_cold | met | CI, sfdr |
 | power | <= 14 mW | 9.46 mW | tt | met | CI, sfdr |
@@ -140,7 +142,9 @@ matched against its drawing): 0.36 pF on ck and 0.15 pF on ckb, 25 fF of bus a s
 copy on the drivers' internal nodes (0.15 fF on the master nodes, whose wiring sets the latch's
 setup), the wiring that the drawing aims at. dac_clkbuf is resized for 1.0 pF on ck. Against
 the CI run of 351f131, which carried no row wiring, settling at ss_hot moved from 0.713 to
-0.777 ns and the power row from 8.25 to 9.46 mW.
+0.777 ns and the power row from 8.25 to 9.46 mW. Every power figure here comes from the
+schematic row with this estimate; the drawn row, whose clock and bus wiring exceed it, takes
+more.
 
 The steering row is drawn anew as compact copies (layout/dac_steer.tcl): a switch band at the
 array's strap pitch, each LSB driver under its own pair, the ck and ckb spines, and a tier of
@@ -150,19 +154,22 @@ and on its extraction every slice switches, but the LSB slices cross 292 to 306 
 and the MSB ones 256 to 261 ps at tt: crossing_spread is 45.68 ps against 5, after three
 recorded attempts, and stands in signoff/pending. The drawing misses most of its wiring
 budgets (doc/datasheet.md, section 8): 1.23 pF on ck against 1.0, 65 fF of bus a side against
-25. On the extracted row the steps chain counts 7 code errors at ss_hot, so the chain benches
-keep the schematic row with the estimated wiring (doc/failures.md, DR-22 to DR-26 of
-doc/design_review.rst).
+25. On the drawn row, its extraction in the whole converter in place of the schematic and the
+estimate, a held code carries clock ripple over 0.5 LSB at every corner, so the settling row
+fails at every corner, and the function row fails at tt, ss_hot, ss_cold and ff_hot. The chain
+benches keep the schematic row with the estimated wiring, and the row in the chain stands in
+signoff/pending (doc/failures.md, DR-22 to DR-26 of doc/design_review.rst).
 
 Two timing budgets of the architecture (not rows) are missed at the slow corners in the driver
 bench: dac_clkbuf takes 109.5 ps at ss_hot and 110.0 ps at ss_cold against 100 ps (110 ps with
 the row plan's 10 ps for the larger clock load), and latch and driver 232 to 233 ps from ck to
 the gp/gn crossing against 200 ps; the settling and function rows that these budgets serve are
-met. Five planted faults are caught: the wrong strap in the array and an open ck tap in the row
-by LVS, the Miller-capacitor typo by the phase-margin row, the off-by-one decoder by the logic
-bench, and a unit of segment 8 wired to segment 7 in schematic and layout alike (LVS-clean) by
-`make model-check`. signoff/pending lists the missed rows and the parts not built yet (the row
-in the chain, the drawn reference and core, power-down). doc/failures.md holds each failure met
+met on the schematic row with its estimated wiring. Five planted faults are caught: the wrong
+strap in the array and an open ck tap in the row by LVS, the Miller-capacitor typo by the
+phase-margin row, the off-by-one decoder by the logic bench, and a unit of segment 8 wired to
+segment 7 in schematic and layout alike (LVS-clean) by `make model-check`. signoff/pending lists
+the missed rows, the drawn row in the chain (which fails settling and function) and the parts
+not built yet (the drawn reference and core, power-down). doc/failures.md holds each failure met
 on the way and what was tried.
 
 CI took 284.8 CPU-minutes in the run of fdca9a7, over its 240, and 3989 s of wall time on 8

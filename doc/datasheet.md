@@ -5,8 +5,9 @@ sub-6 GHz radio on IHP SG13G2, built on the sg13_lv devices. It delivers 4 mA di
 scale into two on-chip 50 ohm rsil loads. This datasheet gives the design as it stands at
 commit fdca9a7, which redraws the steering row as compact copies (section 8), resizes the clock
 buffer for the drawn clock load and gives the model a pulse of its own shape (section 10). The
-loads' extraction is simulated in every bench; the row's is not yet, and the chain simulates
-the row from its schematic with the wiring estimate that the drawing aims at. Sections 4, 6,
+loads' extraction is simulated in every bench and the row's in the steer bench; the chain
+simulates the row from its schematic with the wiring estimate that the drawing aims at, since
+on the drawn row the settling and function rows fail (section 8). Sections 4, 6,
 7, 8, 10 and 12 give the CI run of fdca9a7; section 5 gives the runs of 289c6e7 and f71dbcd.
 
 ## 1. Description
@@ -34,13 +35,17 @@ The figures of this datasheet come from these runs, named in each table.
 | CI 0571913 | the same, with signoff/dac_steer.toml, on a clean clone of commit 0571913: the latch figures without a clock-wiring load in the bench (section 12) |
 | CI 351f131 | the same on a clean clone of commit 351f131: the figures quoted for comparison, before the row was redrawn and carried its estimated wiring |
 | CI fdca9a7 | the same, with signoff/dac_steer.toml, on a clean clone of commit fdca9a7: every figure of sections 4, 6, 7, 8, 10 and 12 and of README, unless named otherwise |
+| drawn row in the chain | a whole-converter run outside CI and outside the project's benches, on the drawing of fdca9a7 at the five corners: dac_top with the logic through d_cosim, the steering row from its extraction (Magic, capacitance only, fingers merged as layout/merge_row.py does) in place of its schematic and estimated wiring, the other blocks as in the chain benches, sources and loads as section 2 gives; 0 and 255 held six periods each, then the carries 15/16, 127/128 and 239/240 both ways and single bits; settling and code errors taken as the steps bench takes them. Its outcomes are given in words, its figures are not quoted |
 | datasheet runs | the make targets and plot commands listed in section 13, one ngspice thread a run |
 | model | the real-number SystemVerilog model, fitted at each corner by the sfdr bench of CI fdca9a7, or at tt by `make model-check` (section 10) |
 
 Unless a table says otherwise, a figure comes from ngspice on the schematic blocks with the
 extracted dac_array and dac_load (Magic, capacitance only). The steering row (dac_steer) is
-drawn and passes DRC and LVS, but every bench simulates it from its schematic, with no wiring on
-the clock and output nets, because its extraction does not yet work (section 8).
+drawn and passes DRC and LVS. The chain benches (steps, ramp, sfdr), like the driver and latch
+benches, simulate it from its schematic with the estimated wiring of
+spice/dac_steer_wiring.spice; the steer bench simulates its extraction. On its extraction the
+row switches, but the whole converter fails the settling row at every corner and the function
+row at tt, ss_hot, ss_cold and ff_hot (section 8).
 
 ### 1.1 Blocks
 
@@ -169,6 +174,13 @@ at fin = 3/256 fclk.
 | largest glitch peak of the six carries (LSB) | | 2.6 | 2.8 | 4.5 | 3.0 | 2.2 | steps |
 | clk port to switch-gate crossing (ps) | | 215.9 | 341.3 | 343.0 | 146.2 | 215.6 | driver (schematic, no array) |
 | output node, larger side (fF), budget 900 | | 873.7 | 918.1 | 932.1 | 797.0 | 804.7 | driver (operating point) |
+
+The settling and code-error figures above are the schematic row's with its estimated wiring.
+On the drawn row (section 8) the settling row fails at every corner, since a held code carries
+clock ripple over 0.5 LSB, and the function row fails at tt, ss_hot, ss_cold and ff_hot. The
+SFDR figures too come from the schematic row with its estimate; on the drawn row, whose clock
+and bus wiring exceed it, the 3/256 figure reads lower at the slow corners (seen at ss_hot,
+where it stays above the row's 45 dBc).
 
 The stretch settling of 0.6 ns is met only at ff_cold. The glitch impulse is the net area of the
 output against an ideal step placed at the full-scale step's own delay, over the carries 15/16,
@@ -307,7 +319,7 @@ edge at which each stage acts on the code taken at edge n.
 | n | the input register takes d[7:0] |
 | n + 1 | the output register takes the two thermometer codes |
 | n + 2 | the 30 drivers latch and the switches steer |
-| n + 2, then 0.472 to 0.777 ns | vout is within 0.5 LSB of the new code (settling, section 4) |
+| n + 2, then 0.472 to 0.777 ns | vout is within 0.5 LSB of the new code (settling, section 4), on the schematic row with its estimated wiring; on the drawn row vout does not stay within 0.5 LSB (section 8) |
 
 The clock edge at the clk port reaches the switch-gate crossing through the clock buffer and
 the driver latch. The table splits that path per corner, from the driver bench (schematic, LSB
@@ -326,10 +338,11 @@ The architecture budgets 100 ps to the clock buffer and 200 ps to the latch and 
 revised row plan lets the buffer take 10 ps and the drivers' wiring 10 ps more at ss_hot. The
 buffer, now sized for 1.0 pF, takes 109.5 ps there (8.9 ps more than the smaller one with no
 wiring), and latch and driver 231.8 ps (16.4 ps more, with the estimated wiring); both are
-missed at ss_hot and ss_cold (section 12), while the settling and function rows that they
-serve are met. ckb follows ck by 1.9 (ff_hot) to 8.5 ps (ss_cold). The clock (buffer, ck and
-ckb) takes 2.63 mW at tt on a supply of its own in the driver bench, and the clk port's input
-is 14.6 to 16.5 ps of RC behind its 50 ohm (9 ps with the smaller buffer).
+missed at ss_hot and ss_cold (section 12), while the settling and function rows that they serve
+are met on the schematic row with its estimated wiring. ckb follows ck by 1.9 (ff_hot) to 8.5 ps
+(ss_cold). The clock (buffer, ck and ckb) takes 2.63 mW at tt on a supply of its own in the
+driver bench, and the clk port's input is 14.6 to 16.5 ps of RC behind its 50 ohm (9 ps with the
+smaller buffer).
 
 The driver latch takes the thermometer lines at ck. Its setup and hold at its d input come
 from the latch bench of the .ci/run of fdca9a7 (schematic, with the row's estimated clock and
@@ -376,8 +389,9 @@ The analog supply takes 9.46 mW at tt on a full-scale sine at 3/256 fclk and 1 G
 printed 7.56 mW at ss_hot, 7.62 at ss_cold, 11.71 at ff_cold and 7.77 at ff_hot, which no row
 binds. Against the run of 351f131 (8.25 mW at tt) the clock buffer is sized for 1.0 pF on ck
 and the benches carry the row's estimated wiring; the clock alone (buffer, ck and ckb) takes
-2.63 mW at tt in the driver bench. The drawn row carries 1.23 pF on ck and 0.86 pF on ckb in
-all, more than that estimate (section 8). The logic's power is 4.32 mW at the typical Liberty
+2.63 mW at tt in the driver bench. Every analog power figure of this section comes from the
+schematic row with its estimated wiring; the drawn row, whose clock and bus wiring exceed it (1.23 pF on ck and 0.86
+pF on ckb in all, section 8), takes more. The logic's power is 4.32 mW at the typical Liberty
 (1.2 V, 25 C) and 1 GHz with an input activity of 0.5, from the stock flow's routed netlist and
 extraction (flow bench, same run); it is reported and not bound, and it does not include the 30
 buffers that the benches place between the logic and the drivers.
@@ -432,14 +446,14 @@ Metal1; drv_lsb is three such pairs (6.18 x 12.90 um) and drv_msb the same pairs
 (12.36 x 102.54 um). They still carry more wiring than the circuit can take. On the extraction
 every slice switches, with the LSB slices crossing 292 to 306 ps after clk and the MSB ones 256
 to 261 ps at tt (crossing_spread 45.68 ps against 5); each LSB gate carries 5.1 fF of wiring
-against 3.1 fF a copy of an MSB gate, 2.7 fF of it between drv_lsb and its pair. One steps run
-at tt on the extracted row of the cells' previous pass (69 ps of spread; layout key of dac_steer
-added in a copy of the tree) counts no
-code error, but the output carries clock ripple over 0.5 LSB in a held code (settle_ns 3.70
-against 0.9) and the 127 to 128 carry makes 1,115 LSB ps; at ss_hot it counts 7 code errors
-and 1,956 LSB ps. So the chain benches still simulate
-the schematic row, with the wiring estimate of spice/dac_steer_wiring.spice (the budgets that
-the drawing aims at) on its nets.
+against 3.1 fF a copy of an MSB gate, 2.7 fF of it between drv_lsb and its pair. In the whole
+converter on the drawn row (its extraction in place of the schematic and the estimate; section
+1, run 'drawn row in the chain') the settling row fails at every corner: a held 0 or 255
+carries clock ripple over 0.5 LSB, so vout never stays within the band. The function row fails
+at tt, ss_hot, ss_cold and ff_hot, with no code error at ff_cold. The drawn clock and output
+wiring exceed the estimate, so the clock reaches the switch gates later and each ck edge
+reaches the outputs. So the chain benches still simulate the schematic row, with the wiring
+estimate of spice/dac_steer_wiring.spice (the budgets that the drawing aims at) on its nets.
 
 ![dac_steer layout](dac_steer_layout.png)
 
@@ -663,11 +677,11 @@ The following are missed, open or not run in the state that this datasheet descr
 - The clock buffer takes 109.5 ps at ss_hot and 110.0 ps at ss_cold against its 100 ps budget
   (110 ps with the row plan's 10 ps), and the latch and driver take 231.8 and 233.0 ps from ck
   to the crossing against 200 ps. These are budgets of the architecture, not rows, and the
-  settling and function rows are met.
+  settling and function rows are met on the schematic row with its estimated wiring.
 - The function row was met with little room in the CI run of a02a614: the first level window
   after the 15 to 127 step sat 0.499 LSB below its code at ss_hot, against 0.5. The steps bench
   does not print that window's margin, and it has not been read again on 351f131, where the row
-  counts no code error at any corner.
+  counts no code error at any corner (schematic row).
 - Mismatch was not run on the whole-chain benches (steps, ramp, sfdr). Only the linearity
   rows hold mismatch samples.
 - The crossings between the corners were not run on steps, ramp, sfdr or the latch bench.
@@ -679,8 +693,10 @@ The following are missed, open or not run in the state that this datasheet descr
 - CI took more than the architecture's 30 minutes of wall time on 8 cores (README, section 2).
 - The steering row is drawn but not simulated from its extraction in the chain benches: its
   LSB slices cross 31 to 50 ps after its MSB slices at tt (crossing_spread 45.68 ps against 5,
-  pending after three recorded attempts), and on its extraction the steps chain counts 7 code
-  errors at ss_hot. Its wiring budgets are missed but for the spine delay, the area and the
+  pending after three recorded attempts). On the drawn row the settling row fails at every
+  corner (held-code clock ripple over 0.5 LSB), and the function row fails at tt, ss_hot,
+  ss_cold and ff_hot; both are met on the schematic row with its estimated wiring, which the
+  chain benches simulate. Its wiring budgets are missed but for the spine delay, the area and the
   device count (section 8). The chain, driver and latch benches carry the wiring estimate that
   the drawing aims at, which the drawing exceeds. dac_vi and dac_bias are not drawn.
 - The output node is over its 0.9 pF at ss_hot (918 fF) and ss_cold (932 fF) with the 25 fF bus
@@ -713,7 +729,7 @@ figures outside the near-Nyquist record equal 289c6e7's), one ngspice thread a r
 | `bash .ci/run` on a clean clone of fdca9a7 | 284.8 CPU-minutes, 3989 s | sections 4, 6, 7, 8, 10 and 12, README |
 | `bash .ci/run` on a clean clone of 351f131 | 201.0 CPU-minutes, 3009 s | figures quoted for comparison |
 | `python3 analysis/row_wiring.py build/layout/dac_steer_sim.spice` after `make layout` | | the row's budget table, section 8 |
-| `signoff sim signoff/dac.toml steps --corner tt` (and ss_hot) in a copy of the tree whose signoff/dac.toml gives dac_steer its layout key, without the estimated wiring | 415 s, 400 s | the extracted row in the chain, section 8 |
+| `signoff sim signoff/dac.toml steps --corner tt` (and ss_hot) in a copy of the tree whose signoff/dac.toml gives dac_steer its layout key, without the estimated wiring | 415 s, 400 s | CPU a chain nanosecond on the extracted row (previous pass of the driver cells), section 8 |
 | `bash .ci/run` on a clean clone of 0571913 | not counted (stopped at signoff/dac.toml) | section 12: the latch without a clock-wiring load |
 | `bash .ci/run` on a clean clone of 289c6e7 | 223.9 CPU-minutes, 3058 s | sections 5, 6 and 10 |
 | `bash .ci/run` on a clean clone of f71dbcd | 181.4 CPU-minutes, 2488 s | the plots of section 5 |
