@@ -11,10 +11,9 @@ gate before it lets the other fall (crossing at 91 to 94% of the swing). The uni
 array and the output loads are drawn (layout/dac_array.tcl, layout/dac_load.tcl) and every
 bench simulates their extracted netlists. The steering row (clock buffer, drivers and switch
 pairs) is drawn too (layout/dac_steer.tcl), passes DRC and LVS and switches on its
-extraction, but its driver cells and buses carry more wiring than the circuit takes: on the
-drawn row the whole converter fails the settling row at every corner and the function row at
-four. The chain benches simulate the row from its schematic with the wiring that the drawing
-aims at (below), and the settling and function rows are met there. A
+extraction, but its driver cells and buses carry more wiring than the circuit takes, and on
+the drawn row the converter fails the settling and function rows (section 2). The chain
+benches simulate the row from its schematic with the wiring that the drawing aims at. A
 real-number SystemVerilog model (model/dac_model.sv), fitted at each corner from the circuit's
 own runs, serves system simulation; doc/datasheet.md is the datasheet. The architecture is
 ported from 'Design of 8-bit 2 GHz Current-Steering DAC' to 130 nm: the clock drops from 2 GS/s
@@ -168,9 +167,8 @@ met on the schematic row with its estimated wiring. Five planted faults are caug
 strap in the array and an open ck tap in the row by LVS, the Miller-capacitor typo by the
 phase-margin row, the off-by-one decoder by the logic bench, and a unit of segment 8 wired to
 segment 7 in schematic and layout alike (LVS-clean) by `make model-check`. signoff/pending lists
-the missed rows, the drawn row in the chain (which fails settling and function) and the parts
-not built yet (the drawn reference and core, power-down). doc/failures.md holds each failure met
-on the way and what was tried.
+the missed rows, the drawn row in the chain and the parts not built yet (the drawn reference and
+core, power-down). doc/failures.md holds each failure met on the way and what was tried.
 
 CI took 284.8 CPU-minutes in the run of fdca9a7, over its 240, and 3989 s of wall time on 8
 cores (sfdr 182.9, steps 40.5, ramp 24.6, linearity 8.9, latch 8.1, the planted faults' own

@@ -6,8 +6,8 @@ scale into two on-chip 50 ohm rsil loads. This datasheet gives the design as it 
 commit fdca9a7, which redraws the steering row as compact copies (section 8), resizes the clock
 buffer for the drawn clock load and gives the model a pulse of its own shape (section 10). The
 loads' extraction is simulated in every bench and the row's in the steer bench; the chain
-simulates the row from its schematic with the wiring estimate that the drawing aims at, since
-on the drawn row the settling and function rows fail (section 8). Sections 4, 6,
+simulates the row from its schematic with the wiring estimate that the drawing aims at (section
+1). Sections 4, 6,
 7, 8, 10 and 12 give the CI run of fdca9a7; section 5 gives the runs of 289c6e7 and f71dbcd.
 
 ## 1. Description
@@ -387,14 +387,14 @@ while clk is low.
 The analog supply takes 9.46 mW at tt on a full-scale sine at 3/256 fclk and 1 GS/s (sfdr bench,
 .ci/run of fdca9a7), against the specification's 14 mW. The row binds tt only; the same run
 printed 7.56 mW at ss_hot, 7.62 at ss_cold, 11.71 at ff_cold and 7.77 at ff_hot, which no row
-binds. Against the run of 351f131 (8.25 mW at tt) the clock buffer is sized for 1.0 pF on ck
-and the benches carry the row's estimated wiring; the clock alone (buffer, ck and ckb) takes
-2.63 mW at tt in the driver bench. Every analog power figure of this section comes from the
-schematic row with its estimated wiring; the drawn row, whose clock and bus wiring exceed it (1.23 pF on ck and 0.86
-pF on ckb in all, section 8), takes more. The logic's power is 4.32 mW at the typical Liberty
-(1.2 V, 25 C) and 1 GHz with an input activity of 0.5, from the stock flow's routed netlist and
-extraction (flow bench, same run); it is reported and not bound, and it does not include the 30
-buffers that the benches place between the logic and the drivers.
+binds. Against the run of 351f131 (8.25 mW at tt) the clock buffer is sized for 1.0 pF on ck and
+the benches carry the row's estimated wiring; the clock alone (buffer, ck and ckb) takes 2.63 mW
+at tt in the driver bench. Every analog power figure of this section comes from the schematic
+row with its estimated wiring; the drawn row, whose clock and bus wiring exceed it (1.23 pF on
+ck and 0.86 pF on ckb in all, section 8), takes more. The logic's power is 4.32 mW at the
+typical Liberty (1.2 V, 25 C) and 1 GHz with an input activity of 0.5, from the stock flow's
+routed netlist and extraction (flow bench, same run); it is reported and not bound, and it does
+not include the 30 buffers that the benches place between the logic and the drivers.
 
 A near-Nyquist tone costs more, since most switches toggle every cycle. During the 29/64 record
 the analog supply takes 13.88 mW at tt, 11.02 at ss_hot, 11.07 at ss_cold, 17.27 at ff_cold and
