@@ -78,3 +78,4 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 | sfdr bench | the near-Nyquist figure withheld at ff_cold: the lead-in's last period differed from the record's last by 1.10 LSB | the lead-in's periods 1 to 18 match the record's within 0.1 LSB; only the last differs, by 0.08 LSB in its mean: during a period the drivers' data inputs take the next code, and after the record's last code none followed, so its period lacked the data feedthrough that the lead-in's last period has | one code after the record (its first), as a lead-out: at ff_cold the two periods then agree within 0.003 LSB and the figure prints, 47.65 dBc (`signoff sim signoff/dac.toml sfdr --corner ff_cold -D record=tone`, schematic row with the estimated wiring) |
 | model | at a tone between 3/256 and 29/64 the model's continuous-spectrum SFDR at ss_hot read 8.6 dB above the transistors' while their period means agreed within 1.3 dB; on 13/64 and 21/64 at tt and ss_hot and 29/64 at tt its continuous figure was up to 4.55 dB off (rms 2.35 dB) | the model's wrong-way pulse started with the current's transition and decayed with its tau, while the transistors' throw peaks about 85 ps earlier and is about 100 ps wide; the delay also follows the step's level (+0.058 and -0.037 ps a code up and down at tt), which the ladder about mid-scale could not see, so the third harmonic's image came out 40 to 55 degrees off in phase | a raised-cosine pulse with its own time, width and size slope, and a delay term in the step's level, fitted from the warm-up (its off-centre steps added): worst error 1.66 dB, rms 1.11 dB over the same five records, replayed on their waveforms (`python3 benches/sfdr.py --replay` in each run's folder); the main step is still one pole after a delay, and a ramp before the pole, tried in an emulation, moved the SFDR 1 to 2 dB the other way |
 | dac_steer in the chain | the whole converter on the drawn row (its extraction in place of the schematic and the estimated wiring, five corners; run 'drawn row in the chain' of the datasheet's section 1): a held 0 or 255 carries clock ripple over 0.5 LSB at every corner, so vout never stays within the band and settling fails everywhere, and levels sit more than 0.5 LSB off their codes at tt, ss_hot, ss_cold and ff_hot (none at ff_cold). On the previous pass of the driver cells the steps bench, run in a copy of the tree with the row's layout key, had settled in 3.70 ns at tt with no code error and counted 7 code errors at ss_hot | the drawn clock and output wiring exceed the estimate that the chain benches carry (1.23 pF on ck against 1.0, 65 fF of bus a side against 25): the clock reaches the switch gates later, and each ck edge reaches the outputs | not mended: the chain benches keep the schematic row with the estimated wiring, the documents give settling and function as met there and failing on the drawn row, and the row in the chain stands in signoff/pending |
+| dac_steer | Metal1 broke M1.e (0.22 um beside a line over 0.3 um wide, over a run of more than 1.0 um) at both ends of the switch band's vss rail, where it leaves the row for its bus | the rail's via landing outside the row grew to 0.4 um about the rail's centre, 0.20 um from the LSB band's 0.54 um avdd rail for 2 um; the kit's KLayout deck as installed did not report it | the landing grows up from the rail's bottom edge, 0.30 um from the avdd rail |
