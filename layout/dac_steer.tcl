@@ -277,20 +277,14 @@ foreach name $row_order {
 # (their places are the cells' own, driver_rails) runs out to its bus
 set x_vss  {-2.0 -1.0}
 set x_avdd {-4.0 -3.0}
-# A rail under 0.4 um grows to 0.4 um outside the row, where the via lands: about its centre,
-# or up from its bottom edge (grow up)
-proc side_rail {net y1 y2 {grow both}} {
+proc side_rail {net y1 y2} {
     global x_vss x_avdd width
     set bus [expr {$net eq "vss" ? $x_vss : $x_avdd}]
     lassign $bus a b
-    if {$grow eq "up"} {
-        set y2 [expr {max($y2, $y1 + 0.40)}]
-    } else {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        set y1 [expr {min($y1, $ym - 0.20)}]
-        set y2 [expr {max($y2, $ym + 0.20)}]
-    }
     set ym [expr {($y1 + $y2) / 2.0}]
+    # 0.4 um tall outside the row, where the via lands
+    set y1 [expr {min($y1, $ym - 0.20)}]
+    set y2 [expr {max($y2, $ym + 0.20)}]
     rect metal1 $a $y1 0 $y2
     rect metal1 $width $y1 [expr {$width - $a}] $y2
     rect via1 [expr {$a + 0.10}] [expr {$ym - 0.10}] [expr {$b - 0.10}] [expr {$ym + 0.10}]
@@ -318,10 +312,10 @@ foreach {net y1 y2} $drv::lsb_rails {
 foreach {net y1 y2} $drv::msb_rails {
     side_rail $net [expr {$y_bot + $y1}] [expr {$y_bot + $y2}]
 }
-# switch band: its vss rail (steer_switch.tcl, the cells' bottom edge). Its landing grows up:
-# the LSB band's avdd rail, 0.54 um wide, lies 0.30 um below, and M1.e asks 0.22 um beside a
-# line over 0.3 um wide
-side_rail vss $y_switch [expr {$y_switch + 0.20}] up
+# switch band: its vss rail (steer_switch.tcl, the cells' bottom edge, 0.2 um). Outside the row
+# it is drawn 0.4 um up from that edge: the LSB band's avdd rail, 0.54 um wide, lies 0.30 um
+# below, and M1.e asks 0.22 um beside a line over 0.3 um wide
+side_rail vss $y_switch [expr {$y_switch + 0.40}]
 # the buffer's supplies: in each gap a Metal2 strap from the nearest driver rail of one net to
 # the buffer's rail of that net (vss on the left, avdd on the right); the buffer ties its own
 # rails together
